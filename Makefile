@@ -1,0 +1,36 @@
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SOURCES := $(shell find longleaf -name '*.py') pyproject.toml
+PRIMITIVES := params/primitives.toml
+
+.PHONY: all views test check-rings signoff clean
+
+all: build/primitives.done
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+build/primitives.done: $(PYTHON) $(SOURCES) $(PRIMITIVES)
+	rm -rf build/gds build/spice build/reports
+	$(PYTHON) -m longleaf.build $(PRIMITIVES) --out build > build/primitives.list
+	touch $@
+
+# refresh the committed views from the build
+views: all
+	rm -rf views/spice views/reports
+	cp -r build/spice build/reports views/
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+check-rings: all
+	$(PYTHON) -m longleaf.ringcheck build/gds/ring_*.gds
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,73 @@
+import argparse
+import pathlib
+import tomllib
+
+from longleaf import draw, netlist, report
+from longleaf.cells import common, mos, ring
+
+GENERATORS = {"mos": (mos.Mos, mos.draw, mos.PORTS), "ring": (ring.Ring, ring.draw, ("b",))}
+SHARED = ("b",)
+
+
+def read(path):
+    """Every cell that a parameter file lists, checked before anything is drawn."""
+    data = tomllib.loads(pathlib.Path(path).read_text())
+    unknown = sorted(set(data) - set(GENERATORS))
+    if unknown:
+        raise ValueError(f"{path}: unknown sections {unknown}")
+    cells = []
+    for section, entries in data.items():
+        kind = GENERATORS[section][0]
+        for entry in entries:
+            try:
+                cells.append((section, kind(**entry)))
+            except TypeError as error:
+                raise ValueError(f"{path}: {section} entry {entry}: {error}") from None
+    names = [item.name for _, item in cells]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: a cell is listed twice")
+    return cells
+
+
+def spice(section, item):
+    return netlist.mos(item) if section == "mos" else netlist.ring(item)
+
+
+def build(path, out):
+    out = pathlib.Path(out)
+    cells = read(path)
+    for folder in ("gds", "spice", "reports"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    names = []
+    for section, item in cells:
+        _, generator, ports = GENERATORS[section]
+        layout = draw.new_layout()
+        cell = generator(layout, item)
+        _write(out, cell, netlist.header(path) + spice(section, item), path)
+        layout = draw.new_layout()
+        cell = generator(layout, item)
+        doubled = common.pair(layout, cell, common.ports(cell), SHARED)
+        text = netlist.header(path) + spice(section, item) + netlist.pair(item.name, ports, SHARED)
+        _write(out, doubled, text, path)
+        names += [cell.name, doubled.name]
+    return names
+
+
+def _write(out, cell, text, source):
+    draw.write_gds(cell.layout(), out / "gds" / f"{cell.name}.gds")
+    (out / "spice" / f"{cell.name}.spice").write_text(text)
+    (out / "reports" / f"{cell.name}.toml").write_text(report.header(source) + report.report(cell))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="build the GDS, netlist and size report of every listed cell")
+    parser.add_argument("params", nargs="+")
+    parser.add_argument("--out", default="build")
+    arguments = parser.parse_args()
+    for path in arguments.params:
+        for name in build(path, arguments.out):
+            print(name)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,86 @@
+import dataclasses
+
+import klayout.db as db
+
+from longleaf import draw, tech
+
+
+def decimal(value):
+    """A size in um as SPICE and TOML read it: 4 -> 4, 0.50 -> 0.5."""
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def number(value):
+    """A size for a cell name: 4 -> 4, 0.5 -> 0p5, 0.42 -> 0p42."""
+    return decimal(value).replace(".", "p")
+
+
+@dataclasses.dataclass
+class Sketch:
+    """Rectangles and ports in nm, placed anywhere, moved to the origin when drawn."""
+
+    rects: list = dataclasses.field(default_factory=list)
+    ports: list = dataclasses.field(default_factory=list)
+
+    def rect(self, name, left, bottom, right, top):
+        self.rects.append((name, left, bottom, right, top))
+
+    def cuts(self, name, left, bottom, right, top, size, space):
+        for x in draw.spread(left, right, size, space):
+            for y in draw.spread(bottom, top, size, space):
+                self.rect(name, x, y, x + size, y + size)
+
+    def port(self, text, left, bottom, right, top):
+        self.ports.append((text, left, bottom, right, top))
+
+    def cell(self, layout, name, box):
+        """Draw into a new cell whose boundary is box (left, bottom, right, top)."""
+        left, bottom, right, top = box
+        cell = layout.create_cell(name)
+        for layer, *edges in self.rects:
+            x0, y0, x1, y1 = edges
+            if x0 < left or y0 < bottom or x1 > right or y1 > top:
+                raise ValueError(f"{name}: {layer} {edges} lies outside the boundary {box}")
+            draw.rect(cell, layer, x0 - left, y0 - bottom, x1 - left, y1 - bottom)
+        for text, x0, y0, x1, y1 in self.ports:
+            draw.port(cell, text, x0 - left, y0 - bottom, x1 - left, y1 - bottom)
+        draw.boundary(cell, right - left, top - bottom)
+        return cell
+
+
+def size(cell):
+    """Width and height of a drawn cell in nm, from its boundary."""
+    box = cell.bbox()
+    return box.width(), box.height()
+
+
+def pair(layout, cell, ports, shared):
+    """Two copies side by side at the cell's own pitch.
+
+    Ports named in shared keep their name on both copies, the others get
+    suffixes 0 and 1.
+    """
+    width, height = size(cell)
+    top = layout.create_cell(f"{cell.name}_pair")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(width, 0)))
+    for text, box in ports:
+        for index, offset in enumerate((0, width)):
+            name = text if text in shared else f"{text}{index}"
+            draw.port(top, name, box.left + offset, box.bottom, box.right + offset, box.top)
+    draw.boundary(top, 2 * width, height)
+    return top
+
+
+def ports(cell):
+    """The met1 ports of a drawn cell: (name, pin box) in drawing order."""
+    layout = cell.layout()
+    pin_layer = layout.layer(*tech.LAYERS["met1_pin"])
+    label_layer = layout.layer(*tech.LAYERS["met1_label"])
+    boxes = [shape.box for shape in cell.shapes(pin_layer).each()]
+    found = []
+    for shape in cell.shapes(label_layer).each():
+        point = db.Point(shape.text.x, shape.text.y)
+        box = next(box for box in boxes if box.contains(point))
+        found.append((shape.text.string, box))
+    return found

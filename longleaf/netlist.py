@@ -1,0 +1,32 @@
+from longleaf.cells.common import decimal
+
+
+def header(source):
+    return f"* made by longleaf.netlist from {source}\n"
+
+
+def mos(device):
+    """The subcircuit of a device, a kit instance for each finger."""
+    finger = decimal(device.finger_width / 1000)
+    lines = [f".subckt {device.name} d g s b"]
+    for index in range(device.fingers):
+        lines.append(f"XM{index} d g s b {device.model} W={finger} L={decimal(device.l)}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def ring(ring):
+    """A guard ring holds no device, only its one net."""
+    return f".subckt {ring.name} {ring.port}\n.ends\n"
+
+
+def pair(name, ports, shared):
+    """Two copies side by side, ports not in shared suffixed 0 and 1."""
+    order = [f"{port}{index}" for index in (0, 1) for port in ports if port not in shared]
+    order += [port for port in ports if port in shared]
+    lines = [f".subckt {name}_pair {' '.join(order)}"]
+    for index in (0, 1):
+        nets = [port if port in shared else f"{port}{index}" for port in ports]
+        lines.append(f"X{index} {' '.join(nets)} {name}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"

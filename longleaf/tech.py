@@ -1,0 +1,93 @@
+KIT = "sky130A"
+DBU = 0.001
+GRID = 5
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "boundary": (235, 4),
+}
+
+# lengths in nm, areas in nm2
+RULES = {
+    # thick-oxide diffusion and tap
+    "difftap.14": 290,      # width of diffusion of a 5 V device
+    "difftap.1": 150,       # width of tap
+    "difftap.15a": 300,     # spacing of 5 V diffusion
+    "difftap.3": 270,       # spacing of tap to tap
+    "difftap.15b": 370,     # spacing of n diffusion to p tap (also used for p diffusion to n tap)
+    "difftap.17": 330,      # n-well enclosure of 5 V p diffusion
+    "difftap.19": 330,      # n-well enclosure of 5 V n tap
+    "nwell.1": 840,         # width of n-well
+    "nwell.8": 2000,        # spacing of 5 V n-wells
+    # gate
+    "poly.1b": 500,         # length of a 5 V gate, also the model's least L
+    "model.wmin": 420,      # least finger width of the g5v0d10v5 models
+    "poly.2": 210,          # spacing of poly
+    "poly.7": 250,          # diffusion extension past the gate
+    "poly.8": 130,          # poly extension past diffusion
+    # implants
+    "nsd.1": 380,           # width of nsdm and psdm
+    "nsd.2": 380,           # spacing of nsdm and psdm
+    "nsd.5a": 125,          # implant enclosure of diffusion and tap
+    "hvi.1": 600,
+    "hvi.2a": 700,
+    "hvntm.1": 700,
+    "hvntm.2": 700,
+    "hvntm.3": 185,         # hvntm enclosure of 5 V n diffusion
+    # contacts
+    "licon.1": 170,
+    "licon.2": 170,
+    "licon.5a": 40,         # diffusion enclosure of contact
+    "licon.5c": 60,         # diffusion enclosure of contact in one direction
+    "licon.7": 120,         # tap enclosure of contact in one direction
+    "licon.8": 50,          # poly enclosure of contact
+    "licon.8a": 80,         # poly enclosure of contact in one direction
+    "licon.9": 235,         # poly contact to p diffusion (licon.14 gives 190 to n)
+    "licon.11": 55,         # diffusion contact to gate
+    "npc.5": 100,           # npc enclosure of poly contact
+    # local interconnect
+    "li.1": 170,
+    "li.3": 170,
+    "li.5": 80,             # li enclosure of contact in one direction
+    "li.6": 56100,          # area of li, nm2
+    "ct.1": 170,            # mcon
+    "ct.2": 190,
+    # metal 1
+    "met1.1": 140,
+    "met1.2": 140,
+    "met1.4": 30,           # met1 enclosure of mcon
+    "met1.5": 60,           # met1 enclosure of mcon in one direction
+    "met1.6": 83000,        # area of met1, nm2
+}
+
+
+def rule(name):
+    return RULES[name]
+
+
+def um(value):
+    """Micrometres to nanometres on the kit's grid; off-grid values are refused."""
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % GRID:
+        raise ValueError(f"{value} um is not on the {GRID} nm grid")
+    return nm
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise ValueError(f"unknown kit {kit!r}, only {KIT} is supported")

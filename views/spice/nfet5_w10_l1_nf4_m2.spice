@@ -1,0 +1,11 @@
+* made by longleaf.netlist from params/primitives.toml
+.subckt nfet5_w10_l1_nf4_m2 d g s b
+XM0 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=1
+XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=1
+XM2 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=1
+XM3 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=1
+XM4 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=1
+XM5 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=1
+XM6 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=1
+XM7 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=1
+.ends

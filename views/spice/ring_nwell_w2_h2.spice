@@ -1,0 +1,3 @@
+* made by longleaf.netlist from params/primitives.toml
+.subckt ring_nwell_w2_h2 b
+.ends
