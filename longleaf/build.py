@@ -1,5 +1,6 @@
 import argparse
 import pathlib
+import sys
 import tomllib
 
 from longleaf import draw, netlist, report
@@ -65,8 +66,11 @@ def main():
     parser.add_argument("--out", default="build")
     arguments = parser.parse_args()
     for path in arguments.params:
-        for name in build(path, arguments.out):
-            print(name)
+        try:
+            names = build(path, arguments.out)
+        except ValueError as error:
+            sys.exit(f"error: {error}")
+        print("\n".join(names))
 
 
 if __name__ == "__main__":

@@ -36,6 +36,8 @@ def nets(path):
     netlist.flatten()
     circuit = netlist.circuit_by_name(tops[0].name)
     found = []
+    if circuit is None:
+        return found
     for net in circuit.each_net():
         names = [text.string for text in extractor.shapes_of_net(net, labels, True).each()]
         taps = not extractor.shapes_of_net(net, regions["tap"], True).is_empty()

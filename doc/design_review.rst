@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan, and the test or run that covers it. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Later changes of the architecture are reviewed the same way and their rows are added here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The OTA and primitives limits held only stretch rows. signoff refuses the spec check of an analog configuration in which no binding row is measured by a bench, so both configurations would fail every run.
+     - high
+     - Binding rows were added to the locked limits. They are bank_span for the primitives, and supply_current (0.70 mA at most) and phase_margin_floor (45 degrees at least on the heaviest load) for the OTA.
+     - The spec check of signoff/primitives.toml in CI, which reports bank_span as an open row until the bank bench exists. The OTA's rows come with its configuration.
+   * - 2
+     - Neither OTA fault can fail the 4 MHz peaking row, because peaking follows the unity-gain frequency and AC shows no loss of stability. Halving the second-stage current moved peaking by 0.41 to 0.47 dB at ss_cold in the reviewers' model.
+     - high
+     - Each fault is predicted with the synthesis module before it is planted. The halved current keeps its peaking entry and becomes a listed miss if it is not caught. Both faults also get entries on phase_margin_floor, and the Miller cut gets one on im3.
+     - The fault entries second_stage_half, second_stage_half_margin, miller_tenth_im3 and miller_tenth_margin, which come with the OTA and the filter and are pending rows until then.
+   * - 3
+     - An opened MSB via cannot move the corner row at ss_cold, where the best code is about 6 and the MSB is off. At ff_hot the picker re-centres the end banks, so only a middle bank shows the fault.
+     - high
+     - The fault opens the MSB via of the third integrator's bank and names ff_hot.
+     - The fault entries msb_via_lvs and msb_via_corner, pending until the filter layout.
+   * - 4
+     - The loop benches carried 0.3 to 0.6 pF. Off bits hang from the OTA output, so integrators 3 and 4 carry 1.1 to 1.5 pF at ss_cold and code 0, where an OTA sized for 60 degrees on 0.6 pF falls to 38 to 50 degrees.
+     - medium
+     - The loop and cmfb benches carry the heaviest load from the synthesis values, and the second stage is sized for it at 0.65 mA for each OTA.
+     - The OTA rows phase_margin_floor and phase_margin at every corner, pending until the OTA benches.
+   * - 5
+     - The trim range ignored the kit's MIM edge term. For small stacked units the needed range is 0.66 to 1.70 of nominal, past the bank's top, so every bank sat at code 31 at ff_hot and a larger R3 missed corner_4m at the ff crossing.
+     - medium
+     - The synthesis module computes the C factors of the chosen unit from the kit's ca and dw and places the bank's middle so that every corner and crossing lies inside the span.
+     - The synthesis unit test against a hand calculation of one unit, the bank_span row and the crossing runs, which come with the bank and the synthesis module.
+   * - 6
+     - CI was budgeted at 45 minutes on 8 cores. A later machine may have two, where the work of one landing takes over 60 minutes.
+     - high
+     - The budget is 55 minutes on two cores. The short trim search bisects the code in one ngspice start for each corner.
+     - The stage times on two cores in the closing note of every change to CI.
+   * - 7
+     - xschem writes the absolute schematic path into every netlist, so a committed netlist differs between checkouts and the rebuilt check fails.
+     - medium
+     - make rewrites the sch_path line relative to the repository.
+     - The rebuilt check of views/spice in CI, which runs in a fresh clone. The primitives' netlists are written by longleaf.netlist and hold no path.
+   * - 8
+     - The NMOS input pair leaves 0.27 to 0.34 V across its tail at ss_cold and 3.0 V, not 0.4 V.
+     - medium
+     - The figure was corrected, and the pair is sized to keep the tail in saturation.
+     - The OTA benches at ss_cold and the crossings, which come with the OTA.
+   * - 9
+     - At a slow vdd ramp with every output at vss, OTAs 2 to 6 see an input common mode of 0 V and OTA 1 about 0.75 V, so every NMOS pair is off. The CMFB can only reduce the PMOS load current, the second stages stay off and the outputs stay at vss. Benches that start from a solved operating point pass every row.
+     - high
+     - Each OTA gets a start-up path that pulls its first-stage outputs down while the output common mode is low. A vdd ramp from zero state at every corner, without rshunt, becomes a binding row of the project's own configuration. Both are requirements of the OTA in doc/ota.rst.
+     - The pending row misses:startup_latch until the OTA and its ramp bench exist.
+   * - 10
+     - The vcm port was called high impedance, but off-bit plates tied to vcm couple the outputs' common mode into it. From a 50 kOhm source, about 12 pF of off bits at code 2 add a pole near 265 kHz to the common-mode loop and leave about 4 degrees of margin near 3.6 MHz.
+     - high
+     - Off-bit plates are tied to vss, so vcm carries no signal current and stays a gate input. The filter is tested with a common-mode step at code 0 through a 50 kOhm vcm source. Both are requirements of the filter in doc/lpf6.rst.
+     - The pending row misses:vcm_common_mode until the bank and the filter bench exist.

@@ -1,0 +1,90 @@
+import pytest
+
+from longleaf import build
+from longleaf.cells import mos, ring
+
+
+def test_least_gate_length_accepted():
+    assert mos.Mos("nfet", 0.42, 0.5).name == "nfet5_w0p42_l0p5_nf1_m1"
+    assert mos.Mos("pfet", 0.42, 0.5).name == "pfet5_w0p42_l0p5_nf1_m1"
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_gate_length_just_under_least_refused(kind):
+    with pytest.raises(ValueError, match="least 5 V gate length"):
+        mos.Mos(kind, 0.42, 0.495)
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_width_just_under_least_refused(kind):
+    with pytest.raises(ValueError, match="a finger"):
+        mos.Mos(kind, 0.415, 0.5)
+    with pytest.raises(ValueError, match="a finger"):
+        mos.Mos(kind, 0.835, 0.5, nf=2)
+    assert mos.Mos(kind, 0.84, 0.5, nf=2).finger_width == 420
+
+
+@pytest.mark.parametrize("field", ["nf", "m"])
+def test_zero_count_refused(field):
+    with pytest.raises(ValueError, match=f"{field} must be"):
+        mos.Mos("nfet", 4, 0.5, **{field: 0})
+
+
+def test_fraction_of_a_finger_refused():
+    with pytest.raises(ValueError, match="nf must be"):
+        mos.Mos("nfet", 4, 0.5, nf=2.0)
+
+
+def test_off_grid_refused():
+    with pytest.raises(ValueError, match="grid"):
+        mos.Mos("nfet", 0.4225, 0.5)
+    with pytest.raises(ValueError, match="split into 3 fingers"):
+        mos.Mos("nfet", 2, 0.5, nf=3)
+
+
+def test_unknown_device_refused():
+    with pytest.raises(ValueError, match="unknown device kind"):
+        mos.Mos("nfet18", 1, 0.5)
+
+
+def test_unknown_ring_type_refused():
+    with pytest.raises(ValueError, match="unknown ring type"):
+        ring.Ring("ntap", 2, 2)
+
+
+def test_ring_box_too_small_refused():
+    with pytest.raises(ValueError, match="at least 2.0 um"):
+        ring.Ring("nwell", 1.995, 2)
+    assert ring.Ring("nwell", 2, 2).name == "ring_nwell_w2_h2"
+
+
+def test_unknown_kit_refused():
+    with pytest.raises(ValueError, match="unknown kit 'nokit'"):
+        mos.Mos("nfet", 4, 0.5, kit="nokit")
+    with pytest.raises(ValueError, match="unknown kit 'nokit'"):
+        ring.Ring("ptap", 2, 2, kit="nokit")
+
+
+BAD = {
+    "short_gate": '[[mos]]\nkind = "nfet"\nw = 1\nl = 0.495\n',
+    "narrow": '[[mos]]\nkind = "pfet"\nw = 0.415\nl = 0.5\n',
+    "no_fingers": '[[mos]]\nkind = "nfet"\nw = 1\nl = 0.5\nnf = 0\n',
+    "no_copies": '[[mos]]\nkind = "nfet"\nw = 1\nl = 0.5\nm = 0\n',
+    "ring_type": '[[ring]]\nkind = "ntap"\nwidth = 2\nheight = 2\n',
+    "kit": '[[mos]]\nkind = "nfet"\nw = 1\nl = 0.5\nkit = "nokit"\n',
+    "unknown_key": '[[mos]]\nkind = "nfet"\nw = 1\nl = 0.5\nfingers = 2\n',
+    "unknown_section": '[[capacitor]]\nsize = 2\n',
+    "garbled": '[[mos]\nkind = nfet\n',
+    "twice": '[[mos]]\nkind = "nfet"\nw = 1\nl = 0.5\n[[mos]]\nkind = "nfet"\nw = 1\nl = 0.5\n',
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_parameter_file_writes_nothing(tmp_path, case):
+    good = '[[mos]]\nkind = "nfet"\nw = 1\nl = 0.5\n'
+    params = tmp_path / "params.toml"
+    params.write_text(good + BAD[case])
+    out = tmp_path / "out"
+    with pytest.raises(ValueError):
+        build.build(params, out)
+    assert not out.exists()

@@ -1,0 +1,51 @@
+# longleaf-analog
+
+longleaf is a Python library that draws SKY130 thick-oxide (g5v0d10v5) analog layout with klayout.db. Each cell is made from a parameter set and yields a GDS, a SPICE subcircuit written apart from the layout, and a size report in um2. The same parameters always give the same bytes. The library is being proved on lpf6, a fully differential 6th-order Butterworth active-RC low-pass filter with 3 MHz and 4 MHz modes and a 5-bit capacitor trim, and on ota, the two-stage Miller OTA with common-mode feedback that the filter is built from.
+
+## Cells
+
+The cells are drawn from the kit's periphery rules, because the kit's KLayout PCells do not load. Every cell carries its own taps, labels its ports on met1 in its top cell, and has a boundary on layer 235/4 that equals its bounding box. Implants, hvi and the pfet's n-well reach the boundary on the sides, so two copies abut at the cell's own pitch and merge into one body net.
+
+| Generator | Cell name | Parameters | Ports |
+|---|---|---|---|
+| `longleaf.cells.mos` | `nfet5_w4_l0p5_nf2_m1`, `pfet5_...` | kind (nfet or pfet), total W and L in um, fingers nf, multiplier m | d, g, s, b |
+| `longleaf.cells.ring` | `ring_ptap_w2_h2`, `ring_nwell_...` | kind (ptap or nwell), width and height of the clear box inside in um | b |
+
+A transistor is one row of nf times m fingers of W/nf each, sources and drains alternating from a source at the left. The gates are joined by a poly bar above the diffusion, contacted over every source column, with the g pad over the first one. The drains rise to a met1 bus beside the g pad, the sources fall to a met1 bus under the diffusion, and a body tap strip with its met1 runs along the bottom edge. The least W is 0.42 um a finger and the least L is 0.5 um, the limits of the kit's models. The subcircuit holds one kit instance for each finger and never uses m=.
+
+A guard ring leaves its box clear of every layer. The p-tap ring is a tap ring in psdm. The n-well ring is an n-tap ring in an n-well ring, and its box must be at least 2 um on each side, the spacing of 5 V wells across the hole. Both lie in hvi.
+
+## Set-up
+
+The tools `signoff`, Magic, Netgen, KLayout and ngspice must be on PATH with the sky130A PDK in `$PDK_ROOT`. Two commands set up everything on a fresh machine.
+
+| Command | Result |
+|---|---|
+| `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports |
+| `make test` | the unit tests |
+
+`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `bash .ci/run` is the whole CI run.
+
+## Sign-off
+
+The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives.toml` whole on what `make` has just built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. The limits files in signoff/ are copies of the locked specification and are never edited here.
+
+| Check | What holds it |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules, alone and abutted | signoff drc |
+| LVS of the transistors, Magic extraction against netlist.py with Netgen | signoff lvs |
+| parasitic extraction | signoff pex |
+| committed views equal the built ones | signoff rebuilt |
+| each guard ring is one net on its taps, labelled b | `make check-rings`, in place of signoff lvs, which refuses an analog schematic that holds no device |
+| same bytes from the same parameters, size report against the bounding box, bad parameters refused | `make test` |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| longleaf/ | the library |
+| params/ | parameter sets of the built cells |
+| signoff/ | sign-off configurations, the locked limits copies and the pending list |
+| views/ | committed netlists and size reports, made by `make views` |
+| doc/ | reference manual and the design review |
+| tests/ | unit tests, tests/cases/ for the project's own inputs and tests/fixtures/ for files from elsewhere |
