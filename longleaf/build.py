@@ -4,9 +4,13 @@ import sys
 import tomllib
 
 from longleaf import draw, netlist, report
-from longleaf.cells import common, mos, ring
+from longleaf.cells import common, mos, resarray, ring
 
-GENERATORS = {"mos": (mos.Mos, mos.draw, mos.PORTS), "ring": (ring.Ring, ring.draw, ("b",))}
+GENERATORS = {
+    "mos": (mos.Mos, mos.draw, mos.PORTS, netlist.mos),
+    "ring": (ring.Ring, ring.draw, ("b",), netlist.ring),
+    "resarray": (resarray.ResArray, resarray.draw, resarray.PORTS, netlist.resarray),
+}
 SHARED = ("b",)
 
 
@@ -30,10 +34,6 @@ def read(path):
     return cells
 
 
-def spice(section, item):
-    return netlist.mos(item) if section == "mos" else netlist.ring(item)
-
-
 def build(path, out):
     out = pathlib.Path(out)
     cells = read(path)
@@ -41,14 +41,14 @@ def build(path, out):
         (out / folder).mkdir(parents=True, exist_ok=True)
     names = []
     for section, item in cells:
-        _, generator, ports = GENERATORS[section]
+        _, generator, ports, spice = GENERATORS[section]
         layout = draw.new_layout()
         cell = generator(layout, item)
-        _write(out, cell, netlist.header(path) + spice(section, item), path)
+        _write(out, cell, netlist.header(path) + spice(item), path)
         layout = draw.new_layout()
         cell = generator(layout, item)
         doubled = common.pair(layout, cell, common.ports(cell), SHARED)
-        text = netlist.header(path) + spice(section, item) + netlist.pair(item.name, ports, SHARED)
+        text = netlist.header(path) + spice(item) + netlist.pair(item.name, ports, SHARED)
         _write(out, doubled, text, path)
         names += [cell.name, doubled.name]
     return names

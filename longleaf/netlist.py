@@ -15,6 +15,19 @@ def mos(device):
     return "\n".join(lines) + "\n"
 
 
+def resarray(array):
+    """A string of segments from p to n, with dummies shorted to the body."""
+    length = decimal(array.l)
+    nodes = ["p"] + [f"j{index}" for index in range(1, array.segments)] + ["n"]
+    lines = [f".subckt {array.name} p n b"]
+    for index in range(array.segments):
+        lines.append(f"XR{index} {nodes[index]} {nodes[index + 1]} b {array.model} L={length}")
+    for index in range(2 * array.dummies):
+        lines.append(f"XD{index} b b b {array.model} L={length}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def ring(ring):
     """A guard ring holds no device, only its one net."""
     return f".subckt {ring.name} {ring.port}\n.ends\n"

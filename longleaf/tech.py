@@ -15,6 +15,8 @@ LAYERS = {
     "hvntm": (125, 20),
     "li": (67, 20),
     "li_label": (67, 5),
+    "poly_res": (66, 13),
+    "urpm": (79, 20),
     "mcon": (67, 44),
     "met1": (68, 20),
     "met1_label": (68, 5),
@@ -60,6 +62,17 @@ RULES = {
     "licon.9": 235,         # poly contact to p diffusion (licon.14 gives 190 to n)
     "licon.11": 55,         # diffusion contact to gate
     "npc.5": 100,           # npc enclosure of poly contact
+    # res_xhigh_po, head and contact as the kit's device generator draws them
+    "rpo.lmin": 500,        # least body length of the models
+    "rpo.head": 2080,       # poly head past the body
+    "rpo.space": 480,       # poly spacing of segments, leaves npc.2 between their npc
+    "licon.1b": 190,        # width of the resistor contact slot
+    "licon.1c": 2000,       # length of the resistor contact slot
+    "rpo.npc": 95,          # npc enclosure of the resistor poly
+    "rpo.psdm": 110,        # psdm enclosure of the resistor poly
+    "urpm.side": 290,       # urpm enclosure of the resistor poly across its width, keeps urpm.1a for one 0.69 um segment
+    "urpm.end": 200,        # urpm enclosure of the heads
+    "poly.9": 480,          # resistor poly to diffusion or tap
     # local interconnect
     "li.1": 170,
     "li.3": 170,

@@ -88,3 +88,28 @@ def test_bad_parameter_file_writes_nothing(tmp_path, case):
     with pytest.raises(ValueError):
         build.build(params, out)
     assert not out.exists()
+
+
+def test_resistor_array_limits():
+    from longleaf.cells import resarray
+
+    assert resarray.ResArray(0.35, 0.5, 1).name == "resx_w0p35_l0p5_n1_d1"
+    with pytest.raises(ValueError, match="least body length"):
+        resarray.ResArray(0.35, 0.495, 1)
+    with pytest.raises(ValueError, match="no res_xhigh_po width"):
+        resarray.ResArray(0.345, 2, 1)
+    with pytest.raises(ValueError, match="segments must be"):
+        resarray.ResArray(0.35, 2, 0)
+    with pytest.raises(ValueError, match="dummies must be"):
+        resarray.ResArray(0.35, 2, 2, dummies=-1)
+    with pytest.raises(ValueError, match="unknown kit 'nokit'"):
+        resarray.ResArray(0.35, 2, 2, kit="nokit")
+
+
+def test_resistor_string_ends():
+    from longleaf.cells import resarray
+
+    assert resarray.joints(4) == ["top", "bottom", "top"]
+    assert resarray.free_end(1) == "top"
+    assert resarray.free_end(2) == "bottom"
+    assert resarray.free_end(3) == "top"
