@@ -4,12 +4,13 @@ import sys
 import tomllib
 
 from longleaf import draw, netlist, report
-from longleaf.cells import common, mos, resarray, ring
+from longleaf.cells import common, mos, onehot, resarray, ring
 
 GENERATORS = {
-    "mos": (mos.Mos, mos.draw, mos.PORTS, netlist.mos),
-    "ring": (ring.Ring, ring.draw, ("b",), netlist.ring),
-    "resarray": (resarray.ResArray, resarray.draw, resarray.PORTS, netlist.resarray),
+    "mos": (mos.Mos, mos.draw, netlist.mos),
+    "ring": (ring.Ring, ring.draw, netlist.ring),
+    "resarray": (resarray.ResArray, resarray.draw, netlist.resarray),
+    "onehot": (onehot.OneHot, onehot.draw, netlist.onehot),
 }
 SHARED = ("b",)
 
@@ -41,14 +42,14 @@ def build(path, out):
         (out / folder).mkdir(parents=True, exist_ok=True)
     names = []
     for section, item in cells:
-        _, generator, ports, spice = GENERATORS[section]
+        _, generator, spice = GENERATORS[section]
         layout = draw.new_layout()
         cell = generator(layout, item)
         _write(out, cell, netlist.header(path) + spice(item), path)
         layout = draw.new_layout()
         cell = generator(layout, item)
         doubled = common.pair(layout, cell, common.ports(cell), SHARED)
-        text = netlist.header(path) + spice(item) + netlist.pair(item.name, ports, SHARED)
+        text = netlist.header(path) + spice(item) + netlist.pair(item.name, item.ports, SHARED)
         _write(out, doubled, text, path)
         names += [cell.name, doubled.name]
     return names

@@ -15,15 +15,30 @@ def mos(device):
     return "\n".join(lines) + "\n"
 
 
+def _string(array, nodes):
+    length = decimal(array.l)
+    lines = [f"XR{index} {nodes[index]} {nodes[index + 1]} b {array.model} L={length}" for index in range(array.segments)]
+    lines += [f"XD{index} b b b {array.model} L={length}" for index in range(2 * array.dummies)]
+    return lines
+
+
 def resarray(array):
     """A string of segments from p to n, with dummies shorted to the body."""
-    length = decimal(array.l)
     nodes = ["p"] + [f"j{index}" for index in range(1, array.segments)] + ["n"]
-    lines = [f".subckt {array.name} p n b"]
-    for index in range(array.segments):
-        lines.append(f"XR{index} {nodes[index]} {nodes[index + 1]} b {array.model} L={length}")
-    for index in range(2 * array.dummies):
-        lines.append(f"XD{index} b b b {array.model} L={length}")
+    lines = [f".subckt {array.name} p n b", *_string(array, nodes), ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def onehot(resistor):
+    """The string from a, and a switch from each used tap to v."""
+    string = resistor.string
+    switch = resistor.switch
+    nodes = ["a"] + [f"j{index}" for index in range(1, string.segments + 1)]
+    finger = decimal(switch.finger_width / 1000)
+    lines = [f".subckt {resistor.name} {' '.join(resistor.ports)}", *_string(string, nodes)]
+    for tap in sorted(resistor.taps):
+        for index in range(switch.fingers):
+            lines.append(f"XS{tap}_{index} j{tap} g{tap} v b {switch.model} W={finger} L={decimal(switch.l)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

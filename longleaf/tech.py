@@ -21,6 +21,10 @@ LAYERS = {
     "met1": (68, 20),
     "met1_label": (68, 5),
     "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
     "boundary": (235, 4),
 }
 
@@ -86,6 +90,13 @@ RULES = {
     "met1.4": 30,           # met1 enclosure of mcon
     "met1.5": 60,           # met1 enclosure of mcon in one direction
     "met1.6": 83000,        # area of met1, nm2
+    # via1 and metal 2
+    "via.1a": 150,
+    "via.2": 170,
+    "via.5a": 85,           # met1 enclosure of via1 on two adjacent sides, taken on all four
+    "met2.1": 140,
+    "met2.2": 140,
+    "met2.5": 85,           # met2 enclosure of via1 on two adjacent sides, taken on all four
 }
 
 

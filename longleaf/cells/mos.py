@@ -47,6 +47,10 @@ class Mos:
         return MODELS[self.kind]
 
     @property
+    def ports(self):
+        return PORTS
+
+    @property
     def finger_width(self):
         return um(self.w) // self.nf
 

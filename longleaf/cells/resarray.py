@@ -36,6 +36,10 @@ class ResArray:
         return f"resx_w{number(self.w)}_l{number(self.l)}_n{self.segments}_d{self.dummies}"
 
     @property
+    def ports(self):
+        return PORTS
+
+    @property
     def model(self):
         return f"sky130_fd_pr__res_xhigh_po_{number(self.w)}"
 
@@ -50,7 +54,23 @@ def free_end(count):
     return "top" if count == 1 or joints(count)[-1] == "bottom" else "bottom"
 
 
-def sketch(array):
+def head_of(array, tap):
+    """Segment index and side of the head at a node: 0 is the p end, tap k follows k segments."""
+    if tap == 0:
+        return array.dummies, "bottom"
+    if tap == array.segments:
+        return array.dummies + tap - 1, free_end(array.segments)
+    return array.dummies + tap - 1, joints(array.segments)[tap - 1]
+
+
+def sketch(array, ends=None):
+    """The array with a met1 contact on the head of each node in ends, labelled where a name is given.
+
+    ends maps a node (see head_of) to its label or None, by default p and n at the two ends.
+    Returns the shapes, their box and the met1 box of each contact.
+    """
+    if ends is None:
+        ends = {0: "p", array.segments: "n"}
     shapes = Sketch()
     width = um(array.w)
     length = um(array.l)
@@ -88,9 +108,14 @@ def sketch(array):
     for left, side in zip(active, joints(array.segments)):
         bottom, top = li_heads[side]
         shapes.rect("li", left + width, bottom, left + 2 * width + gap, top)
-    for text, left, side in (("p", active[0], "bottom"), ("n", active[-1], free_end(array.segments))):
+    pads = {}
+    for tap, text in ends.items():
+        if not 0 <= tap <= array.segments:
+            raise ValueError(f"node {tap} is not on a string of {array.segments} segments")
+        index, side = head_of(array, tap)
         bottom, top = heads[side]
-        _contact(shapes, text, left, left + width, bottom + rule("li.5"), top - rule("li.5"))
+        left = lefts[index]
+        pads[tap] = _contact(shapes, text, left, left + width, bottom + rule("li.5"), top - rule("li.5"))
 
     # guard ring, dummies tied to it
     guard = ring.Ring("ptap", (inside[2] - inside[0]) / 1000, (inside[3] - inside[1]) / 1000)
@@ -105,7 +130,7 @@ def sketch(array):
             for bottom, top in li_heads.values():
                 shapes.rect("li", min(left, reach), bottom, max(left + width, reach), top)
     left, bottom, right, top = box
-    return shapes, (left + inside[0], bottom + inside[1], right + inside[0], top + inside[1])
+    return shapes, (left + inside[0], bottom + inside[1], right + inside[0], top + inside[1]), pads
 
 
 def _contact(shapes, text, left, right, bottom, top):
@@ -117,9 +142,11 @@ def _contact(shapes, text, left, right, bottom, top):
             shapes.rect("mcon", x, y, x + size, y + size)
     box = (xs[0] - rule("met1.4"), ys[0] - rule("met1.5"), xs[-1] + size + rule("met1.4"), ys[-1] + size + rule("met1.5"))
     shapes.rect("met1", *box)
-    shapes.port(text, *box)
+    if text:
+        shapes.port(text, *box)
+    return box
 
 
 def draw(layout, array):
-    shapes, box = sketch(array)
+    shapes, box, _ = sketch(array)
     return shapes.cell(layout, array.name, box)

@@ -30,6 +30,10 @@ class Ring:
                                  f"not {field} = {getattr(self, field)} um")
 
     @property
+    def ports(self):
+        return (self.port,)
+
+    @property
     def name(self):
         return f"ring_{self.kind}_w{number(self.width)}_h{number(self.height)}"
 
