@@ -4,13 +4,14 @@ import sys
 import tomllib
 
 from longleaf import draw, netlist, report
-from longleaf.cells import common, mos, onehot, resarray, ring
+from longleaf.cells import capbank, common, mos, onehot, resarray, ring
 
 GENERATORS = {
     "mos": (mos.Mos, mos.draw, netlist.mos),
     "ring": (ring.Ring, ring.draw, netlist.ring),
     "resarray": (resarray.ResArray, resarray.draw, netlist.resarray),
     "onehot": (onehot.OneHot, onehot.draw, netlist.onehot),
+    "mim": (capbank.MimUnit, capbank.draw, netlist.mim),
 }
 SHARED = ("b",)
 

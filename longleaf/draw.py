@@ -3,6 +3,9 @@ import klayout.db as db
 from longleaf import tech
 
 
+METALS = ("met1", "met2", "met4")
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = tech.DBU
@@ -37,12 +40,14 @@ def cuts(cell, name, left, bottom, right, top, size, space):
             rect(cell, name, x, y, x + size, y + size)
 
 
-def port(cell, text, left, bottom, right, top):
-    """A met1 port: the pin shape and its label at the centre."""
-    rect(cell, "met1_pin", left, bottom, right, top)
+def port(cell, text, left, bottom, right, top, metal="met1"):
+    """A port: the pin shape on its metal and the label at the centre."""
+    if metal not in METALS:
+        raise ValueError(f"no port layers for {metal}")
+    rect(cell, f"{metal}_pin", left, bottom, right, top)
     x = (left + right) // 2
     y = (bottom + top) // 2
-    cell.shapes(layer(cell.layout(), "met1_label")).insert(db.Text(text, x, y))
+    cell.shapes(layer(cell.layout(), f"{metal}_label")).insert(db.Text(text, x, y))
 
 
 def boundary(cell, width, height):

@@ -43,6 +43,10 @@ def onehot(resistor):
     return "\n".join(lines) + "\n"
 
 
+def mim(cell):
+    return f".subckt {cell.name} top bottom\nXC0 top bottom {cell.model} W={decimal(cell.size)} L={decimal(cell.size)}\n.ends\n"
+
+
 def ring(ring):
     """A guard ring holds no device, only its one net."""
     return f".subckt {ring.name} {ring.port}\n.ends\n"

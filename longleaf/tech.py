@@ -25,6 +25,12 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "capm": (89, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "boundary": (235, 4),
 }
 
@@ -97,6 +103,19 @@ RULES = {
     "met2.1": 140,
     "met2.2": 140,
     "met2.5": 85,           # met2 enclosure of via1 on two adjacent sides, taken on all four
+    # cap_mim_m3_1, the plate contact as the kit's device generator draws it
+    "capm.1": 1000,         # least side of a unit
+    "capm.2b": 1200,        # spacing of bottom plates
+    "capm.3": 140,          # met3 enclosure of capm
+    "mim.plate": 200,       # met3 enclosure of capm as drawn
+    "mim.via": 400,         # capm edge to the first via3 on it
+    "mim.top": 195,         # capm edge to the top plate's met4
+    "mim.strip": 1160,      # capm edge to the met4 strip on the bottom plate
+    "mim.strip_width": 480,
+    "via3.1": 200,
+    "via3.2": 200,
+    "m4.3": 65,             # met4 enclosure of via3
+    "via3.4": 60,           # met3 enclosure of via3
 }
 
 

@@ -30,8 +30,8 @@ class Sketch:
             for y in draw.spread(bottom, top, size, space):
                 self.rect(name, x, y, x + size, y + size)
 
-    def port(self, text, left, bottom, right, top):
-        self.ports.append((text, left, bottom, right, top))
+    def port(self, text, left, bottom, right, top, metal="met1"):
+        self.ports.append((text, left, bottom, right, top, metal))
 
     def cell(self, layout, name, box):
         """Draw into a new cell whose boundary is box (left, bottom, right, top)."""
@@ -42,8 +42,8 @@ class Sketch:
             if x0 < left or y0 < bottom or x1 > right or y1 > top:
                 raise ValueError(f"{name}: {layer} {edges} lies outside the boundary {box}")
             draw.rect(cell, layer, x0 - left, y0 - bottom, x1 - left, y1 - bottom)
-        for text, x0, y0, x1, y1 in self.ports:
-            draw.port(cell, text, x0 - left, y0 - bottom, x1 - left, y1 - bottom)
+        for text, x0, y0, x1, y1, metal in self.ports:
+            draw.port(cell, text, x0 - left, y0 - bottom, x1 - left, y1 - bottom, metal)
         draw.boundary(cell, right - left, top - bottom)
         return cell
 
@@ -64,23 +64,24 @@ def pair(layout, cell, ports, shared):
     top = layout.create_cell(f"{cell.name}_pair")
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, 0)))
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(width, 0)))
-    for text, box in ports:
+    for text, box, metal in ports:
         for index, offset in enumerate((0, width)):
             name = text if text in shared else f"{text}{index}"
-            draw.port(top, name, box.left + offset, box.bottom, box.right + offset, box.top)
+            draw.port(top, name, box.left + offset, box.bottom, box.right + offset, box.top, metal)
     draw.boundary(top, 2 * width, height)
     return top
 
 
 def ports(cell):
-    """The met1 ports of a drawn cell: (name, pin box) in drawing order."""
+    """The ports of a drawn cell: (name, pin box, metal) in drawing order."""
     layout = cell.layout()
-    pin_layer = layout.layer(*tech.LAYERS["met1_pin"])
-    label_layer = layout.layer(*tech.LAYERS["met1_label"])
-    boxes = [shape.box for shape in cell.shapes(pin_layer).each()]
     found = []
-    for shape in cell.shapes(label_layer).each():
-        point = db.Point(shape.text.x, shape.text.y)
-        box = next(box for box in boxes if box.contains(point))
-        found.append((shape.text.string, box))
+    for metal in draw.METALS:
+        pin_layer = layout.layer(*tech.LAYERS[f"{metal}_pin"])
+        label_layer = layout.layer(*tech.LAYERS[f"{metal}_label"])
+        boxes = [shape.box for shape in cell.shapes(pin_layer).each()]
+        for shape in cell.shapes(label_layer).each():
+            point = db.Point(shape.text.x, shape.text.y)
+            box = next(box for box in boxes if box.contains(point))
+            found.append((shape.text.string, box, metal))
     return found

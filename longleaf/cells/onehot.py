@@ -67,7 +67,7 @@ def sketch(onehot):
     shapes, box, pads = resarray.sketch(onehot.string, {0: "a"} | {tap: None for tap in taps})
     left, bottom, right, top = box
     switch, (_, switch_bottom, width, switch_top) = mos.sketch(onehot.switch)
-    ports = {text: edges for text, *edges in switch.ports}
+    ports = {text: edges for text, *edges, _ in switch.ports}
     strap = rule("ct.1") // 2 + rule("met1.4")
     drain_x = ports["d"][0] + strap
     drain_y = (ports["d"][1] + ports["d"][3]) // 2

@@ -122,8 +122,8 @@ def sketch(array, ends=None):
     around, box = ring.sketch(guard)
     for layer, x0, y0, x1, y1 in around.rects:
         shapes.rect(layer, x0 + inside[0], y0 + inside[1], x1 + inside[0], y1 + inside[1])
-    for text, x0, y0, x1, y1 in around.ports:
-        shapes.port(text, x0 + inside[0], y0 + inside[1], x1 + inside[0], y1 + inside[1])
+    for text, x0, y0, x1, y1, metal in around.ports:
+        shapes.port(text, x0 + inside[0], y0 + inside[1], x1 + inside[0], y1 + inside[1], metal)
     ring_li = ring.TAP_WIDTH + rule("nsd.5a") - rule("licon.5c")
     for index in range(array.dummies):
         for left, reach in ((lefts[index], inside[0] - ring_li), (lefts[-1 - index], inside[2] + ring_li)):

@@ -1,0 +1,8 @@
+* made by longleaf.netlist from params/primitives.toml
+.subckt mim_s1p55 top bottom
+XC0 top bottom sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55
+.ends
+.subckt mim_s1p55_pair top0 bottom0 top1 bottom1
+X0 top0 bottom0 mim_s1p55
+X1 top1 bottom1 mim_s1p55
+.ends

@@ -11,6 +11,7 @@ The cells are drawn from the kit's periphery rules, because the kit's KLayout PC
 | `longleaf.cells.mos` | `nfet5_w4_l0p5_nf2_m1`, `pfet5_...` | kind (nfet or pfet), total W and L in um, fingers nf, multiplier m | d, g, s, b |
 | `longleaf.cells.ring` | `ring_ptap_w2_h2`, `ring_nwell_...` | kind (ptap or nwell), width and height of the clear box inside in um | b |
 | `longleaf.cells.resarray` | `resx_w0p35_l4_n4_d1` | segment width w (a res_xhigh_po width) and body length l in um, segments, dummies at each end | p, n, b |
+| `longleaf.cells.capbank` | `mim_s1p55` | side of a square cap_mim_m3_1 unit in um | top, bottom (met4) |
 | `longleaf.cells.onehot` | `onehot_w0p35_l3p5_n4_t3_4_s4_nf2` | segment w and l, segments, the taps used (one for each mode), switch width and fingers | a, v, g3, g4 (one gate for each tap), b |
 
 A transistor is one row of nf times m fingers of W/nf each, sources and drains alternating from a source at the left. The gates are joined by a poly bar above the diffusion, contacted over every source column, with the g pad over the first one. The drains rise to a met1 bus beside the g pad, the sources fall to a met1 bus under the diffusion, and a body tap strip with its met1 runs along the bottom edge. The least W is 0.42 um a finger and the least L is 0.5 um, the limits of the kit's models. The subcircuit holds one kit instance for each finger and never uses m=.
@@ -18,6 +19,8 @@ A transistor is one row of nf times m fingers of W/nf each, sources and drains a
 A guard ring leaves its box clear of every layer. The p-tap ring is a tap ring in psdm. The n-well ring is an n-tap ring in an n-well ring, and its box must be at least 2 um on each side, the spacing of 5 V wells across the hole. Both lie in hvi.
 
 A resistor array is a row of equal res_xhigh_po segments joined in series from p to n, head to head, with dummy segments at both ends shorted to the body. Heads and contact slots are drawn as the kit's device generator draws them. A p-tap ring at 0.48 um from the poly (poly.9) carries the body port b, and the dummies are tied to it.
+
+A MIM unit is one square cap_mim_m3_1 with its top plate on met4 over the capm and its bottom plate brought up through via3 to a met4 strip beside it, both drawn as the kit's device generator draws them. The unit keeps half the 1.2 um bottom-plate spacing (capm.2b) to its boundary. It is the unit from which the 5-bit bank will be drawn, and `longleaf.cells.capbank.mim_farads` gives its capacitance from the kit's area term and edge growth at the typical, high and low cap corners.
 
 The one-hot resistor follows Fig. 2(b) of "A multi-standard active-RC filter with accurate tuning system". The string runs from a, and tap k, the node after k segments, has an nfet switch to v, the OTA's virtual ground in the filter. Exactly one gate is high, so the resistance is k segments plus one switch, and the unused tail hangs on v. The switches sit in a row under the string, and each tap reaches its switch's drain through met2.
 
