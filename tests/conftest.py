@@ -1,4 +1,7 @@
+import os
 import pathlib
+import shutil
+import subprocess
 
 import pytest
 
@@ -13,3 +16,15 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     names = build.build(PRIMITIVES, out)
     return out, names
+
+
+def ngspice(folder, name, body, section="tt"):
+    """Run a deck on the kit's combined library in batch mode and return what it printed."""
+    program = shutil.which("ngspice")
+    assert program, "ngspice is not on PATH"
+    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    assert library.is_file(), f"missing {library}"
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{name}\n.lib {library} {section}\n{body}.end\n")
+    result = subprocess.run([program, "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=300)
+    return result.stdout + result.stderr

@@ -1,11 +1,8 @@
-import os
-import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
+from conftest import ngspice
 from longleaf import netlist
 from longleaf.cells import capbank
 
@@ -15,14 +12,7 @@ SECTIONS = {"typical": "tt", "high": "hh", "low": "ll"}
 
 
 def simulated(tmp_path, section):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    assert library.is_file(), f"missing {library}"
-    deck = tmp_path / f"mim_{section}.sp"
-    deck.write_text(f"""unit capacitor
-.lib {library} {section}
-{netlist.mim(UNIT)}
+    output = ngspice(tmp_path, f"mim_{section}", f"""{netlist.mim(UNIT)}
 X1 top 0 {UNIT.name}
 Vdrive top 0 dc 0 ac 1
 .control
@@ -30,11 +20,9 @@ ac lin 1 1e5 1e5
 let farads = -imag(i(vdrive)) / (2 * pi * 1e5)
 print farads
 .endc
-.end
-""")
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
-    found = re.findall(r"^farads = ([-+0-9.eE]+)$", result.stdout, re.M)
-    assert len(found) == 1, result.stdout[-2000:] + result.stderr[-2000:]
+""", section)
+    found = re.findall(r"^farads = ([-+0-9.eE]+)$", output, re.M)
+    assert len(found) == 1, output[-3000:]
     return float(found[0])
 
 

@@ -1,11 +1,8 @@
-import os
-import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
+from conftest import ngspice
 from longleaf import netlist
 from longleaf.cells import onehot
 
@@ -31,14 +28,7 @@ def hand(tap):
 
 
 def simulated(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    assert library.is_file(), f"missing {library}"
-    deck = tmp_path / "onehot.sp"
-    deck.write_text(f"""one-hot resistor settings
-.lib {library} tt
-{netlist.onehot(RESISTOR)}
+    output = ngspice(tmp_path, "onehot", f"""{netlist.onehot(RESISTOR)}
 X1 a v g3 g4 0 {RESISTOR.name}
 Va a 0 {VCM + STEP}
 Vv v 0 {VCM}
@@ -54,11 +44,9 @@ op
 let ohms4 = {STEP}/abs(i(va))
 print ohms4
 .endc
-.end
 """)
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
-    found = dict(re.findall(r"^(ohms\d) = ([-+0-9.eE]+)$", result.stdout, re.M))
-    assert set(found) == {"ohms3", "ohms4"}, result.stdout[-2000:] + result.stderr[-2000:]
+    found = dict(re.findall(r"^(ohms\d) = ([-+0-9.eE]+)$", output, re.M))
+    assert set(found) == {"ohms3", "ohms4"}, output[-3000:]
     return {3: float(found["ohms3"]), 4: float(found["ohms4"])}
 
 

@@ -5,6 +5,13 @@ import klayout.db as db
 from longleaf import draw, tech
 
 
+def whole(owner, field, least):
+    """Refuse a count that is not a whole number of at least least."""
+    value = getattr(owner, field)
+    if not isinstance(value, int) or isinstance(value, bool) or value < least:
+        raise ValueError(f"{field} must be a whole number of at least {least}, not {value!r}")
+
+
 def decimal(value):
     """A size in um as SPICE and TOML read it: 4 -> 4, 0.50 -> 0.5."""
     return f"{value:.3f}".rstrip("0").rstrip(".")

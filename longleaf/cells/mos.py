@@ -2,7 +2,7 @@ import dataclasses
 
 from longleaf import tech
 from longleaf.draw import spread
-from longleaf.cells.common import Sketch, number
+from longleaf.cells.common import Sketch, number, whole
 from longleaf.tech import rule, um
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
@@ -27,10 +27,8 @@ class Mos:
         tech.check_kit(self.kit)
         if self.kind not in MODELS:
             raise ValueError(f"unknown device kind {self.kind!r}, expected one of {sorted(MODELS)}")
-        for field in ("nf", "m"):
-            value = getattr(self, field)
-            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                raise ValueError(f"{field} must be a whole number of at least 1, not {value!r}")
+        whole(self, "nf", 1)
+        whole(self, "m", 1)
         if um(self.l) < rule("poly.1b"):
             raise ValueError(f"L = {self.l} um is under the least 5 V gate length of {rule('poly.1b') / 1000} um")
         if um(self.w) < self.nf * rule("model.wmin"):

@@ -2,7 +2,7 @@ import dataclasses
 
 from longleaf import tech
 from longleaf.cells import ring
-from longleaf.cells.common import Sketch, number
+from longleaf.cells.common import Sketch, number, whole
 from longleaf.draw import spread
 from longleaf.tech import rule, um
 
@@ -26,10 +26,8 @@ class ResArray:
                              f"{', '.join(str(width / 1000) for width in WIDTHS)}")
         if um(self.l) < rule("rpo.lmin"):
             raise ValueError(f"l = {self.l} um is under the least body length of {rule('rpo.lmin') / 1000} um")
-        for field, least in (("segments", 1), ("dummies", 0)):
-            value = getattr(self, field)
-            if not isinstance(value, int) or isinstance(value, bool) or value < least:
-                raise ValueError(f"{field} must be a whole number of at least {least}, not {value!r}")
+        whole(self, "segments", 1)
+        whole(self, "dummies", 0)
 
     @property
     def name(self):
