@@ -47,8 +47,6 @@ def build(path, out):
         layout = draw.new_layout()
         cell = generator(layout, item)
         _write(out, cell, netlist.header(path) + spice(item), path)
-        layout = draw.new_layout()
-        cell = generator(layout, item)
         doubled = common.pair(layout, cell, common.ports(cell), SHARED)
         text = netlist.header(path) + spice(item) + netlist.pair(item.name, item.ports, SHARED)
         _write(out, doubled, text, path)

@@ -5,13 +5,14 @@ def header(source):
     return f"* made by longleaf.netlist from {source}\n"
 
 
-def mos(device):
-    """The subcircuit of a device, a kit instance for each finger."""
+def _fingers(device, prefix, nets):
+    """A kit instance for each finger of a device."""
     finger = decimal(device.finger_width / 1000)
-    lines = [f".subckt {device.name} d g s b"]
-    for index in range(device.fingers):
-        lines.append(f"XM{index} d g s b {device.model} W={finger} L={decimal(device.l)}")
-    lines.append(".ends")
+    return [f"{prefix}{index} {nets} {device.model} W={finger} L={decimal(device.l)}" for index in range(device.fingers)]
+
+
+def mos(device):
+    lines = [f".subckt {device.name} d g s b", *_fingers(device, "XM", "d g s b"), ".ends"]
     return "\n".join(lines) + "\n"
 
 
@@ -32,13 +33,10 @@ def resarray(array):
 def onehot(resistor):
     """The string from a, and a switch from each used tap to v."""
     string = resistor.string
-    switch = resistor.switch
     nodes = ["a"] + [f"j{index}" for index in range(1, string.segments + 1)]
-    finger = decimal(switch.finger_width / 1000)
     lines = [f".subckt {resistor.name} {' '.join(resistor.ports)}", *_string(string, nodes)]
     for tap in sorted(resistor.taps):
-        for index in range(switch.fingers):
-            lines.append(f"XS{tap}_{index} j{tap} g{tap} v b {switch.model} W={finger} L={decimal(switch.l)}")
+        lines += _fingers(resistor.switch, f"XS{tap}_", f"j{tap} g{tap} v b")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

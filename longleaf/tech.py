@@ -112,6 +112,7 @@ RULES = {
     "mim.top": 195,         # capm edge to the top plate's met4
     "mim.strip": 1160,      # capm edge to the met4 strip on the bottom plate
     "mim.strip_width": 480,
+    "mim.plate_end": 20,    # met3 past the met4 strip
     "via3.1": 200,
     "via3.2": 200,
     "m4.3": 65,             # met4 enclosure of via3

@@ -44,14 +44,15 @@ class MimUnit:
 
 
 def unit(shapes, size, x, y):
-    """One square unit with its lower left capm corner at (x, y); returns the met4 boxes of top and bottom."""
+    """One square unit with its lower left capm corner at (x, y); returns its met3 and the met4 of top and bottom."""
     plate = rule("mim.plate")
     via = rule("via3.1")
     right = x + size
     strip = (right + rule("mim.strip"), y - plate + rule("via3.4"),
              right + rule("mim.strip") + rule("mim.strip_width"), y + size + plate - rule("via3.4"))
+    plate_box = (x - plate, y - plate, strip[2] + rule("mim.plate_end"), y + size + plate)
     shapes.rect("capm", x, y, right, y + size)
-    shapes.rect("met3", x - plate, y - plate, strip[2] + rule("via3.4") // 3, y + size + plate)
+    shapes.rect("met3", *plate_box)
 
     # top plate
     inset = rule("mim.top")
@@ -66,18 +67,16 @@ def unit(shapes, size, x, y):
     middle = (strip[0] + strip[2]) // 2
     for vy in spread(strip[1] + rule("m4.3"), strip[3] - rule("m4.3"), via, rule("via3.2")):
         shapes.rect("via3", middle - via // 2, vy, middle + via // 2, vy + via)
-    return top, strip
+    return plate_box, top, strip
 
 
 def sketch(cell):
     shapes = Sketch()
-    size = um(cell.size)
-    top, bottom = unit(shapes, size, 0, 0)
+    plate, top, bottom = unit(shapes, um(cell.size), 0, 0)
     shapes.port("top", *top, metal="met4")
     shapes.port("bottom", *bottom, metal="met4")
     margin = rule("capm.2b") // 2
-    plate = rule("mim.plate")
-    return shapes, (-plate - margin, -plate - margin, bottom[2] + rule("via3.4") // 3 + margin, size + plate + margin)
+    return shapes, (plate[0] - margin, plate[1] - margin, plate[2] + margin, plate[3] + margin)
 
 
 def draw(layout, cell):

@@ -92,9 +92,9 @@ def sketch(array, ends=None):
         for bottom, top in li_heads.values():
             shapes.rect("li", left, bottom, left + width, top)
     right = lefts[-1] + width
-    side = rule("urpm.side")
-    end = rule("urpm.end")
-    shapes.rect("urpm", -side, -head - end, right + side, length + head + end)
+    across = rule("urpm.side")
+    along = rule("urpm.end")
+    shapes.rect("urpm", -across, -head - along, right + across, length + head + along)
 
     # the ring's tap keeps poly.9 from the resistors, and psdm fills up to the ring's own
     clear = rule("poly.9") - rule("nsd.5a")
