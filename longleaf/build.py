@@ -18,7 +18,12 @@ SHARED = ("b",)
 
 def read(path):
     """Every cell that a parameter file lists, checked before anything is drawn."""
-    data = tomllib.loads(pathlib.Path(path).read_text())
+    try:
+        data = tomllib.loads(pathlib.Path(path).read_text())
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
     unknown = sorted(set(data) - set(GENERATORS))
     if unknown:
         raise ValueError(f"{path}: unknown sections {unknown}")
@@ -28,7 +33,7 @@ def read(path):
         for entry in entries:
             try:
                 cells.append((section, kind(**entry)))
-            except TypeError as error:
+            except (TypeError, ValueError) as error:
                 raise ValueError(f"{path}: {section} entry {entry}: {error}") from None
     names = [item.name for _, item in cells]
     if len(set(names)) != len(names):

@@ -46,9 +46,14 @@ RULES = {
     "difftap.19": 330,      # n-well enclosure of 5 V n tap
     "nwell.1": 840,         # width of n-well
     "nwell.8": 2000,        # spacing of 5 V n-wells
+    "lu.reach": 14915,      # tap contact to diffusion, as Magic grows it for LU.2 and LU.3 (under 15 um)
     # gate
     "poly.1b": 500,         # length of a 5 V gate, also the model's least L
     "model.wmin": 420,      # least finger width of the g5v0d10v5 models
+    "model.wbin": 20000,    # last width bin of the models, from here
+    "model.wmax": 100000,   # to the widest finger of the libs.tech/ngspice models
+    "model.lbin": 8000,     # last length bin of the models, from here
+    "model.lmax": 20000,    # to the longest gate of the libs.tech/combined models
     "poly.2": 210,          # spacing of poly
     "poly.7": 250,          # diffusion extension past the gate
     "poly.8": 130,          # poly extension past diffusion

@@ -18,11 +18,11 @@ def built(tmp_path_factory):
     return out, names
 
 
-def ngspice(folder, name, body, section="tt"):
-    """Run a deck on the kit's combined library in batch mode and return what it printed."""
+def ngspice(folder, name, body, section="tt", models="combined"):
+    """Run a deck on one of the kit's model sets in batch mode and return what it printed."""
     program = shutil.which("ngspice")
     assert program, "ngspice is not on PATH"
-    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / f"sky130A/libs.tech/{models}/sky130.lib.spice"
     assert library.is_file(), f"missing {library}"
     deck = folder / f"{name}.sp"
     deck.write_text(f"{name}\n.lib {library} {section}\n{body}.end\n")

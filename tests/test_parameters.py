@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from longleaf import build
@@ -76,6 +78,9 @@ BAD = {
     "unknown_section": '[[capacitor]]\nsize = 2\n',
     "garbled": '[[mos]\nkind = nfet\n',
     "twice": '[[mos]]\nkind = "nfet"\nw = 1\nl = 0.5\n[[mos]]\nkind = "nfet"\nw = 1\nl = 0.5\n',
+    "wide_finger": '[[mos]]\nkind = "nfet"\nw = 14.305\nl = 0.5\n',
+    "long_gate": '[[mos]]\nkind = "pfet"\nw = 1\nl = 20.005\n',
+    "past_width_bin": '[[mos]]\nkind = "nfet"\nw = 100.005\nl = 0.5\n',
 }
 
 
@@ -85,7 +90,7 @@ def test_bad_parameter_file_writes_nothing(tmp_path, case):
     params = tmp_path / "params.toml"
     params.write_text(good + BAD[case])
     out = tmp_path / "out"
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match=f"^{re.escape(str(params))}: "):
         build.build(params, out)
     assert not out.exists()
 
@@ -113,3 +118,55 @@ def test_resistor_string_ends():
     assert resarray.free_end(1) == "top"
     assert resarray.free_end(2) == "bottom"
     assert resarray.free_end(3) == "top"
+
+
+@pytest.mark.parametrize("kind, rule", [("nfet", "LU.2"), ("pfet", "LU.3")])
+def test_widest_finger_on_one_tap_strip(kind, rule):
+    assert mos.widest_finger() == 14300
+    assert mos.Mos(kind, 14.3, 0.5).finger_width == 14300
+    assert mos.Mos(kind, 28.6, 0.5, nf=2).finger_width == 14300
+    for w, nf in ((14.305, 1), (28.61, 2)):
+        with pytest.raises(ValueError, match=f"{rule} .* at most 14.3 um"):
+            mos.Mos(kind, w, 0.5, nf=nf)
+
+
+def test_finger_count_asked_for():
+    with pytest.raises(ValueError, match="nf = 3, the least"):
+        mos.Mos("nfet", 30, 0.5)
+    # 14.315 um is 7 times 409 grid steps, so two to six fingers leave it off the grid
+    with pytest.raises(ValueError, match="nf = 7, the least"):
+        mos.Mos("pfet", 14.315, 0.5)
+    with pytest.raises(ValueError, match="No finger count splits"):
+        mos.Mos("nfet", 14.305, 0.5)
+
+
+class Unchecked(mos.Mos):
+    def __post_init__(self):
+        pass
+
+
+def test_reach_equals_drawn_tap_strip():
+    for width in (420, 1000, 7005, 14300, 14305):
+        shapes, _ = mos.sketch(Unchecked("nfet", width / 1000, 0.5))
+        contact_top = max(top for name, _, bottom, _, top in shapes.rects if name == "licon" and bottom < 0)
+        assert mos.tap_reach(width) == width - contact_top
+    assert mos.tap_reach(14300) == 14915 < mos.tap_reach(14305)
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_model_bin_edges(kind):
+    assert mos.Mos(kind, 1, 20).name == f"{kind}5_w1_l20_nf1_m1"
+    with pytest.raises(ValueError, match="last model bin, L = 8 to 20 um"):
+        mos.Mos(kind, 1, 20.005)
+    # a 100 um finger is in the last width bin, and the tap strip's reach refuses it first
+    with pytest.raises(ValueError, match="LU.") as refused:
+        mos.Mos(kind, 100, 0.5)
+    assert "model bin" not in str(refused.value)
+    for w, nf in ((100.005, 1), (300.015, 3)):
+        with pytest.raises(ValueError, match="last model bin, 20 to 100 um a finger"):
+            mos.Mos(kind, w, 0.5, nf=nf)
+
+
+def test_missing_parameter_file_named(tmp_path):
+    with pytest.raises(ValueError, match=f"^{re.escape(str(tmp_path / 'none.toml'))}: No such file"):
+        build.build(tmp_path / "none.toml", tmp_path / "out")

@@ -1,8 +1,10 @@
 import dataclasses
+import functools
+import typing
 
 from longleaf import tech
 from longleaf.draw import spread
-from longleaf.cells.common import Sketch, number, whole
+from longleaf.cells.common import Sketch, decimal, number, whole
 from longleaf.tech import rule, um
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
@@ -12,6 +14,8 @@ PORTS = ("d", "g", "s", "b")
 CONTACT_COLUMN = 2 * rule("licon.5c") + rule("licon.1")
 GATE_BAR = rule("licon.1") + 2 * rule("licon.8a")
 GATE_GAP = max(rule("licon.9"), 190)
+STRAP = rule("ct.1") // 2 + rule("met1.4")
+LATCHUP = {"nfet": "LU.2 (n diffusion within 15 um of a p tap)", "pfet": "LU.3 (p diffusion within 15 um of an n tap)"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -31,10 +35,21 @@ class Mos:
         whole(self, "m", 1)
         if um(self.l) < rule("poly.1b"):
             raise ValueError(f"L = {self.l} um is under the least 5 V gate length of {rule('poly.1b') / 1000} um")
+        if um(self.l) > rule("model.lmax"):
+            raise ValueError(f"L = {self.l} um is past {self.model}'s last model bin, "
+                             f"L = {decimal(rule('model.lbin') / 1000)} to {decimal(rule('model.lmax') / 1000)} um")
+        split = f"W = {self.w} um in {self.nf} finger{'s' if self.nf > 1 else ''}"
         if um(self.w) < self.nf * rule("model.wmin"):
-            raise ValueError(f"W = {self.w} um over {self.nf} fingers is under {rule('model.wmin') / 1000} um a finger")
+            raise ValueError(f"{split} is under {decimal(rule('model.wmin') / 1000)} um a finger")
         if um(self.w) % (self.nf * tech.GRID):
             raise ValueError(f"W = {self.w} um does not split into {self.nf} fingers on the {tech.GRID} nm grid")
+        if self.finger_width > rule("model.wmax"):
+            raise ValueError(f"{split} is past {self.model}'s last model bin, "
+                             f"{decimal(rule('model.wbin') / 1000)} to {decimal(rule('model.wmax') / 1000)} um a finger")
+        if self.finger_width > widest_finger():
+            raise ValueError(f"{split} puts diffusion out of the body tap's reach under {LATCHUP[self.kind]}. "
+                             f"One tap strip reaches fingers of at most {decimal(widest_finger() / 1000)} um. "
+                             f"{_fingers_for(self.w)}")
 
     @property
     def name(self):
@@ -57,6 +72,57 @@ class Mos:
         return self.nf * self.m
 
 
+class Column(typing.NamedTuple):
+    """Heights in a source or drain column of a finger width wide, from the diffusion's bottom at 0."""
+
+    licons: list
+    li_bottom: int
+    li_top: int
+    mcons: list
+    strap_bottom: int
+    strap_top: int
+    bus_bottom: int
+    bus_top: int
+    tap_top: int
+
+
+def column(width):
+    licons = spread(rule("licon.5a"), width - rule("licon.5a"), rule("licon.1"), rule("licon.2"))
+    li_bottom = licons[0] - rule("li.5")
+    li_top = licons[-1] + rule("licon.1") + rule("li.5")
+    mcons = spread(li_bottom, li_top, rule("ct.1"), rule("ct.2"))
+    strap_bottom = mcons[0] - rule("met1.5")
+    strap_top = mcons[-1] + rule("ct.1") + rule("met1.5")
+    bus_top = strap_bottom - rule("met1.2")
+    bus_bottom = bus_top - 2 * STRAP
+    tap_top = min(bus_bottom - rule("met1.2") - rule("met1.4"), -rule("difftap.15b"))
+    return Column(licons, li_bottom, li_top, mcons, strap_bottom, strap_top, bus_bottom, bus_top, tap_top)
+
+
+def tap_reach(width):
+    """Distance from the top of the tap strip's contacts to the top of a finger."""
+    return width - (column(width).tap_top - rule("licon.5c"))
+
+
+@functools.cache
+def widest_finger():
+    """The widest finger that, with every narrower one, lies within the tap strip's reach."""
+    width = rule("model.wmin")
+    while tap_reach(width + tech.GRID) <= rule("lu.reach"):
+        width += tech.GRID
+    return width
+
+
+def _fingers_for(w):
+    """The least finger count that splits W on the grid within the widest finger."""
+    total = um(w)
+    least = -(-total // widest_finger())
+    for count in range(least, total // rule("model.wmin") + 1):
+        if total % (count * tech.GRID) == 0:
+            return f"Ask for nf = {count}, the least finger count that fits."
+    return "No finger count splits this W on the grid within that width, so ask for another W."
+
+
 def sketch(device):
     """The device in nm, diffusion from (x0, 0), with the box it needs."""
     shapes = Sketch()
@@ -73,12 +139,7 @@ def sketch(device):
 
     # diffusion and gates
     shapes.rect("diff", x0, 0, x0 + span, width)
-    licons = spread(rule("licon.5a"), width - rule("licon.5a"), rule("licon.1"), rule("licon.2"))
-    li_bottom = licons[0] - rule("li.5")
-    li_top = licons[-1] + rule("licon.1") + rule("li.5")
-    mcons = spread(li_bottom, li_top, rule("ct.1"), rule("ct.2"))
-    strap_bottom = mcons[0] - rule("met1.5")
-    strap_top = mcons[-1] + rule("ct.1") + rule("met1.5")
+    licons, li_bottom, li_top, mcons, strap_bottom, strap_top, bus_bottom, bus_top, tap_top = column(width)
 
     # gate bar over the diffusion, contacted above every source column
     bar_bottom = max(width + GATE_GAP, strap_top + rule("met1.2") - (rule("licon.8a") - rule("met1.5")))
@@ -104,9 +165,6 @@ def sketch(device):
     shapes.port("g", *pad_box)
 
     # source and drain columns
-    strap = rule("ct.1") // 2 + rule("met1.4")
-    bus_top = strap_bottom - rule("met1.2")
-    bus_bottom = bus_top - 2 * strap
     for x in columns:
         for y in licons:
             shapes.rect("licon", x - half, y, x + half, y + rule("licon.1"))
@@ -114,19 +172,18 @@ def sketch(device):
         for y in mcons:
             shapes.rect("mcon", x - half, y, x + half, y + rule("ct.1"))
     for x in drains:
-        shapes.rect("met1", x - strap, strap_bottom, x + strap, pad_box[3])
-    drain_bus = (drains[0] - strap, pad_box[1], drains[-1] + strap, pad_box[3])
+        shapes.rect("met1", x - STRAP, strap_bottom, x + STRAP, pad_box[3])
+    drain_bus = (drains[0] - STRAP, pad_box[1], drains[-1] + STRAP, pad_box[3])
     shapes.rect("met1", *drain_bus)
     shapes.port("d", *drain_bus)
     for x in sources:
-        shapes.rect("met1", x - strap, bus_bottom, x + strap, strap_top)
-    source_bus = (sources[0] - strap, bus_bottom, sources[-1] + strap, bus_top)
+        shapes.rect("met1", x - STRAP, bus_bottom, x + STRAP, strap_top)
+    source_bus = (sources[0] - STRAP, bus_bottom, sources[-1] + STRAP, bus_top)
     shapes.rect("met1", *source_bus)
     shapes.port("s", *source_bus)
 
     # body tap strip under the source bus
     right = x0 + span + margin
-    tap_top = min(bus_bottom - rule("met1.2") - rule("met1.4"), -rule("difftap.15b"))
     tap_bottom = tap_top - CONTACT_COLUMN
     tap_inset = rule("difftap.3") // 2 if nmos else rule("difftap.19")
     licon_bottom = tap_bottom + rule("licon.5c")

@@ -1,0 +1,4 @@
+* made by longleaf.netlist from params/primitives.toml
+.subckt pfet5_w14p3_l0p5_nf1_m1 d g s b
+XM0 d g s b sky130_fd_pr__pfet_g5v0d10v5 W=14.3 L=0.5
+.ends

@@ -1,0 +1,9 @@
+* made by longleaf.netlist from params/primitives.toml
+.subckt pfet5_w28p6_l20_nf2_m1 d g s b
+XM0 d g s b sky130_fd_pr__pfet_g5v0d10v5 W=14.3 L=20
+XM1 d g s b sky130_fd_pr__pfet_g5v0d10v5 W=14.3 L=20
+.ends
+.subckt pfet5_w28p6_l20_nf2_m1_pair d0 g0 s0 d1 g1 s1 b
+X0 d0 g0 s0 b pfet5_w28p6_l20_nf2_m1
+X1 d1 g1 s1 b pfet5_w28p6_l20_nf2_m1
+.ends

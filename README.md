@@ -14,7 +14,20 @@ The cells are drawn from the kit's periphery rules, because the kit's KLayout PC
 | `longleaf.cells.capbank` | `mim_s1p55` | side of a square cap_mim_m3_1 unit in um | top, bottom (met4) |
 | `longleaf.cells.onehot` | `onehot_w0p35_l3p5_n4_t3_4_s4_nf2` | segment w and l, segments, the taps used (one for each mode), switch width and fingers | a, v, g3, g4 (one gate for each tap), b |
 
-A transistor is one row of nf times m fingers of W/nf each, sources and drains alternating from a source at the left. The gates are joined by a poly bar above the diffusion, contacted over every source column, with the g pad over the first one. The drains rise to a met1 bus beside the g pad, the sources fall to a met1 bus under the diffusion, and a body tap strip with its met1 runs along the bottom edge. The least W is 0.42 um a finger and the least L is 0.5 um, the limits of the kit's models. The subcircuit holds one kit instance for each finger and never uses m=.
+A transistor is one row of nf times m fingers of W/nf each, sources and drains alternating from a source at the left. The gates are joined by a poly bar above the diffusion, contacted over every source column, with the g pad over the first one. The drains rise to a met1 bus beside the g pad, the sources fall to a met1 bus under the diffusion, and a body tap strip with its met1 runs along the bottom edge. The subcircuit holds one kit instance for each finger and never uses m=.
+
+A finger is 0.42 um to 14.3 um wide and L is 0.5 um to 20 um. Sizes past the kit's model bins are refused with an error that names the bin. The widest bin ends at 100 um a finger in the libs.tech/ngspice models, and the longest ends at 20 um in the libs.tech/combined models, which signoff simulates. The 14.3 um bound comes from Magic's latch-up rules LU.2 and LU.3, which grow each tap contact by 14.915 um and flag diffusion outside that reach. A wider finger is refused with an error that names the rule and the least finger count that fits, because the one tap strip under the row reaches no farther.
+
+A second tap strip above the gate bar was weighed against this error and not drawn. It would raise the cell by at least 0.38 um (the met1 spacing above the g pad, the body met1 and its tap), and it pays only when fewer, taller fingers save more than that. The table compares the smallest cell with one strip against the smallest with fingers over 14.3 um and that rise added. Both come from the cell outline of `longleaf.cells.mos` at commit b7e1723, and the two-strip cells are estimates, not drawn cells.
+
+| Device (W/L in um) | One strip | Two strips |
+|---|---|---|
+| pfet 60/1 | 6 fingers, 101.6 um2 | 4 fingers, 105.5 um2 |
+| pfet 200/0.5 | 16 fingers, 195.4 um2 | 8 fingers, 197.2 um2 |
+| nfet 200/0.5 | 16 fingers, 188.3 um2 | 8 fingers, 187.4 um2 |
+| pfet 400/1 | 32 fingers, 607.1 um2 | 16 fingers, 585.6 um2 |
+
+One strip gives the least area, or comes within 0.5 %, for devices up to 200 um. The OTA's widest device is expected near 200 um (a second-stage pfet at L = 0.5 um for its share of 0.65 mA), so one strip is kept. A second strip would save 2 to 4 % only on devices of about 400 um.
 
 A guard ring leaves its box clear of every layer. The p-tap ring is a tap ring in psdm. The n-well ring is an n-tap ring in an n-well ring, and its box must be at least 2 um on each side, the spacing of 5 V wells across the hole. Both lie in hvi.
 
@@ -32,6 +45,8 @@ The tools `signoff`, Magic, Netgen, KLayout and ngspice must be on PATH with the
 |---|---|
 | `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports |
 | `make test` | the unit tests |
+
+`make` stops with an error that names the parameter file when the file is missing or is not valid TOML, or when an entry holds a size that its generator refuses.
 
 `make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `bash .ci/run` is the whole CI run.
 
