@@ -11,7 +11,7 @@ LONGEST = rule("model.lmax") / 1000
 
 
 def operating_point(tmp_path, models, geometry):
-    output = ngspice(tmp_path, f"bins_{models}", f"""XN d g 0 0 {mos.MODELS['nfet']} {geometry}
+    return ngspice(tmp_path, f"bins_{models}", f"""XN d g 0 0 {mos.MODELS['nfet']} {geometry}
 XP d g v v {mos.MODELS['pfet']} {geometry}
 Vd d 0 1
 Vg g 0 1.5
@@ -21,7 +21,6 @@ op
 print i(vd)
 .endc
 """, models=models)
-    return output
 
 
 @pytest.mark.parametrize("models", ["ngspice", "combined"])

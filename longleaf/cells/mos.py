@@ -73,7 +73,7 @@ class Mos:
 
 
 class Column(typing.NamedTuple):
-    """Heights in a source or drain column of a finger width wide, from the diffusion's bottom at 0."""
+    """Heights in a finger's source or drain column, from the diffusion's bottom edge at 0."""
 
     licons: list
     li_bottom: int
