@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan, and the test or run that covers it. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Later changes of the architecture are reviewed the same way and their rows are added here.
+This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The fault opens the MSB via of the third integrator's bank and names ff_hot.
      - The fault entries msb_via_lvs and msb_via_corner, pending until the filter layout.
    * - 4
-     - The loop benches carried 0.3 to 0.6 pF. Off bits hang from the OTA output, so integrators 3 and 4 carry 1.1 to 1.5 pF at ss_cold and code 0, where an OTA sized for 60 degrees on 0.6 pF falls to 38 to 50 degrees.
+     - The loop benches carried 0.3 to 0.6 pF. Off bits hang from the OTA output, so integrators 3 and 4 carry 1.1 to 1.5 pF at ss_cold and code 0, where an OTA sized for 60 degrees on 0.6 pF falls to 38 to 50 degrees. With the tie of row 11, off bits no longer load the outputs.
      - medium
      - The loop and cmfb benches carry the heaviest load from the synthesis values, and the second stage is sized for it at 0.65 mA for each OTA.
      - The OTA rows phase_margin_floor and phase_margin at every corner, pending until the OTA benches.
@@ -55,10 +55,30 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 9
      - At a slow vdd ramp with every output at vss, OTAs 2 to 6 see an input common mode of 0 V and OTA 1 about 0.75 V, so every NMOS pair is off. The CMFB can only reduce the PMOS load current, the second stages stay off and the outputs stay at vss. Benches that start from a solved operating point pass every row.
      - high
-     - Each OTA gets a start-up path that pulls its first-stage outputs down while the output common mode is low. A vdd ramp from zero state at every corner, without rshunt, becomes a binding row of the project's own configuration. Both are requirements of the OTA in doc/ota.rst.
-     - The pending row misses:startup_latch until the OTA and its ramp bench exist.
+     - Each OTA gets a start-up path that pulls its first-stage outputs down while the output common mode is low. A vdd ramp from zero state at every corner, without rshunt, becomes a binding row of the project's own configuration. Both are requirements of the OTA, listed under Requirements in the ota manual.
+     - The startup rows of the OTA and the filter, held open by the locked pending rows ota:spec:startup and lpf6:spec:startup until the OTA and filter benches exist.
    * - 10
      - The vcm port was called high impedance, but off-bit plates tied to vcm couple the outputs' common mode into it. From a 50 kOhm source, about 12 pF of off bits at code 2 add a pole near 265 kHz to the common-mode loop and leave about 4 degrees of margin near 3.6 MHz.
      - high
-     - Off-bit plates are tied to vss, so vcm carries no signal current and stays a gate input. The filter is tested with a common-mode step at code 0 through a 50 kOhm vcm source. Both are requirements of the filter in doc/lpf6.rst.
-     - The pending row misses:vcm_common_mode until the bank and the filter bench exist.
+     - No bank plate is tied to vcm. The vcm port drives only gates and carries no signal current, and an off bit is tied as in row 11. The filter is tested with a common-mode step at code 0 with vcm fed through such a source. Both are requirements of the filter, listed under Requirements in the lpf6 manual.
+     - The filter row vcm_settle, held open by the locked pending row lpf6:spec:vcm_settle until the filter bench exists.
+   * - 11
+     - With off plates tied to vss, an off MSB holds the output's 1.5 V. A code step from 15 to 16 at ss_cold switches that plate onto the virtual ground and pulls the input common mode of integrator 3 down to about 0.78 V, and a step from 7 to 8 pulls it to about 1.03 V. A 20/1 um nfet_g5v0d10v5 carries less than 1 uA there. All banks step together, and all six OTAs fall into the latched state of row 9 while vdd is present.
+     - high
+     - The switched plate of an off bit is tied through the bit's off switch to its own OTA output. An off capacitor is then shorted, holds no charge, moves none when it is switched and no longer loads the output. No bank plate is tied to vcm or vss.
+     - The capacitor bank, longleaf.cells.capbank, in which each bit's off switch shorts its capacitor to the OTA output, with the bank bench run test_off_bits_shorted in tests/test_capbank.py, in which C(0) is the fixed part plus the plate and switch parasitics and not the fixed part plus every off bit. The filter row trim_step (codes 15 to 16, 16 to 15 and 7 to 8 in both modes at every corner), held open by the locked pending row lpf6:spec:trim_step until the filter exists.
+   * - 12
+     - The ramp benches were to clear rshunt in their own deck. ngspice ignores a later rshunt=0 with the message "Rshunt option too small" and keeps the shunt of the header. A shunt of 1 GOhm draws 3 nA from first-stage outputs that are held up only by picoamperes of leakage. That current starts a latched OTA by itself, and the startup rows would pass without a start-up path.
+     - medium
+     - spice.options carries no rshunt. The trim and im3 decks set their own, and the ramp decks set none. A planted fault removes the start-up path and must fail spec:startup.
+     - The OTA fault startup_removed, held open by the locked pending row faults:startup_removed until the OTA is built.
+   * - 13
+     - The new binding rows of the project's configurations could not stand open, because their pending keys were missing from the locked list. CI would have failed from the landing that wrote them until the layouts met them.
+     - medium
+     - The locked pending list holds ota:spec:startup, lpf6:spec:startup, lpf6:spec:vcm_settle, lpf6:spec:trim_step and faults:startup_removed.
+     - signoff's lock check in CI, which passes now.
+   * - 14
+     - The heaviest OTA load was quoted at typical capacitance. At ss_cold the kit's cap-high corner raises a 1.55 um unit by a factor of 1.24 and a 3.5 um unit by 1.17. A bench of plain capacitors at typical values then runs 15 to 25 % light, and a second stage sized for 48 degrees lands between 42 and 45 degrees in the filter.
+     - medium
+     - The loop and cmfb benches build their loads from kit devices of the chosen sizes, so that the cap and res corner of each process corner applies.
+     - The OTA rows phase_margin_floor and phase_margin at every corner, pending until the OTA benches exist.

@@ -3,7 +3,7 @@ import klayout.db as db
 from longleaf import tech
 
 
-METALS = ("met1", "met2", "met4")
+METALS = ("met1", "met2", "met3", "met4")
 
 
 def new_layout():

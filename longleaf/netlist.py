@@ -60,3 +60,25 @@ def pair(name, ports, shared):
         lines.append(f"X{index} {' '.join(nets)} {name}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def capbank(bank):
+    """Units, dummies shorted to the bottom plate, and each bit's on and off switches."""
+    size = f"W={decimal(bank.size)} L={decimal(bank.size)}"
+    lines = [f".subckt {bank.name} {' '.join(bank.ports)}"]
+    units = [("in", bank.fixed)] + [(f"plate{bit}", 2**bit) for bit in range(bank.bits)] + [("out", bank.dummies())]
+    index = 0
+    for net, count in units:
+        for _ in range(count):
+            lines.append(f"XC{index} {net} out {bank.model} {size}")
+            if bank.stack:
+                lines.append(f"XE{index} out {net} {bank.stacked_model} {size}")
+            index += 1
+    for bit in range(bank.bits):
+        plate = f"plate{bit}"
+        lines += _fingers(bank.switch("nfet", bit), f"XN{bit}_", f"{plate} t{bit} in b")
+        lines += _fingers(bank.switch("nfet", bit), f"XO{bit}_", f"{plate} tb{bit} out b")
+        lines += _fingers(bank.switch("pfet", bit), f"XP{bit}_", f"{plate} t{bit} out vdd")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+

@@ -25,12 +25,18 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
     "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
     "via3": (70, 44),
     "capm": (89, 44),
     "met4": (71, 20),
     "met4_label": (71, 5),
     "met4_pin": (71, 16),
+    "via4": (71, 44),
+    "capm2": (97, 44),
+    "met5": (72, 20),
     "boundary": (235, 4),
 }
 
@@ -108,6 +114,14 @@ RULES = {
     "met2.1": 140,
     "met2.2": 140,
     "met2.5": 85,           # met2 enclosure of via1 on two adjacent sides, taken on all four
+    # via2 and metal 3
+    "via2.1a": 200,
+    "via2.2": 200,
+    "via2.4a": 85,          # met2 enclosure of via2, taken as on two adjacent sides
+    "via2.5": 85,           # met3 enclosure of via2 on two adjacent sides, taken on all four
+    "met3.1": 300,
+    "met3.2": 300,
+    "met3.3cd": 400,        # spacing of met3 to met3 of 3 um or wider
     # cap_mim_m3_1, the plate contact as the kit's device generator draws it
     "capm.1": 1000,         # least side of a unit
     "capm.2b": 1200,        # spacing of bottom plates
@@ -122,6 +136,25 @@ RULES = {
     "via3.2": 200,
     "m4.3": 65,             # met4 enclosure of via3
     "via3.4": 60,           # met3 enclosure of via3
+    "via3.5": 90,           # met3 enclosure of via3 on two adjacent sides, taken on all four
+    "capm.2a": 840,         # spacing of capm
+    "capm.5": 140,          # capm to a via3 off it
+    "m4.1": 300,
+    "m4.2": 300,
+    "m4.5ab": 400,          # spacing of met4 to met4 of 3 um or wider
+    # cap_mim_m3_2 over the met4 top plate
+    "cap2m.2a": 840,        # spacing of capm2
+    "cap2m.3": 140,         # met4 enclosure of capm2
+    "cap2m.4": 200,         # capm2 enclosure of via4
+    "cap2m.5": 200,         # capm2 to a via4 off it
+    "cap2m.11": 1340,       # capm2 to met4 of another net, as Magic checks it
+    "cap2m.2b": 1200,       # spacing of met4 bottom plates of capm2
+    "via4.1": 800,
+    "via4.2": 800,
+    "via4.4": 190,          # met4 enclosure of via4
+    "m5.3": 310,            # met5 enclosure of via4
+    "m5.2": 1600,
+    "capm.11": 1340,        # capm to met3 of another net, as Magic checks it
 }
 
 

@@ -17,7 +17,7 @@ def capacitance(frequency, current, volts=1.0):
 
 
 def read(path, bits=BITS, volts=1.0):
-    """Capacitance of every code from lines 'code frequency real imaginary', the current into the bank."""
+    """Capacitance of every code from lines 'code frequency real imaginary' of the current through the bank."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no AC sweep of the bank")
@@ -65,15 +65,16 @@ def linearity(farads):
 
 def main():
     parser = argparse.ArgumentParser(description="span, DNL and INL of a capacitor bank from its AC sweep")
-    parser.add_argument("sweep")
+    parser.add_argument("sweep", nargs="+", help="one sweep for each bank, each printed under the same names")
     parser.add_argument("--bits", type=int, default=BITS)
     arguments = parser.parse_args()
     try:
-        figures = linearity(read(arguments.sweep, arguments.bits))
+        tables = [linearity(read(path, arguments.bits)) for path in arguments.sweep]
     except (OSError, ValueError) as error:
         sys.exit(f"error: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figures in tables:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,211 @@
+* made by longleaf.netlist from params/primitives.toml
+.subckt capbank_s3p5_b5_f15_w1_st in out t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd b
+XC0 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE0 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC1 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE1 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC2 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE2 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC3 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE3 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC4 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE4 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC5 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE5 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC6 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE6 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC7 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE7 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC8 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE8 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC9 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE9 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC10 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE10 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC11 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE11 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC12 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE12 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC13 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE13 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC14 in out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE14 out in sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC15 plate0 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE15 out plate0 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC16 plate1 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE16 out plate1 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC17 plate1 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE17 out plate1 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC18 plate2 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE18 out plate2 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC19 plate2 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE19 out plate2 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC20 plate2 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE20 out plate2 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC21 plate2 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE21 out plate2 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC22 plate3 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE22 out plate3 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC23 plate3 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE23 out plate3 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC24 plate3 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE24 out plate3 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC25 plate3 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE25 out plate3 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC26 plate3 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE26 out plate3 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC27 plate3 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE27 out plate3 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC28 plate3 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE28 out plate3 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC29 plate3 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE29 out plate3 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC30 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE30 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC31 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE31 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC32 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE32 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC33 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE33 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC34 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE34 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC35 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE35 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC36 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE36 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC37 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE37 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC38 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE38 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC39 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE39 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC40 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE40 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC41 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE41 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC42 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE42 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC43 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE43 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC44 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE44 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC45 plate4 out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE45 out plate4 sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC46 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE46 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC47 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE47 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC48 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE48 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC49 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE49 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC50 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE50 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC51 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE51 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC52 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE52 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC53 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE53 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC54 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE54 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC55 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE55 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC56 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE56 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC57 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE57 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC58 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE58 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC59 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE59 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC60 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE60 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC61 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE61 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC62 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE62 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC63 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE63 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC64 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE64 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC65 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE65 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC66 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE66 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC67 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE67 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC68 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE68 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC69 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE69 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC70 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE70 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC71 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE71 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC72 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE72 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC73 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE73 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC74 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE74 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC75 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE75 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC76 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE76 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC77 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE77 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC78 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE78 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XC79 out out sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XE79 out out sky130_fd_pr__cap_mim_m3_2 W=3.5 L=3.5
+XN0_0 plate0 t0 in b sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
+XO0_0 plate0 tb0 out b sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
+XP0_0 plate0 t0 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
+XN1_0 plate1 t1 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO1_0 plate1 tb1 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XP1_0 plate1 t1 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XN2_0 plate2 t2 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XN2_1 plate2 t2 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO2_0 plate2 tb2 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO2_1 plate2 tb2 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XP2_0 plate2 t2 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XP2_1 plate2 t2 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XN3_0 plate3 t3 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XN3_1 plate3 t3 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XN3_2 plate3 t3 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XN3_3 plate3 t3 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO3_0 plate3 tb3 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO3_1 plate3 tb3 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO3_2 plate3 tb3 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO3_3 plate3 tb3 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XP3_0 plate3 t3 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XP3_1 plate3 t3 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XP3_2 plate3 t3 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XP3_3 plate3 t3 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XN4_0 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XN4_1 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XN4_2 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XN4_3 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XN4_4 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XN4_5 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XN4_6 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XN4_7 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO4_0 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO4_1 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO4_2 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO4_3 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO4_4 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO4_5 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO4_6 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XO4_7 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XP4_0 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XP4_1 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XP4_2 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XP4_3 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XP4_4 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XP4_5 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XP4_6 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XP4_7 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+.ends
