@@ -57,6 +57,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let imag_large = imag(i(vin2))
   echo $code 1e6 $&real_small $&imag_small >> bank_small.txt
   echo $code 1e6 $&real_large $&imag_large >> bank_large.txt
+
+  * the current that each driven output delivers, which off bits held at vss would raise
+  let real_small = -real(i(vout))
+  let imag_small = -imag(i(vout))
+  let real_large = -real(i(vout2))
+  let imag_large = -imag(i(vout2))
+  echo $code 1e6 $&real_small $&imag_small >> load_small.txt
+  echo $code 1e6 $&real_large $&imag_large >> load_large.txt
 end
 .endc
 .end

@@ -63,18 +63,27 @@ def linearity(farads):
     }
 
 
+def load(path, bits=BITS):
+    """Capacitance that the driven side sees at code 0, every bit off."""
+    return read(path, bits)[0]
+
+
 def main():
     parser = argparse.ArgumentParser(description="span, DNL and INL of a capacitor bank from its AC sweep")
     parser.add_argument("sweep", nargs="+", help="one sweep for each bank, each printed under the same names")
+    parser.add_argument("--load", action="append", default=[], help="the driven side's sweep of a bank")
     parser.add_argument("--bits", type=int, default=BITS)
     arguments = parser.parse_args()
     try:
         tables = [linearity(read(path, arguments.bits)) for path in arguments.sweep]
+        loads = [load(path, arguments.bits) for path in arguments.load]
     except (OSError, ValueError) as error:
         sys.exit(f"error: {error}")
     for figures in tables:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
+    for farads in loads:
+        print(f"load_ff = {farads * 1e15:.6g}")
 
 
 if __name__ == "__main__":
