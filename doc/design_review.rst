@@ -66,7 +66,7 @@ This table takes the findings of the design review of the architecture into the 
      - With off plates tied to vss, an off MSB holds the output's 1.5 V. A code step from 15 to 16 at ss_cold switches that plate onto the virtual ground and pulls the input common mode of integrator 3 down to about 0.78 V, and a step from 7 to 8 pulls it to about 1.03 V. A 20/1 um nfet_g5v0d10v5 carries less than 1 uA there. All banks step together, and all six OTAs fall into the latched state of row 9 while vdd is present.
      - high
      - The switched plate of an off bit is tied through the bit's off switch to its own OTA output. An off capacitor is then shorted, holds no charge, moves none when it is switched and no longer loads the output. No bank plate is tied to vcm or vss.
-     - The capacitor bank, longleaf.cells.capbank, in which each bit's off switch shorts its capacitor to the OTA output, with the bank bench run test_off_bits_shorted in tests/test_capbank.py, in which C(0) is the fixed part plus the plate and switch parasitics and not the fixed part plus every off bit. The filter row trim_step (codes 15 to 16, 16 to 15 and 7 to 8 in both modes at every corner), held open by the locked pending row lpf6:spec:trim_step until the filter exists.
+     - The capacitor bank, longleaf.cells.capbank, in which each bit's off switch shorts its capacitor to the OTA output, with test_off_bits_shorted in tests/test_capbank.py, which runs the bank bench's deck on the schematic and finds C(0) to be the fixed part plus the plate and switch parasitics and not the fixed part plus every off bit, and with the bench's load_ff figure on the extracted banks in CI. The filter row trim_step (codes 15 to 16, 16 to 15 and 7 to 8 in both modes at every corner), held open by the locked pending row lpf6:spec:trim_step until the filter exists.
    * - 12
      - The ramp benches were to clear rshunt in their own deck. ngspice ignores a later rshunt=0 with the message "Rshunt option too small" and keeps the shunt of the header. A shunt of 1 GOhm draws 3 nA from first-stage outputs that are held up only by picoamperes of leakage. That current starts a latched OTA by itself, and the startup rows would pass without a start-up path.
      - medium

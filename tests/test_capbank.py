@@ -157,10 +157,10 @@ def test_largest_fixed_part_accepted():
 def test_capm_share_by_hand():
     layout, cell = drawn(SMALL)
     box = cell.bbox()
-    # 8 columns by 10 rows of 1.55 um units, two plates each
-    assert capbank.capm_area(SMALL) == pytest.approx(80 * 2 * 1.55**2)
+    # 8 columns by 10 rows of 1.55 um units
+    assert capbank.capm_area(SMALL) == pytest.approx(80 * 1.55**2)
     assert capbank.capm_area(SMALL) / (box.width() * box.height() / 1e6) < 1
-    assert math.isclose(count(layout, cell, "capm") * 1.55**2, capbank.capm_area(SMALL) / 2)
+    assert math.isclose(count(layout, cell, "capm") * 1.55**2, capbank.capm_area(SMALL))
 
 
 def test_load_figure_of_the_bench(tmp_path, monkeypatch, capsys):

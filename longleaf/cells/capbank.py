@@ -519,6 +519,6 @@ def bank_sketch(bank):
 
 
 def capm_area(bank):
-    """Drawn capm of a bank in um2, both plates counted when stacked."""
+    """Drawn capm of a bank in um2, dummies included; a stacked bank has as much capm2 over it."""
     units = (len(bank.columns()) + 2) * (bank.rows + 2)
-    return units * bank.size**2 * (2 if bank.stack else 1)
+    return units * bank.size**2

@@ -4,7 +4,7 @@ longleaf is a Python library that draws SKY130 thick-oxide (g5v0d10v5) analog la
 
 ## Cells
 
-The cells are drawn from the kit's periphery rules, because the kit's KLayout PCells do not load. Every cell carries its own taps, labels its ports on met1 in its top cell, and has a boundary on layer 235/4 that equals its bounding box. Implants, hvi and the pfet's n-well reach the boundary on the sides, so two copies abut at the cell's own pitch and merge into one body net.
+The cells are drawn from the kit's periphery rules, because the kit's KLayout PCells do not load. Every cell carries its own taps, labels its ports on metal in its top cell, and has a boundary on layer 235/4 that equals its bounding box. Implants, hvi and the pfet's n-well reach the boundary on the sides, so two copies abut at the cell's own pitch and merge into one body net.
 
 | Generator | Cell name | Parameters | Ports |
 |---|---|---|---|
@@ -13,6 +13,7 @@ The cells are drawn from the kit's periphery rules, because the kit's KLayout PC
 | `longleaf.cells.resarray` | `resx_w0p35_l4_n4_d1` | segment width w (a res_xhigh_po width) and body length l in um, segments, dummies at each end | p, n, b |
 | `longleaf.cells.capbank` | `mim_s1p55` | side of a square cap_mim_m3_1 unit in um | top, bottom (met4) |
 | `longleaf.cells.onehot` | `onehot_w0p35_l3p5_n4_t3_4_s4_nf2` | segment w and l, segments, the taps used (one for each mode), switch width and fingers | a, v, g3, g4 (one gate for each tap), b |
+| `longleaf.cells.capbank` | `capbank_s3p5_b5_f15_w1_st` | unit side in um, bits, fixed part in units, stack, switch width for each unit in um | in, out, t0 to t4, tb0 to tb4, vdd, b |
 
 A transistor is one row of nf times m fingers of W/nf each, sources and drains alternating from a source at the left. The gates are joined by a poly bar above the diffusion, contacted over every source column, with the g pad over the first one. The drains rise to a met1 bus beside the g pad, the sources fall to a met1 bus under the diffusion, and a body tap strip with its met1 runs along the bottom edge. The subcircuit holds one kit instance for each finger and never uses m=.
 
@@ -33,9 +34,56 @@ A guard ring leaves its box clear of every layer. The p-tap ring is a tap ring i
 
 A resistor array is a row of equal res_xhigh_po segments joined in series from p to n, head to head, with dummy segments at both ends shorted to the body. Heads and contact slots are drawn as the kit's device generator draws them. A p-tap ring at 0.48 um from the poly (poly.9) carries the body port b, and the dummies are tied to it.
 
-A MIM unit is one square cap_mim_m3_1 with its top plate on met4 over the capm and its bottom plate brought up through via3 to a met4 strip beside it, both drawn as the kit's device generator draws them. The unit keeps half the 1.2 um bottom-plate spacing (capm.2b) to its boundary. It is the unit from which the 5-bit bank will be drawn, and `longleaf.cells.capbank.mim_farads` gives its capacitance from the kit's area term and edge growth at the typical, high and low cap corners.
+A MIM unit is one square cap_mim_m3_1 with its top plate on met4 over the capm and its bottom plate brought up through via3 to a met4 strip beside it, both drawn as the kit's device generator draws them. The unit keeps half the 1.2 um bottom-plate spacing (capm.2b) to its boundary. `longleaf.cells.capbank.mim_farads` gives its capacitance from the kit's area term and edge growth at the typical, high and low cap corners.
 
 The one-hot resistor follows Fig. 2(b) of "A multi-standard active-RC filter with accurate tuning system". The string runs from a, and tap k, the node after k segments, has an nfet switch to v, the OTA's virtual ground in the filter. Exactly one gate is high, so the resistance is k segments plus one switch, and the unused tail hangs on v. The switches sit in a row under the string, and each tap reaches its switch's drain through met2.
+
+## Capacitor bank
+
+A capacitor bank is the trimmed feedback capacitor of one integrator side. Its capacitance from out to in is C(code) = (fixed + code) C_unit, with bit k made of 2^k units, so C(top) is at least 3 C(0) when the fixed part is at most half of the top code. Every unit is a square cap_mim_m3_1 of the bank's own side, and a stacked bank adds a cap_mim_m3_2 of the same size over each unit's met4 plate. The bottom plate is one met3 sheet on out, joined by a met5 sheet over the stacked plates. It sits on the OTA output because it carries the larger parasitic to the substrate. The met4 plates of the fixed part are the port in, the OTA input.
+
+| Port | Use |
+|---|---|
+| in | OTA input (virtual ground at vcm), met3 |
+| out | OTA output and the bottom plate, met3 |
+| t0 to t4 | trim bits, high turns a bit on, met2 |
+| tb0 to tb4 | complements of the trim bits, met1 |
+| vdd | n-well of the p switches, met1 |
+| b | substrate and the body of the n switches, met1 |
+
+In the abutted pair, b is one net through the substrate, and each copy keeps its own n-well and vdd.
+
+The units stand in columns of 2^(bits - 2) units. The MSB fills two columns on either side of the next bit's column, the fixed part fills the outer columns, and the lower bits share the first column with one dummy, the smallest bit lowest. A ring of dummy units, each shorted to out by via3 beyond the ring, surrounds the grid. Each column's plate leaves through a met4 lane beside it, past the ring, down to a met3 track for its net. The lanes set the pitch. A stacked lane is 2.98 um wide, because Magic wants 1.34 um from met4 of another net to capm2. Met5 is cut over every lane and the bottom plate is slotted under the first column's risers, because wire there adds capacitance to its own bit and no other.
+
+Each bit has an on switch, an nfet from its plate to in with gate t, and an off switch, a transmission gate from its plate to out whose nfet takes tb and whose pfet takes t. An off capacitor is thus shorted and holds no charge, and no plate is ever tied to vcm or vss. Every switch is switch_w wide for each unit of its bit, so every bit has the same time constant, drawn in the fewest fingers that keep the switch row within the array's width. The off switch has the output at its source. With vdd at 3.0 V and the output at vcm plus 0.4 V, an nfet alone passes nearly nothing at ss and 0 C, so the pfet half carries that case (`tests/test_capbank.py`, test_off_switch_needs_its_p_half).
+
+| 1 um switch at ss, 0 C, vdd = 3.0 V | Output at 1.1 V | 1.5 V | 1.9 V |
+|---|---|---|---|
+| nfet | 4.9 kOhm | 12.1 kOhm | 5.5 MOhm |
+| pfet | 208 MOhm | 65 kOhm | 20.4 kOhm |
+
+The trim logic drives t and its inverter drives tb, so both halves conduct together for one inverter delay while a code changes, and out is shorted to in through two switches. This is accepted. Both nodes sit at vcm, so the short moves no common-mode charge and disturbs only the differential state of the integrator whose bit changes. The trim code is set during calibration, not while a signal passes, and the filter's trim_step row will test such steps.
+
+The table gives the banks of params/primitives.toml. The 3.5 um bank is sized for the middle integrators and the 1.55 um bank for the end integrators at R3 = 80 kOhm, until the synthesis module picks the final sizes. The capm share counts the capm footprint, dummies included, and a stacked bank has as much capm2 over it.
+
+| Bank | Size (um) | Area (um2) | capm share |
+|---|---|---|---|
+| capbank_s3p5_b5_f15_w1_st | 53.14 x 63.375 | 3368 | 29 % |
+| capbank_s1p55_b5_f15_w0p42_st | 37.54 x 43.535 | 1634 | 12 % |
+| capbank_s1_b2_f1_w0p42 (for quick runs) | 12.66 x 15.905 | 201 | 9 % |
+
+The bank bench (benches/bank.sp) holds in at vcm and drives out with 1 V of AC at 1 MHz, at every code in one ngspice start for each corner. The current that each bank passes into in gives C(code), and `longleaf.measure.bank` prints span_ratio (C(31)/C(0)), dnl_lsb and inl_lsb against the end-point line, lsb_ff, c0_ff, and load_ff, the capacitance that out sees at code 0. Off bits held at vss would add 31 units to load_ff. The figures below come from `signoff run signoff/primitives.toml` at commit dab672f on the extracted banks, at the five corners of the primitives limits. The two ss corners differ by under 0.6 %, as do the two ff corners, so each pair has one line, at 0 C.
+
+| Bank | Corner | span_ratio | dnl_lsb | inl_lsb | c0_ff | load_ff |
+|---|---|---|---|---|---|---|
+| 3.5 um | tt | 3.049 | 0.19 | 0.30 | 866.6 | 1088.6 |
+| 3.5 um | ss | 3.051 | 0.16 | 0.26 | 1005.5 | 1221.9 |
+| 3.5 um | ff | 3.046 | 0.22 | 0.35 | 742.1 | 964.0 |
+| 1.55 um | tt | 3.023 | 0.57 | 0.89 | 201.3 | 306.6 |
+| 1.55 um | ss | 3.030 | 0.47 | 0.74 | 243.5 | 346.9 |
+| 1.55 um | ff | 3.013 | 0.70 | 1.09 | 165.5 | 270.4 |
+
+The 1.55 um bank misses the DNL stretch row of 0.5 LSB at tt and ff. Each bit's track, exit and switch lines add about 2 fF to out whatever its weight, which is 0.15 LSB of this bank's 13 fF step. Wiring also raises every unit, by 17 % in the 1.55 um bank and 9 % in the 3.5 um bank at tt (code 21 against the kit's area and edge terms), so the synthesis module must size the banks from extracted capacitance.
 
 ## Set-up
 
@@ -57,6 +105,7 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | Check | What holds it |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules, alone and abutted | signoff drc |
+| span of the capacitor banks at every corner, with DNL and INL as stretch rows | signoff spec, bank bench |
 | LVS of the transistors, Magic extraction against netlist.py with Netgen | signoff lvs |
 | parasitic extraction | signoff pex |
 | committed views equal the built ones | signoff rebuilt |
@@ -70,6 +119,7 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | longleaf/ | the library |
 | params/ | parameter sets of the built cells |
 | signoff/ | sign-off configurations, the locked limits copies and the pending list |
+| benches/ | ngspice decks of the signoff benches |
 | views/ | committed netlists and size reports, made by `make views` |
 | doc/ | reference manual and the design review |
 | tests/ | unit tests, tests/cases/ for the project's own inputs and tests/fixtures/ for files from elsewhere |
