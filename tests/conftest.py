@@ -1,5 +1,6 @@
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -28,3 +29,10 @@ def ngspice(folder, name, body, section="tt", models="combined"):
     deck.write_text(f"{name}\n.lib {library} {section}\n{body}.end\n")
     result = subprocess.run([program, "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=300)
     return result.stdout + result.stderr
+
+
+def printed(output, name):
+    """The one value that a deck printed as 'name = number'."""
+    found = re.findall(rf"^{name} = ([-+0-9.eE]+)$", output, re.M)
+    assert len(found) == 1, output[-3000:]
+    return float(found[0])

@@ -4,7 +4,7 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, ngspice
+from conftest import ROOT, ngspice, printed
 from longleaf import draw, netlist, tech
 from longleaf.cells import capbank
 from longleaf.measure import bank as measure
@@ -30,9 +30,9 @@ def gates(bank, code, supply):
 
 def through_bank(tmp_path, bank, code, section):
     """Farads from out to the held in at one code, on the schematic."""
-    ports = " ".join(bank.ports)
+    nets = " ".join(bank.ports[:-1])
     output = ngspice(tmp_path, f"bank_{section}_{code}", f"""{netlist.capbank(bank)}
-X1 {ports.replace(' b', ' 0')} {bank.name}
+X1 {nets} 0 {bank.name}
 Vvdd vdd 0 3.3
 Vin in 0 dc 1.65
 Vout out 0 dc 1.65 ac 1
@@ -43,9 +43,7 @@ let farads = imag(i(vin)) / (2 * pi * {FREQUENCY:g})
 print farads
 .endc
 """, section)
-    found = re.findall(r"^farads = ([-+0-9.eE]+)$", output, re.M)
-    assert len(found) == 1, output[-3000:]
-    return float(found[0])
+    return printed(output, "farads")
 
 
 @pytest.mark.parametrize("corner", sorted(SECTIONS))

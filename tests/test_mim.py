@@ -1,8 +1,6 @@
-import re
-
 import pytest
 
-from conftest import ngspice
+from conftest import ngspice, printed
 from longleaf import netlist
 from longleaf.cells import capbank
 
@@ -21,9 +19,7 @@ let farads = -imag(i(vdrive)) / (2 * pi * 1e5)
 print farads
 .endc
 """, section)
-    found = re.findall(r"^farads = ([-+0-9.eE]+)$", output, re.M)
-    assert len(found) == 1, output[-3000:]
-    return float(found[0])
+    return printed(output, "farads")
 
 
 @pytest.mark.parametrize("corner", sorted(SECTIONS))

@@ -274,7 +274,6 @@ class _Array:
         return rule("cap2m.11") + rule("cap2m.3") if self.stack and differs else rule("capm.2a")
 
     def draw(self, shapes):
-        size = self.size
         for index, column in enumerate(self.grid):
             for row, _ in enumerate(column):
                 self.unit(shapes, self.x[index], self.y[row])
@@ -282,7 +281,7 @@ class _Array:
                 plate = self.plate(index, first, last)
                 shapes.rect("met4", *plate)
                 if net is None:
-                    self.tab(shapes, plate, index, first, last)
+                    self.tab(shapes, plate, first, last)
         self.sheets(shapes)
 
     def plate(self, index, first, last):
@@ -300,7 +299,7 @@ class _Array:
             inset = rule("cap2m.4")
             shapes.cuts("via4", x + inset, y + inset, x + size - inset, y + size - inset, rule("via4.1"), rule("via4.2"))
 
-    def tab(self, shapes, plate, index, first, last):
+    def tab(self, shapes, plate, first, last):
         """Short a dummy plate to the bottom plate through via3 beyond the ring, and to met5 at the top."""
         left, bottom, right, top = plate
         cut = rule("via3.1")
