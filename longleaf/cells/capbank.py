@@ -2,7 +2,7 @@ import dataclasses
 import functools
 
 from longleaf import tech
-from longleaf.cells import mos
+from longleaf.cells import common, mos
 from longleaf.cells.common import Sketch, number, whole
 from longleaf.draw import spread
 from longleaf.tech import rule, um
@@ -203,23 +203,16 @@ def _segments(nets):
     return runs
 
 
-def _via(shapes, cut, lower, upper, x, y, size, lower_enclosure, upper_enclosure):
-    half = size // 2
-    shapes.rect(cut, x - half, y - half, x + half, y + half)
-    for layer, enclosure in ((lower, lower_enclosure), (upper, upper_enclosure)):
-        shapes.rect(layer, x - half - enclosure, y - half - enclosure, x + half + enclosure, y + half + enclosure)
-
-
 def via1(shapes, x, y):
-    _via(shapes, "via1", "met1", "met2", x, y, rule("via.1a"), rule("via.5a"), rule("met2.5"))
+    common.via(shapes, "via1", "met1", "met2", x, y, rule("via.1a"), rule("via.5a"), rule("met2.5"))
 
 
 def via2(shapes, x, y):
-    _via(shapes, "via2", "met2", "met3", x, y, rule("via2.1a"), rule("via2.4a"), rule("via2.5"))
+    common.via(shapes, "via2", "met2", "met3", x, y, rule("via2.1a"), rule("via2.4a"), rule("via2.5"))
 
 
 def via3(shapes, x, y):
-    _via(shapes, "via3", "met3", "met4", x, y, rule("via3.1"), rule("via3.5"), rule("m4.3"))
+    common.via(shapes, "via3", "met3", "met4", x, y, rule("via3.1"), rule("via3.5"), rule("m4.3"))
 
 
 class _Array:

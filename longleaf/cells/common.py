@@ -55,6 +55,14 @@ class Sketch:
         return cell
 
 
+def via(shapes, cut, lower, upper, x, y, size, lower_enclosure, upper_enclosure):
+    """A square cut centred at (x, y) with a square landing on the metal below and above."""
+    half = size // 2
+    shapes.rect(cut, x - half, y - half, x + half, y + half)
+    for layer, enclosure in ((lower, lower_enclosure), (upper, upper_enclosure)):
+        shapes.rect(layer, x - half - enclosure, y - half - enclosure, x + half + enclosure, y + half + enclosure)
+
+
 def size(cell):
     """Width and height of a drawn cell in nm, from its boundary."""
     box = cell.bbox()

@@ -1,7 +1,7 @@
 import dataclasses
 
 from longleaf import tech
-from longleaf.cells import mos, resarray
+from longleaf.cells import common, mos, resarray
 from longleaf.cells.common import number
 from longleaf.tech import rule
 
@@ -53,13 +53,10 @@ class OneHot:
 
 
 def via(shapes, x, y):
-    """A via1 centred at (x, y) with its met1 and met2 landings."""
-    half = rule("via.1a") // 2
-    land = half + max(rule("via.5a"), rule("met2.5"))
-    shapes.rect("via1", x - half, y - half, x + half, y + half)
-    shapes.rect("met1", x - land, y - land, x + land, y + land)
-    shapes.rect("met2", x - land, y - land, x + land, y + land)
-    return land
+    """A via1 centred at (x, y) with its met1 and met2 landings; returns the landing's half width."""
+    enclosure = max(rule("via.5a"), rule("met2.5"))
+    common.via(shapes, "via1", "met1", "met2", x, y, rule("via.1a"), enclosure, enclosure)
+    return rule("via.1a") // 2 + enclosure
 
 
 def sketch(onehot):
