@@ -12,7 +12,7 @@ GENERATORS = {
     "resarray": (resarray.ResArray, resarray.draw, netlist.resarray),
     "onehot": (onehot.OneHot, onehot.draw, netlist.onehot),
     "mim": (capbank.MimUnit, capbank.draw, netlist.mim),
-    "capbank": (capbank.CapBank, capbank.draw, netlist.capbank),
+    "capbank": (capbank.CapBank, capbank.draw_bank, netlist.capbank),
 }
 SHARED = ("b",)
 

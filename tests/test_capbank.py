@@ -58,21 +58,22 @@ def test_hand_units_match_the_library():
         assert capbank.mim_farads(1.55, 1.55, corner) == pytest.approx(farads * 1e-15, rel=1e-4)
 
 
-def run_bench(tmp_path):
-    """The bank bench's own deck on the schematics at tt, as signoff would feed it."""
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    """The bank bench's own deck on the schematics at tt, as signoff would feed it; returns its folder."""
+    folder = tmp_path_factory.mktemp("bench")
     deck = (ROOT / "benches" / "bank.sp").read_text().splitlines()
     body = "\n".join(line for line in deck[1:] if line.strip().lower() != ".end")
     cells = netlist.capbank(SMALL) + netlist.capbank(LARGE)
-    output = ngspice(tmp_path, "bench", f"{cells}.param vdd=3.3\n{body}\n")
+    output = ngspice(folder, "bench", f"{cells}.param vdd=3.3\n{body}\n")
     assert "error" not in output.lower(), output[-3000:]
-    return output
+    return folder
 
 
-def test_off_bits_shorted(tmp_path):
-    run_bench(tmp_path)
+def test_off_bits_shorted(bench):
     unit = 2 * UNIT_FF["typical"] * 1e-15
-    through = measure.read(tmp_path / "bank_small.txt")
-    load = measure.load(tmp_path / "load_small.txt")
+    through = measure.read(bench / "bank_small.txt")
+    load = measure.load(bench / "load_small.txt")
 
     # at code 0 the held input sees the fixed part alone, within 1 % for the switches' overlap
     assert through[0] == pytest.approx(15 * unit, rel=0.01)
@@ -82,17 +83,16 @@ def test_off_bits_shorted(tmp_path):
     assert through[31] == pytest.approx(46 * unit, rel=0.01)
 
 
-def test_bench_figures_on_the_schematic(tmp_path):
-    run_bench(tmp_path)
+def test_bench_figures_on_the_schematic(bench):
     for name in ("small", "large"):
-        figures = measure.linearity(measure.read(tmp_path / f"bank_{name}.txt"))
+        figures = measure.linearity(measure.read(bench / f"bank_{name}.txt"))
         assert figures["span_ratio"] == pytest.approx(46 / 15, rel=1e-3)
         assert figures["dnl_lsb"] < 0.01
 
 
 def drawn(bank):
     layout = draw.new_layout()
-    cell = capbank.draw(layout, bank)
+    cell = capbank.draw_bank(layout, bank)
     return layout, cell
 
 
@@ -161,7 +161,7 @@ def test_capm_share_by_hand():
     assert math.isclose(count(layout, cell, "capm") * 1.55**2, capbank.capm_area(SMALL))
 
 
-def test_load_figure_of_the_bench(tmp_path, monkeypatch, capsys):
+def test_load_figure_of_the_bench(monkeypatch, capsys):
     cases = ROOT / "tests" / "cases" / "bank"
     monkeypatch.setattr("sys.argv", ["bank", str(cases / "ideal.txt"), str(cases / "span_under.txt"),
                                      "--load", str(cases / "ideal.txt")])

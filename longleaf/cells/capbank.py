@@ -82,7 +82,7 @@ def sketch(cell):
 
 
 def draw(layout, cell):
-    shapes, box = (sketch if isinstance(cell, MimUnit) else bank_sketch)(cell)
+    shapes, box = sketch(cell)
     return shapes.cell(layout, cell.name, box)
 
 
@@ -186,10 +186,12 @@ class CapBank:
         right = fixed[len(fixed) // 2:]
         return mixed + left + msb[:len(msb) // 2] + middle + msb[len(msb) // 2:] + right
 
+    def units(self):
+        """Units of the grid with its ring, dummies included."""
+        return (len(self.columns()) + 2) * (self.rows + 2)
+
     def dummies(self):
-        columns = self.columns()
-        grid = (len(columns) + 2) * (self.rows + 2)
-        return grid - self.fixed - (2**self.bits - 1)
+        return self.units() - self.fixed - (2**self.bits - 1)
 
 
 def _segments(nets):
@@ -201,10 +203,6 @@ def _segments(nets):
         else:
             runs.append([net, row, row])
     return runs
-
-
-def via1(shapes, x, y):
-    common.via(shapes, "via1", "met1", "met2", x, y, rule("via.1a"), rule("via.5a"), rule("met2.5"))
 
 
 def via2(shapes, x, y):
@@ -219,7 +217,6 @@ class _Array:
     """The unit grid with its ring of dummies, in nm, lower left capm corner of the ring at (0, 0)."""
 
     def __init__(self, bank):
-        self.bank = bank
         self.size = um(bank.size)
         self.stack = bank.stack
         columns = bank.columns()
@@ -251,8 +248,7 @@ class _Array:
         # column and row positions of the capm
         self.x = [0]
         for index in range(1, self.count):
-            wires = len(self.lanes[index - 1]) if 1 <= index <= len(self.lanes) else 0
-            self.x.append(self.x[-1] + self.size + self.gap(wires))
+            self.x.append(self.x[-1] + self.size + self.gap(len(self.lanes[index - 1])))
         self.y = [0]
         for row in range(1, self.height):
             self.y.append(self.y[-1] + self.size + self.row_gap(row))
@@ -264,7 +260,7 @@ class _Array:
 
     def row_gap(self, row):
         differs = any(column[row] != column[row - 1] for column in self.grid)
-        return rule("cap2m.11") + rule("cap2m.3") if self.stack and differs else rule("capm.2a")
+        return self.base if differs else rule("capm.2a")
 
     def draw(self, shapes):
         for index, column in enumerate(self.grid):
@@ -324,7 +320,7 @@ class _Array:
     def top_reach(self):
         if self.stack:
             return self.via4_clearance() + rule("via4.1") + rule("m5.3")
-        return rule("capm.5") + rule("via3.1") + rule("via3.5")
+        return self.side_reach()
 
     def side_reach(self):
         return rule("capm.5") + rule("via3.1") + rule("via3.5")
@@ -406,6 +402,11 @@ def _row_width(bank, split):
     return cells + 2 * ROW_GAP
 
 
+def draw_bank(layout, bank):
+    shapes, box = bank_sketch(bank)
+    return shapes.cell(layout, bank.name, box)
+
+
 def bank_sketch(bank):
     shapes = Sketch()
     array = _Array(bank)
@@ -423,7 +424,6 @@ def bank_sketch(bank):
         via3(shapes, x, track[net])
         spans[net].append(x)
     out_y = sheet_bottom + OUT_BUS // 2
-    out_x = []
 
     # switches in one row, flipped so that sources and body face the channel
     devices = _devices(bank)
@@ -436,7 +436,7 @@ def bank_sketch(bank):
     bodies = {"nfet": [], "pfet": []}
     row_bottom = row_top
     for role, bit, kind in devices:
-        if kind == "pfet" and role == "pass" and bit == 0:
+        if role == "pass" and bit == 0:
             cursor += ROW_GAP
         device = bank.switch(kind, bit)
         device_shapes, (_, bottom, width, top) = mos.sketch(device)
@@ -452,11 +452,11 @@ def bank_sketch(bank):
         source_y = (ports["s"][1] + ports["s"][3]) // 2
 
         # drain up to the plate's track, source up to the input track or the bottom plate
-        via1(shapes, drain_x, drain_y)
+        common.via1(shapes, drain_x, drain_y)
         shapes.rect("met2", drain_x - LINE // 2, drain_y, drain_x + LINE // 2, track[bit])
         via2(shapes, drain_x, track[bit])
         spans[bit].append(drain_x)
-        via1(shapes, source_x, source_y)
+        common.via1(shapes, source_x, source_y)
         if role == "on":
             shapes.rect("met2", source_x - LINE // 2, source_y, source_x + LINE // 2, track["in"])
             via2(shapes, source_x, track["in"])
@@ -464,7 +464,6 @@ def bank_sketch(bank):
         else:
             shapes.rect("met2", source_x - LINE // 2, source_y, source_x + LINE // 2, out_y)
             via2(shapes, source_x, out_y)
-            out_x.append(source_x)
         gate = ports["g"]
         gates[role, bit] = ((gate[0] + gate[2]) // 2, (gate[1] + gate[3]) // 2)
         bodies[kind].append(ports["b"])
@@ -483,7 +482,7 @@ def bank_sketch(bank):
     shapes.port("out", sheet_left, out_y - TRACK // 2, sheet_left + TRACK, out_y + TRACK // 2, metal="met3")
 
     # gates: t drives the on switch and the p half of the off switch, tb the n half
-    landing = rule("via.1a") // 2 + rule("via.5a")
+    landing = rule("via.1a") // 2 + max(rule("via.5a"), rule("met2.5"))
     pitch = GATE_TRACK + GATE_SPACE
     for bit in range(bank.bits):
         y = row_bottom - GATE_SPACE - GATE_TRACK // 2 - bit * pitch
@@ -491,7 +490,7 @@ def bank_sketch(bank):
         for role in ("on", "pass"):
             x, top = gates[role, bit]
             shapes.rect("met1", x - LINE // 2, y, x + LINE // 2, top)
-            via1(shapes, x, y)
+            common.via1(shapes, x, y)
             ends.append(x)
         shapes.rect("met2", min(ends) - landing, y - GATE_TRACK // 2, max(ends) + landing, y + GATE_TRACK // 2)
         shapes.port(f"t{bit}", min(ends) - landing, y - GATE_TRACK // 2, min(ends) - landing + GATE_TRACK,
@@ -512,5 +511,4 @@ def bank_sketch(bank):
 
 def capm_area(bank):
     """Drawn capm of a bank in um2, dummies included; a stacked bank has as much capm2 over it."""
-    units = (len(bank.columns()) + 2) * (bank.rows + 2)
-    return units * bank.size**2
+    return bank.units() * bank.size**2

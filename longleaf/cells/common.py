@@ -63,6 +63,13 @@ def via(shapes, cut, lower, upper, x, y, size, lower_enclosure, upper_enclosure)
         shapes.rect(layer, x - half - enclosure, y - half - enclosure, x + half + enclosure, y + half + enclosure)
 
 
+def via1(shapes, x, y):
+    """A via1 centred at (x, y) with its met1 and met2 landings; returns the landing's half width."""
+    enclosure = max(tech.rule("via.5a"), tech.rule("met2.5"))
+    via(shapes, "via1", "met1", "met2", x, y, tech.rule("via.1a"), enclosure, enclosure)
+    return tech.rule("via.1a") // 2 + enclosure
+
+
 def size(cell):
     """Width and height of a drawn cell in nm, from its boundary."""
     box = cell.bbox()

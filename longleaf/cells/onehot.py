@@ -52,13 +52,6 @@ class OneHot:
         return ("a", "v", *(f"g{tap}" for tap in self.taps), "b")
 
 
-def via(shapes, x, y):
-    """A via1 centred at (x, y) with its met1 and met2 landings; returns the landing's half width."""
-    enclosure = max(rule("via.5a"), rule("met2.5"))
-    common.via(shapes, "via1", "met1", "met2", x, y, rule("via.1a"), enclosure, enclosure)
-    return rule("via.1a") // 2 + enclosure
-
-
 def sketch(onehot):
     taps = sorted(onehot.taps)
     shapes, box, pads = resarray.sketch(onehot.string, {0: "a"} | {tap: None for tap in taps})
@@ -102,8 +95,8 @@ def sketch(onehot):
         level = bottom - ROUTE_STEP - rank * ROUTE_STEP
         end_x = row_left + index * width + drain_x
         end_y = drain_y + shift_y
-        half = via(shapes, x, y)
-        via(shapes, end_x, end_y)
+        half = common.via1(shapes, x, y)
+        common.via1(shapes, end_x, end_y)
         shapes.rect("met2", x - half, level - half, x + half, y)
         shapes.rect("met2", x - half, level - half, end_x + half, level + half)
         shapes.rect("met2", end_x - half, end_y, end_x + half, level + half)
