@@ -16,7 +16,7 @@ FREQUENCY = 1e6
 SECTIONS = {"typical": "tt", "high": "hh", "low": "ll"}
 # a 1.55 um unit from sw_cap_mim_ca and sw_cap_mim_dw: 2.0 fF/um2 over (1.55 + 0.15) um squared at typical,
 # 2.23 fF/um2 over (1.55 + 0.245) um at high and 1.77 fF/um2 over (1.55 + 0.055) um at low
-UNIT_FF = {"typical": 5.78, "high": 7.1852, "low": 4.5596}
+UNIT_FF = {"typical": 5.78, "high": 7.1852, "low": 4.5853}
 
 
 def gates(bank, code, supply):

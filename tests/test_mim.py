@@ -28,9 +28,9 @@ def test_unit_against_hand_calculation(tmp_path, corner):
 
 
 def test_hand_calculation_of_the_unit():
-    # 2 fF/um2 over (1.55 + 0.15) um squared, and 0.79 of it at the low corner
+    # 2 fF/um2 over (1.55 + 0.15) um squared, and 0.793 of it at the low corner
     assert capbank.mim_farads(1.55, 1.55) == pytest.approx(5.78e-15, rel=1e-6)
-    assert capbank.mim_farads(1.55, 1.55, "low") / capbank.mim_farads(1.55, 1.55) == pytest.approx(0.789, abs=1e-3)
+    assert capbank.mim_farads(1.55, 1.55, "low") / capbank.mim_farads(1.55, 1.55) == pytest.approx(0.7933, abs=1e-4)
 
 
 def test_unit_limits():

@@ -11,7 +11,7 @@ MODEL = "sky130_fd_pr__cap_mim_m3_1"
 PORTS = ("top", "bottom")
 
 # sw_cap_mim_ca in F/um2 and sw_cap_mim_dw in um of the kit's cap corners
-MIM_CORNERS = {"typical": (2.0e-15, 0.150), "high": (2.23e-15, 0.245), "low": (1.77e-15, 0.055)}
+MIM_CORNERS = {"typical": (2.0e-15, 0.150), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
 
 
 def mim_farads(width, length, corner="typical"):

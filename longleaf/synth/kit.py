@@ -1,0 +1,103 @@
+import dataclasses
+import functools
+import math
+import os
+import pathlib
+import re
+
+from longleaf import tech
+
+PASSIVES = {"typical": "nom", "high": "high", "low": "low"}
+
+# res_xhigh_po body and head as the kit's continuous model writes them
+LENGTH_LOSS = 0.0592
+WIDTH_LOSS = 0.056
+CROWDING = 0.0672
+CROWDING_WIDTH = 0.69
+HEAD_OHM_UM = 188.2
+HEAD_WIDTH = 1.41
+BODY_TC1 = -1.47e-3
+BODY_TC1_PER_OHM = -5e-7
+BODY_TC2 = 2.7e-6
+HEAD_TC1 = -4.3e-4
+HEAD_TC2 = -1.3e-5
+TNOM = 25.0
+SUBSTRATE = (1.2, 41.26e-3, 8.697e-3, 24.0, 39.86)
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str = "typical"
+
+    def __post_init__(self):
+        if self.passives not in PASSIVES:
+            raise ValueError(f"corner {self.name}: passives {self.passives!r} are none of {sorted(PASSIVES)}")
+
+
+def corners(table):
+    """Corners from [[corner]] tables of a limits file, res and cap both low or both high as the kit pairs them."""
+    found = []
+    for entry in table:
+        res = entry.get("res", "typical")
+        cap = entry.get("cap", "typical")
+        if res != cap:
+            raise ValueError(f"corner {entry['name']}: res {res} and cap {cap} differ, the kit pairs them")
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), res))
+    return found
+
+
+def folder(kit=tech.KIT):
+    tech.check_kit(kit)
+    path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.tech/combined/continuous"
+    if not path.is_dir():
+        raise FileNotFoundError(f"missing the kit's continuous models at {path}")
+    return path
+
+
+@functools.cache
+def parameter(kind, passives, name, kit=tech.KIT):
+    """One .param of the kit's parameters_KIND_CORNER.spice at corner_factor = 1, as every library section sets it."""
+    path = folder(kit) / f"parameters_{kind}_{PASSIVES[passives]}.spice"
+    text = path.read_text()
+    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}}", text, re.M)
+    if not match:
+        raise ValueError(f"{path} holds no {name} of the form {{a+corner_factor*b}}")
+    return float(match[1]) + float(match[2])
+
+
+def mim(passives, kit=tech.KIT):
+    """Area capacitance in F/um2 and edge growth in um of cap_mim_m3_1 and cap_mim_m3_2."""
+    return parameter("cap", passives, "sw_cap_mim_ca", kit), parameter("cap", passives, "sw_cap_mim_dw", kit) * 1e6
+
+
+def unit_farads(size, stack, passives, kit=tech.KIT):
+    area, growth = mim(passives, kit)
+    return (2 if stack else 1) * area * (size + growth) ** 2
+
+
+def xhigh_ohms(width, length, passives, temp, bias=0.0, body_temperature=True, kit=tech.KIT):
+    """Small-signal resistance of one res_xhigh_po of the kit, r1 at bias volts above the substrate.
+
+    The kit adds sw_polycd, a length in metres, to widths in um, so it is left out (under 1e-8 um).
+    ngspice drops the body's tc1 and tc2, because the body's value depends on its voltage and becomes
+    a behavioural resistor, so body_temperature=False gives what signoff simulates.
+    """
+    sheet = parameter("res", passives, "sw_sky130_fd_pr__res_xhigh_po_rs", kit)
+    head_factor = parameter("res", passives, "sw_poly_head_res", kit)
+    body_length = length - LENGTH_LOSS
+    body_width = width - WIDTH_LOSS - CROWDING * max(CROWDING_WIDTH - width, 0.0)
+    if body_length <= 0 or body_width <= 0:
+        raise ValueError(f"a res_xhigh_po of {width} x {length} um has no body")
+    step = temp - TNOM
+    body = sheet * body_length / body_width
+    if body_temperature:
+        body *= 1 + (BODY_TC1 + BODY_TC1_PER_OHM * sheet) * step + BODY_TC2 * step ** 2
+    head = HEAD_OHM_UM / (body_width + HEAD_WIDTH) * head_factor
+    head *= 1 + HEAD_TC1 * step + HEAD_TC2 * step ** 2
+    offset, scale, slope, plateau, centre = SUBSTRATE
+    substrate = (offset + scale * math.tanh(slope * (min(-2 * bias, plateau) + centre))) / (offset + scale * math.tanh(slope * centre))
+    return body * substrate + 2 * head
