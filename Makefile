@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find longleaf -name '*.py') pyproject.toml
 PRIMITIVES := params/primitives.toml
 
-.PHONY: all views test check-rings signoff clean
+.PHONY: all views test check-rings signoff synth clean
 
 all: build/primitives.done
 
@@ -25,6 +25,10 @@ views: all
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
+
+# one BLAS thread, so that a second run writes the same bytes
+synth: $(PYTHON)
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m longleaf.synth params/lpf6_prototype.toml --out params/lpf6.toml --doc doc/lpf6_synthesis.rst
 
 check-rings: all
 	$(PYTHON) -m longleaf.ringcheck build/gds/ring_*.gds

@@ -32,6 +32,8 @@ def toml(result, source):
               f"taps = [{', '.join(str(mode.segments) for mode in sorted(spec.modes, key=lambda m: m.segments))}]", ""]
     for mode in spec.modes:
         lines += ["[[mode]]", f'name = "{mode.name}"', f"corner_mhz = {mode.corner / 1e6:g}", f"segments = {mode.segments}", ""]
+    lines += ["# inputs name the source of each leg, crossed where it comes from the other half, and",
+              "# unit_legs counts the one-hot resistors in parallel in it; target_ff is the bank at the tt code", ""]
     elements = leapfrog.integrators(spec.order, spec.reference.corner, 1.0)
     for k, (bank, (_, legs)) in enumerate(zip(result.banks, elements)):
         sources = ", ".join(f'"{"in" if source < 0 else f"ota{source + 1}"}{"" if straight else " crossed"}"'
@@ -40,7 +42,7 @@ def toml(result, source):
         lines += ["[[integrator]]", f"index = {k + 1}", f"g = {result.values[k]:.6f}",
                   f"ideal_ff = {result.ideal[k] * 1e15:.2f}", f"predistortion = {result.factors[k]:.4f}",
                   f"target_ff = {result.targets[k] * 1e15:.2f}",
-                  f"inputs = [{sources}]", f"legs = [{weights}]",
+                  f"inputs = [{sources}]", f"unit_legs = [{weights}]",
                   f'bank = "{bank_cell(bank).name}"', f"size = {bank.size}", f"stack = {str(bank.stack).lower()}",
                   f"switch_w = {bank.switch_w}", f"fixed = {bank.fixed}", f"bits = {bank.bits}", ""]
     lines += ["# load of each OTA at every corner, in the mode of least margin, at code 0 and the top code",

@@ -302,6 +302,11 @@ class Result:
     stable: bool
 
 
+def best_code(errors):
+    """The code whose corner error is least in size, the lower code on a tie."""
+    return min(range(len(errors)), key=lambda code: (abs(errors[code]), code))
+
+
 def evaluate_corner(design, corner, treatment, mode, device=None, broken=None):
     """Best code by the corner alone, then the figures there, as the trim picker will judge them."""
     spec = design.spec
@@ -312,8 +317,7 @@ def evaluate_corner(design, corner, treatment, mode, device=None, broken=None):
     def response(code):
         return network(spec, capacitors(design, code, corner, broken), outputs, unit, mode, devices)
 
-    errors = [leapfrog.corner_of(response(code), mode.corner) / mode.corner - 1 for code in range(spec.top + 1)]
-    best = min(range(spec.top + 1), key=lambda code: (abs(errors[code]), code))
+    best = best_code([leapfrog.corner_of(response(code), mode.corner) / mode.corner - 1 for code in range(spec.top + 1)])
     chosen = response(best)
     figures = leapfrog.figures(chosen, mode.corner)
     stable = all(pole.real < 0 for pole in chosen.poles())

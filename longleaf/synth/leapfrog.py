@@ -128,6 +128,7 @@ class Network:
         self.conductance = []
         self.capacitance = []
         self.sources = []
+        self.elements = []
 
     def node(self, name):
         return self.names.setdefault(name, len(self.names))
@@ -143,17 +144,47 @@ class Network:
         table.append((b, a, coupling))
 
     def resistor(self, a, b, ohms, crossed=False):
+        self.elements.append(("R", a, b, ohms, crossed))
         self._stamp(self.conductance, self.node(a), None if b is None else self.node(b), 1 / ohms, crossed)
 
     def capacitor(self, a, b, farads, crossed=False):
+        self.elements.append(("C", a, b, farads, crossed))
         self._stamp(self.capacitance, self.node(a), None if b is None else self.node(b), farads, crossed)
 
     def transconductance(self, into, control, siemens):
+        self.elements.append(("G", into, control, siemens, False))
         self.conductance.append((self.node(into), self.node(control), -siemens))
 
     def input(self, into, ohms, crossed=False):
-        self.resistor(into, None, ohms)
+        self.elements.append(("V", into, None, ohms, crossed))
+        self._stamp(self.conductance, self.node(into), None, 1 / ohms)
         self.sources.append((self.node(into), (-1 if crossed else 1) / ohms))
+
+    def spice(self):
+        """The same half circuit as ngspice elements, an E source of gain -1 standing for each other half."""
+        def name(node):
+            return "0" if node is None else node.replace(".", "_")
+
+        lines = ["vin input 0 dc 0 ac 1", "einput input_other 0 input 0 -1"]
+        others = set()
+        for index, (kind, a, b, value, crossed) in enumerate(self.elements):
+            if kind == "V":
+                lines.append(f"r{index} {name(a)} {'input_other' if crossed else 'input'} {value!r}")
+                continue
+            if kind == "G":
+                # the controlled current flows into node a
+                lines.append(f"g{index} 0 {name(a)} {name(b)} 0 {value!r}")
+                continue
+            if not crossed:
+                lines.append(f"{kind.lower()}{index} {name(a)} {name(b)} {value!r}")
+                continue
+            # each end of a crossed element meets the other half of the far end
+            others.update((a, b))
+            lines.append(f"{kind.lower()}{index}a {name(a)} {name(b)}_other {value!r}")
+            lines.append(f"{kind.lower()}{index}b {name(b)} {name(a)}_other {value!r}")
+        for node in sorted(others):
+            lines.append(f"e{name(node)} {name(node)}_other 0 {name(node)} 0 -1")
+        return "\n".join(lines) + "\n"
 
     def matrices(self):
         size = len(self.names)
