@@ -21,12 +21,12 @@ This table takes the findings of the design review of the architecture into the 
      - Neither OTA fault can fail the 4 MHz peaking row, because peaking follows the unity-gain frequency and AC shows no loss of stability. Halving the second-stage current moved peaking by 0.41 to 0.47 dB at ss_cold in the reviewers' model.
      - high
      - Each fault is predicted with the synthesis module before it is planted. The halved current keeps its peaking entry and becomes a listed miss if it is not caught. Both faults also get entries on phase_margin_floor, and the Miller cut gets one on im3.
-     - The fault entries second_stage_half, second_stage_half_margin, miller_tenth_im3 and miller_tenth_margin, which come with the OTA and the filter and are pending rows until then.
+     - The fault entries second_stage_half, second_stage_half_margin, miller_tenth_im3 and miller_tenth_margin, which come with the OTA and the filter and are pending rows until then. Their predictions from the synthesis module, with the OTA's start values, are in the Faults section of the lpf6 manual.
    * - 3
      - An opened MSB via cannot move the corner row at ss_cold, where the best code is about 6 and the MSB is off. At ff_hot the picker re-centres the end banks, so only a middle bank shows the fault.
      - high
      - The fault opens the MSB via of the third integrator's bank and names ff_hot.
-     - The fault entries msb_via_lvs and msb_via_corner, pending until the filter layout.
+     - The fault entries msb_via_lvs and msb_via_corner, pending until the filter layout. The synthesis module's model, with finite-gain OTAs and the simulated resistor, predicts that the picker finds a code at ff_hot at which the other banks make up for the open MSB, so msb_via_corner is likely to be a listed miss (Faults section of the lpf6 manual).
    * - 4
      - The loop benches carried 0.3 to 0.6 pF. Off bits hang from the OTA output, so integrators 3 and 4 carry 1.1 to 1.5 pF at ss_cold and code 0, where an OTA sized for 60 degrees on 0.6 pF falls to 38 to 50 degrees. With the tie of row 11, off bits no longer load the outputs.
      - medium
@@ -36,7 +36,7 @@ This table takes the findings of the design review of the architecture into the 
      - The trim range ignored the kit's MIM edge term. For small stacked units the needed range is 0.66 to 1.70 of nominal, past the bank's top, so every bank sat at code 31 at ff_hot and a larger R3 missed corner_4m at the ff crossing.
      - medium
      - The synthesis module computes the C factors of the chosen unit from the kit's ca and dw and places the bank's middle so that every corner and crossing lies inside the span.
-     - The synthesis unit test against a hand calculation of one unit, the bank_span row and the crossing runs, which come with the bank and the synthesis module.
+     - test_cap_factor_against_hand_calculation in tests/test_synth.py, the trim range and corner tables of the lpf6 manual, made by make synth for every corner and crossing, the bank_span row, and the crossing runs, which come with the filter.
    * - 6
      - CI was budgeted at 45 minutes on 8 cores. A later machine may have two, where the work of one landing takes over 60 minutes.
      - high

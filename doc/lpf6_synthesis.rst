@@ -16,6 +16,23 @@ Integrator g      Ideal (fF) Predistortion At tt code (fF) Unit (um) Bank
 
 The unit resistor is 79.97 kOhm at tt, 4 segments of 0.35 x 2.755 um, and the tt code is 11.
 
+Trim range
+~~~~~~~~~~
+
+============ =========================== ============================== ==============================
+Corner       R factor, model / simulated C factor, 1.37 / 3.705 um bank Needed code, model / simulated
+============ =========================== ============================== ==============================
+tt           1.000 / 1.005               1.000 / 1.000                  11.0 / 10.9
+ss_cold      1.232 / 1.155               1.218 / 1.159                  2.8 / 3.9
+ss_hot       0.986 / 1.155               1.218 / 1.159                  7.2 / 4.0
+ff_cold      0.905 / 0.854               0.817 / 0.858                  19.4 / 21.4
+ff_hot       0.744 / 0.854               0.817 / 0.858                  26.8 / 21.4
+ss_cold_low  0.905 / 0.855               0.817 / 0.858                  19.4 / 21.4
+ss_hot_low   0.744 / 0.854               0.817 / 0.858                  26.8 / 21.4
+ff_hot_3v0   0.744 / 0.854               0.817 / 0.858                  26.8 / 21.4
+ff_cold_high 1.232 / 1.155               1.218 / 1.159                  2.8 / 3.9
+============ =========================== ============================== ==============================
+
 Q error
 ~~~~~~~
 

@@ -96,6 +96,18 @@ def rst(result, source):
     lines += table(["Integrator", "g", "Ideal (fF)", "Predistortion", "At tt code (fF)", "Unit (um)", "Bank"], rows)
     lines += [f"The unit resistor is {result.unit() / 1e3:.2f} kOhm at tt, {spec.reference.segments} segments of "
               f"{spec.width} x {result.length} um, and the tt code is {result.code}.", ""]
+    lines += ["Trim range", "~~~~~~~~~~", ""]
+    small = min(result.banks, key=lambda item: item.size)
+    large = max(result.banks, key=lambda item: item.size)
+    rows = []
+    for corner in spec.corners + spec.crossings:
+        factors = [result.unit(corner, treatment) / result.unit() for treatment in design.TREATMENTS]
+        caps = [item.farads(result.code, corner.passives) / item.farads(result.code, "typical") for item in (small, large)]
+        codes = [result.needed[corner.name, treatment] for treatment in design.TREATMENTS]
+        rows.append([corner.name, f"{factors[0]:.3f} / {factors[1]:.3f}", f"{caps[0]:.3f} / {caps[1]:.3f}",
+                     f"{codes[0]:.1f} / {codes[1]:.1f}"])
+    lines += table(["Corner", "R factor, model / simulated", f"C factor, {small.size:g} / {large.size:g} um bank",
+                    "Needed code, model / simulated"], rows)
     lines += ["Q error", "~~~~~~~", ""]
     rows = []
     for q in ladder.pole_qs(spec.order):

@@ -96,7 +96,22 @@ The tools `signoff`, Magic, Netgen, KLayout and ngspice must be on PATH with the
 
 `make` stops with an error that names the parameter file when the file is missing or is not valid TOML, or when an entry holds a size that its generator refuses.
 
-`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `bash .ci/run` is the whole CI run.
+`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make synth` runs the synthesis module on params/lpf6_prototype.toml and writes params/lpf6.toml and doc/lpf6_synthesis.rst, both committed. `bash .ci/run` is the whole CI run.
+
+## Synthesis
+
+`longleaf.synth` sizes lpf6 before it is drawn. It is described, with its figures, in doc/lpf6.rst.
+
+| Module | Contents |
+|---|---|
+| `longleaf.synth.ladder` | element values and pole Qs of the Butterworth ladder, exact with sympy |
+| `longleaf.synth.leapfrog` | the integrators of the leapfrog, the differential half circuit with two-stage OTAs, its response, corner, peaking, attenuation and loop margin |
+| `longleaf.synth.qerror` | Eq. 1 of "A multi-standard active-RC filter with accurate tuning system" (section 2.1) and the Q error of a two-integrator loop in the model |
+| `longleaf.synth.kit` | the kit's MIM area term and edge growth and its res_xhigh_po model at each corner, read from the kit's parameter files |
+| `longleaf.synth.bank` | bank sizing with extracted wiring, and `python -m longleaf.synth.bank` to measure that wiring from the bank bench's sweeps |
+| `longleaf.synth.design` | predistortion, bank placement, the best code at each corner, OTA loads, fault predictions and the area estimate |
+
+The bank's wiring comes from its extracted sweeps, because the model's units alone miss it. ngspice does not apply the temperature terms of the res_xhigh_po body, so the R factors are computed both with them and as ngspice runs them, and the banks cover both.
 
 ## Sign-off
 
@@ -111,13 +126,14 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | committed views equal the built ones | signoff rebuilt |
 | each guard ring is one net on its taps, labelled b | `make check-rings`, in place of signoff lvs, which refuses an analog schematic that holds no device |
 | same bytes from the same parameters, size report against the bounding box, bad parameters refused | `make test` |
+| the synthesis output equals the committed params/lpf6.toml and doc/lpf6_synthesis.rst | the synth stage of .ci/run |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | longleaf/ | the library |
-| params/ | parameter sets of the built cells |
+| params/ | parameter sets of the built cells, the prototype spec of lpf6 and its generated parameters |
 | signoff/ | sign-off configurations, the locked limits copies and the pending list |
 | benches/ | ngspice decks of the signoff benches |
 | views/ | committed netlists and size reports, made by `make views` |
