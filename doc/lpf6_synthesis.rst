@@ -3,16 +3,18 @@
 Integrators
 ~~~~~~~~~~~
 
-========== ====== ========== ============= =============== ========= ==============================
-Integrator g      Ideal (fF) Predistortion At tt code (fF) Unit (um) Bank
-========== ====== ========== ============= =============== ========= ==============================
-1          0.5176 343.4      0.831         285.5           1.37      capbank_s1p37_b5_f15_w0p42_st
-2          1.4142 938.2      0.989         928.0           2.7       capbank_s2p7_b5_f15_w0p76_st
-3          1.9319 1281.6     1.298         1663.7          3.705     capbank_s3p705_b5_f15_w1p06_st
-4          1.9319 1281.6     0.805         1031.0          2.86      capbank_s2p86_b5_f15_w0p81_st
-5          1.4142 938.2      0.939         880.6           2.62      capbank_s2p62_b5_f15_w0p74_st
-6          0.5176 343.4      0.893         306.7           1.435     capbank_s1p435_b5_f15_w0p42_st
-========== ====== ========== ============= =============== ========= ==============================
+========== ====== ========== ============= =============== ========= ========= ==============================
+Integrator g      Ideal (fF) Predistortion At tt code (fF) Cmid (fF) Unit (um) Bank
+========== ====== ========== ============= =============== ========= ========= ==============================
+1          0.5176 343.4      0.831         285.5           334.1     1.37      capbank_s1p37_b5_f15_w0p42_st
+2          1.4142 938.2      0.989         928.0           1088.4    2.7       capbank_s2p7_b5_f15_w0p76_st
+3          1.9319 1281.6     1.298         1663.7          1950.1    3.705     capbank_s3p705_b5_f15_w1p06_st
+4          1.9319 1281.6     0.805         1031.0          1209.1    2.86      capbank_s2p86_b5_f15_w0p81_st
+5          1.4142 938.2      0.939         880.6           1030.4    2.62      capbank_s2p62_b5_f15_w0p74_st
+6          0.5176 343.4      0.893         306.7           358.7     1.435     capbank_s1p435_b5_f15_w0p42_st
+========== ====== ========== ============= =============== ========= ========= ==============================
+
+Cmid is the bank at the middle of its codes, at typical passives and with its wiring.
 
 The unit resistor is 79.97 kOhm at tt, 4 segments of 0.35 x 2.755 um, and the tt code is 11.
 
@@ -36,13 +38,15 @@ ff_cold_high 1.232 / 1.155               1.218 / 1.159                  2.8 / 3.
 Q error
 ~~~~~~~
 
-====== ================ =========================== ===========================
-Pole Q GBW / fc for 5 % Error at 150 MHz, 4 MHz (%) Error at 105 MHz, 4 MHz (%)
-====== ================ =========================== ===========================
-0.518  21.7             2.8                         4.1
-0.707  29.7             3.9                         5.7
-1.932  81.1             11.5                        17.3
-====== ================ =========================== ===========================
+====== ================ =========================== ================================== =============================
+Pole Q GBW / fc for 5 % Eq. 1 at 37.5 / 26.2 fc (%) Eq. 1 left after predistortion (%) Model after predistortion (%)
+====== ================ =========================== ================================== =============================
+0.518  21.7             2.8 / 4.1                   1.3                                +0.20 / +0.86
+0.707  29.7             3.9 / 5.7                   1.8                                +2.06 / +8.22
+1.932  81.1             11.5 / 17.3                 5.8                                +2.12 / +10.62
+====== ================ =========================== ================================== =============================
+
+The ft ratios are the OTA's start values at tt and ss over the 4m corner. The model's errors are those of the predistorted filter at its tt code, with the OTA at each ft.
 
 Corners
 ~~~~~~~

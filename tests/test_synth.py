@@ -256,3 +256,26 @@ def test_parameter_file_is_generated():
     lines = (ROOT / "params" / "lpf6.toml").read_text().splitlines()
     assert lines[0].startswith("# made by longleaf.synth from params/lpf6_prototype.toml")
     assert (ROOT / "doc" / "lpf6_synthesis.rst").read_text().startswith(".. made by longleaf.synth")
+
+
+def test_branch_keeps_the_larger_least_capacitor_in_both_orders():
+    ideal = [1e-12, 2e-12]
+    first = numpy.log([0.8, 1.1])
+    second = numpy.log([0.9, 0.5])
+    assert design.branch(ideal, [first, second]) is second
+    assert design.branch(ideal, [second, first]) is second
+
+
+def test_predistortion_puts_the_poles_back(spec):
+    three = dataclasses.replace(spec, modes=spec.modes[:1])
+    unit = 80e3
+    outputs = [200e-15] * 6
+    device = spec.device(spec.typical)
+    ideal, factors = design.predistort(three, unit, outputs, device)
+    wanted = design.dominant(leapfrog.ideal_response(6, 3e6), 6)
+    plain = design.dominant(design.network(three, ideal, outputs, unit, three.modes[0], [device] * 6), 6)
+    fixed = design.dominant(design.network(three, [c * f for c, f in zip(ideal, factors)], outputs, unit,
+                                           three.modes[0], [device] * 6), 6)
+    scale = 2 * math.pi * 3e6
+    assert numpy.max(numpy.abs(plain - wanted)) / scale > 0.01
+    assert numpy.max(numpy.abs(fixed - wanted)) / scale < 1e-6

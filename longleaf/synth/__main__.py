@@ -41,7 +41,7 @@ def toml(result, source):
         weights = ", ".join(f"{1 / ohms:g}" for _, ohms, _ in legs)
         lines += ["[[integrator]]", f"index = {k + 1}", f"g = {result.values[k]:.6f}",
                   f"ideal_ff = {result.ideal[k] * 1e15:.2f}", f"predistortion = {result.factors[k]:.4f}",
-                  f"target_ff = {result.targets[k] * 1e15:.2f}",
+                  f"target_ff = {result.targets[k] * 1e15:.2f}", f"cmid_ff = {bank.farads(bank.top / 2, 'typical') * 1e15:.2f}",
                   f"inputs = [{sources}]", f"unit_legs = [{weights}]",
                   f'bank = "{bank_cell(bank).name}"', f"size = {bank.size}", f"stack = {str(bank.stack).lower()}",
                   f"switch_w = {bank.switch_w}", f"fixed = {bank.fixed}", f"bits = {bank.bits}", ""]
@@ -91,9 +91,11 @@ def rst(result, source):
     lines += ["Integrators", "~~~~~~~~~~~", ""]
     rows = []
     for k, bank in enumerate(result.banks):
+        middle = bank.farads(bank.top / 2, "typical")
         rows.append([k + 1, f"{result.values[k]:.4f}", f"{result.ideal[k] * 1e15:.1f}", f"{result.factors[k]:.3f}",
-                     f"{result.targets[k] * 1e15:.1f}", f"{bank.size:g}", bank_cell(bank).name])
-    lines += table(["Integrator", "g", "Ideal (fF)", "Predistortion", "At tt code (fF)", "Unit (um)", "Bank"], rows)
+                     f"{result.targets[k] * 1e15:.1f}", f"{middle * 1e15:.1f}", f"{bank.size:g}", bank_cell(bank).name])
+    lines += table(["Integrator", "g", "Ideal (fF)", "Predistortion", "At tt code (fF)", "Cmid (fF)", "Unit (um)", "Bank"], rows)
+    lines += ["Cmid is the bank at the middle of its codes, at typical passives and with its wiring.", ""]
     lines += [f"The unit resistor is {result.unit() / 1e3:.2f} kOhm at tt, {spec.reference.segments} segments of "
               f"{spec.width} x {result.length} um, and the tt code is {result.code}.", ""]
     lines += ["Trim range", "~~~~~~~~~~", ""]
@@ -109,12 +111,21 @@ def rst(result, source):
     lines += table(["Corner", "R factor, model / simulated", f"C factor, {small.size:g} / {large.size:g} um bank",
                     "Needed code, model / simulated"], rows)
     lines += ["Q error", "~~~~~~~", ""]
+    four = spec.modes[-1]
+    typical = spec.device(spec.typical)
+    slow = typical.scaled(ft=spec.ft["ss"] * 1e6)
+    ratios = [device.ft / four.corner for device in (typical, slow)]
+    modelled = [design.q_errors(result, device, four) for device in (typical, slow)]
     rows = []
-    for q in ladder.pole_qs(spec.order):
+    for index, q in enumerate(ladder.pole_qs(spec.order)):
         q = float(q)
-        rows.append([f"{q:.3f}", f"{qerror.needed(q, 0.05):.1f}", f"{100 * qerror.equation(q, 150 / 4):.1f}",
-                     f"{100 * qerror.equation(q, 105 / 4):.1f}"])
-    lines += table(["Pole Q", "GBW / fc for 5 %", "Error at 150 MHz, 4 MHz (%)", "Error at 105 MHz, 4 MHz (%)"], rows)
+        plain = [qerror.equation(q, ratio) for ratio in ratios]
+        rows.append([f"{q:.3f}", f"{qerror.needed(q, 0.05):.1f}", f"{100 * plain[0]:.1f} / {100 * plain[1]:.1f}",
+                     f"{100 * (plain[1] - plain[0]):.1f}", f"{100 * modelled[0][index]:+.2f} / {100 * modelled[1][index]:+.2f}"])
+    lines += table(["Pole Q", "GBW / fc for 5 %", f"Eq. 1 at {ratios[0]:.1f} / {ratios[1]:.1f} fc (%)",
+                    "Eq. 1 left after predistortion (%)", "Model after predistortion (%)"], rows)
+    lines += [f"The ft ratios are the OTA's start values at tt and ss over the {four.name} corner. The model's errors "
+              f"are those of the predistorted filter at its tt code, with the OTA at each ft.", ""]
     lines += ["Corners", "~~~~~~~", ""]
     rows = [[item.corner, item.treatment, item.mode, item.code, f"{item.error_pct:+.2f}", f"{item.peaking_db:.2f}",
              f"{item.attenuation_db:.1f}"] for item in result.results]

@@ -10,7 +10,7 @@ from longleaf import draw, tech
 from longleaf.cells import capbank, onehot
 from longleaf.cells.common import size
 from longleaf.synth import bank as banks
-from longleaf.synth import kit, leapfrog
+from longleaf.synth import kit, ladder, leapfrog
 
 ROOM = 27.0
 SPAN = 3.0
@@ -212,8 +212,12 @@ def predistort(spec, unit, outputs, device):
         if not found.success:
             raise ValueError(f"predistortion did not converge: {found.message}")
         solutions.append(found.x)
-    best = max(solutions, key=lambda logs: round(min(c * math.exp(x) for c, x in zip(ideal, logs)) * 1e18))
-    return ideal, [math.exp(x) for x in best]
+    return ideal, [math.exp(x) for x in branch(ideal, solutions)]
+
+
+def branch(ideal, solutions):
+    """The solution, in logs of the factors, whose least capacitor is largest; the first on a tie."""
+    return max(solutions, key=lambda logs: round(min(c * math.exp(x) for c, x in zip(ideal, logs)) * 1e18))
 
 
 def needed_codes(spec, bank_list, targets, unit_of):
@@ -507,3 +511,15 @@ def study(design):
         except ValueError as error:
             found.append(Estimate(unit / 1e3, -1, 0.0, 0.0, (), 0.0, 0.0, 0.0, str(error)))
     return found
+
+
+def q_errors(design, device, mode):
+    """Relative Q error of each pole pair of the filter at tt and its tt code, lowest Q first."""
+    spec = design.spec
+    corner = spec.typical
+    response = network(spec, capacitors(design, design.code, corner), outputs_of(spec, design.banks),
+                       design.unit(corner), mode, [device] * spec.order)
+    poles = dominant(response, spec.order)
+    found = sorted(abs(pole) / (-2 * pole.real) for pole in poles if pole.imag > 0)
+    wanted = sorted(float(q) for q in ladder.pole_qs(spec.order))
+    return [q / target - 1 for q, target in zip(found, wanted)]
