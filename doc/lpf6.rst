@@ -20,17 +20,16 @@ Each bank is C(code) = (15 + code) units plus its wiring, and must keep C(31) at
 
 The heaviest load of each OTA is its integrator alone: its own bank from output to input at code 0 and at code 31, the legs into its input driven from ground, the legs from its output to other virtual grounds, its own feedback leg, and the plate, wiring and 0.5 pF load capacitance from its output to ground. params/lpf6.toml gives these for every corner in the form that the loop and cmfb benches build from kit devices (the bank cell at a code and one-hot legs of the mode's segments).
 
+Each planted fault is predicted with the same model before it is planted, on the simulated resistor. The halved second-stage current takes gm2 down by a factor of root 2 and the second stage's gain up by the same factor. The tenth of the Miller capacitor keeps gm1, so ft rises tenfold. The open MSB via of the third integrator's bank takes its 16 units and their wire out of the bank, and the corner is judged at the best code of the faulty filter. With the start-value OTA only the Miller cut is predicted to fail its margin row. The others are predicted to pass and are expected to become listed misses once planted, and the open MSB is predicted to move the corner by less than the row's width, because the picker finds a code at which the other banks make up for the missing units. These predictions are rerun when the OTA's measured figures replace its start values.
+
+The model leaves out the series resistance of the bank switches and of the one-hot switches, the resistors' mismatch, and the bank's DNL. A 4 um one-hot switch is about 3 kOhm at ss, 0 C and 3.0 V (the 1 um figure of the capacitor bank section of the README, scaled), 5 % of a 4 MHz leg, so the one-hot switches must be sized with the filter or be added to the model. Banks under 1.55 um have not been built and extracted, so their wiring is the 1.55 um bank's.
+
 Unit resistor
 ~~~~~~~~~~~~~
 
 The unit resistor is 80 kOhm, the plan's value. Units shrink with a larger resistor until the smallest bank meets its span at the low cap corner, and then the needed codes spread past the span. The area estimate below draws the twelve banks and the 28 one-hot resistors for each unit resistor and adds the plan's budgets for the OTAs (18,000 um2), the bias and logic (2,000 um2) and the routing (11,000 um2). 80 kOhm gives the least area of the estimate. 90 kOhm saves nothing, because the end banks are held at their least size by the span, and its lowest code gives a larger quantisation error.
 
 .. include:: lpf6_synthesis.rst
-
-Faults
-~~~~~~
-
-Each planted fault is predicted with the same model before it is planted, on the simulated resistor. The halved second-stage current takes gm2 down by a factor of root 2 and the second stage's gain up by the same factor. The tenth of the Miller capacitor keeps gm1, so ft rises tenfold. The open MSB via of the third integrator's bank takes its 16 units and their wire out of the bank, and the corner is judged at the best code of the faulty filter. With the start-value OTA only the Miller cut is predicted to fail its margin row. The others are predicted to pass and are expected to become listed misses once planted, and the open MSB is predicted to move the corner by less than the row's width, because the picker finds a code at which the other banks make up for the missing units. These predictions are rerun when the OTA's measured figures replace its start values.
 
 Requirements
 ------------
