@@ -159,13 +159,12 @@ def rst(result, source):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def run(path, study=True):
+def run(path):
     spec = design.read(path)
     result = design.synthesize(spec)
     result.loads = design.heaviest(result)
     result.faults = design.predict(result, result.loads)
-    if study:
-        result.area = design.study(result)
+    result.area = design.study(result)
     return result
 
 

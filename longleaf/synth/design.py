@@ -75,10 +75,10 @@ def _table(data, key, path):
     return data[key]
 
 
-def read(path, root=None):
-    """The prototype spec, with the corners of its limits file and its crossings."""
+def read(path):
+    """The prototype spec, with the corners of its limits file, named from the project's root, and its crossings."""
     path = pathlib.Path(path)
-    root = pathlib.Path(root) if root else path.resolve().parent.parent
+    root = path.resolve().parent.parent
     try:
         data = tomllib.loads(path.read_text())
     except OSError as error:
@@ -266,10 +266,7 @@ def synthesize(spec, evaluate=True):
     values = leapfrog.prototype(spec.order)
     design = Design(spec, length, values, [], [], [], 0, [])
     unit = design.unit()
-
-    def unit_of(corner, treatment):
-        return segment_ohms(spec, length, corner, treatment) * spec.reference.segments
-
+    unit_of = design.unit
     device = spec.device(spec.typical)
     ideal = [capacitor for capacitor, _ in leapfrog.integrators(spec.order, spec.reference.corner, unit)]
     bank_list = [banks.size_for(c * 1.2, 10, spec.wiring, spec.fixed, spec.bits, 0.0, kit_name=spec.kit) for c in ideal]
