@@ -279,3 +279,13 @@ def test_predistortion_puts_the_poles_back(spec):
     scale = 2 * math.pi * 3e6
     assert numpy.max(numpy.abs(plain - wanted)) / scale > 0.01
     assert numpy.max(numpy.abs(fixed - wanted)) / scale < 1e-6
+
+
+def test_fitting_keeps_the_highest_low_in_both_orders():
+    lower = (2.0, 25.0, 9)
+    higher = (3.5, 29.0, 12)
+    assert design.fitting([lower, higher], 30.0) is higher
+    assert design.fitting([higher, lower], 30.0) is higher
+    # just past the ceiling and just under code 0
+    assert design.fitting([(3.5, 30.01, 12), lower], 30.0) is lower
+    assert design.fitting([(-0.01, 20.0, 4)], 30.0) is None

@@ -232,9 +232,22 @@ def needed_codes(spec, bank_list, targets, unit_of):
     return codes
 
 
+def fitting(candidates, ceiling):
+    """Of (low, high, code, ...) candidates, the one whose needed codes fit in 0 to ceiling with the highest low.
+
+    A tie keeps the first.
+    """
+    best = None
+    for candidate in candidates:
+        low, high = candidate[0], candidate[1]
+        if low >= 0 and high <= ceiling and (best is None or low > best[0]):
+            best = candidate
+    return best
+
+
 def place(spec, targets, unit_of):
     """The tt code and banks that push the needed codes highest while the top keeps its headroom."""
-    best = None
+    candidates = []
     spans = []
     for code in range(spec.top + 1):
         try:
@@ -244,15 +257,14 @@ def place(spec, targets, unit_of):
             spans.append(str(error))
             continue
         codes = needed_codes(spec, bank_list, targets, unit_of)
-        low, high = min(codes.values()), max(codes.values())
-        if low >= 0 and high <= spec.top - spec.headroom and (best is None or low > best[0]):
-            best = (low, code, bank_list, codes)
+        candidates.append((min(codes.values()), max(codes.values()), code, bank_list, codes))
+    best = fitting(candidates, spec.top - spec.headroom)
     if best is None:
-        if len(spans) == spec.top + 1:
+        if not candidates:
             raise ValueError(f"the span cannot cover the corners: no tt code gives banks that keep their span ({spans[-1]})")
         raise ValueError(f"the span cannot cover the corners: at no tt code do the needed codes fit in 0 to "
                          f"{spec.top - spec.headroom:g}")
-    return best[1], best[2], best[3]
+    return best[2], best[3], best[4]
 
 
 def step_pct(bank_list, code, kit_name=tech.KIT):
