@@ -4,7 +4,7 @@ import sys
 import tomllib
 
 from longleaf import draw, netlist, report
-from longleaf.cells import capbank, common, mos, onehot, resarray, ring
+from longleaf.cells import capbank, common, mirror, mos, onehot, pair, resarray, ring
 
 GENERATORS = {
     "mos": (mos.Mos, mos.draw, netlist.mos),
@@ -13,6 +13,8 @@ GENERATORS = {
     "onehot": (onehot.OneHot, onehot.draw, netlist.onehot),
     "mim": (capbank.MimUnit, capbank.draw, netlist.mim),
     "capbank": (capbank.CapBank, capbank.draw_bank, netlist.capbank),
+    "pair": (pair.Pair, pair.draw, netlist.diffpair),
+    "mirror": (mirror.Mirror, mirror.draw, netlist.mirror),
 }
 SHARED = ("b",)
 

@@ -82,3 +82,36 @@ def capbank(bank):
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
+
+
+
+def _units(unit, prefix, nets, count):
+    """Fingers of count two-finger units."""
+    finger = decimal(unit.finger_width / 1000)
+    return [f"{prefix}{index} {nets} {unit.model} W={finger} L={decimal(unit.l)}" for index in range(2 * count)]
+
+
+def _dummies(cell):
+    return sum(side is None for sides in cell.rows() for side in sides)
+
+
+def diffpair(cell):
+    """Both sides' fingers on one tail, and every dummy finger tied to the body."""
+    units = cell.fingers // 2
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    lines += _units(cell.unit, "XA", "da ga s b", units)
+    lines += _units(cell.unit, "XB", "db gb s b", units)
+    lines += _units(cell.unit, "XD", "b b b b", _dummies(cell))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def mirror(cell):
+    """The diode-connected input, each output on the same gate, and the dummies tied to the body."""
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    lines += _units(cell.unit, "XI", "in in s b", cell.ratios[0])
+    for index, (name, ratio) in enumerate(zip(cell.outputs, cell.ratios[1:]), start=1):
+        lines += _units(cell.unit, f"XO{index}_", f"{name} in s b", ratio)
+    lines += _units(cell.unit, "XD", "b b b b", 2 * cell.dummies)
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"

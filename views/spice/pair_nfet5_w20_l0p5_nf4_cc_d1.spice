@@ -1,0 +1,19 @@
+* made by longleaf.netlist from params/primitives.toml
+.subckt pair_nfet5_w20_l0p5_nf4_cc_d1 da db ga gb s b
+XA0 da ga s b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XA1 da ga s b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XA2 da ga s b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XA3 da ga s b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XB0 db gb s b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XB1 db gb s b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XB2 db gb s b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XB3 db gb s b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XD0 b b b b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XD1 b b b b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XD2 b b b b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XD3 b b b b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XD4 b b b b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XD5 b b b b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XD6 b b b b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+XD7 b b b b sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
+.ends
