@@ -1,3 +1,5 @@
+import pathlib
+
 import klayout.db as db
 
 from longleaf import tech
@@ -60,3 +62,19 @@ def write_gds(layout, path):
     # fixed timestamps keep the bytes equal from run to run
     options.gds2_write_timestamps = False
     layout.write(str(path), options)
+
+
+def read_gds(path):
+    """The layout of a GDS and its one top cell."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such layout")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ValueError(f"{path}: not a readable layout ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: {len(tops)} top cells, expected one")
+    return layout, tops[0]

@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from longleaf import tech
+from longleaf import draw, tech
 
 CONDUCTORS = ("nwell", "tap", "licon", "li", "mcon", "met1")
 JOINS = (("nwell", "tap"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"))
@@ -12,18 +12,8 @@ JOINS = (("nwell", "tap"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("
 
 def nets(path):
     """Each connected piece of a layout as (labels on it, whether it holds tap)."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ValueError(f"{path}: not a readable layout ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{path}: {len(tops)} top cells, expected one")
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, tops[0], []))
+    layout, top = draw.read_gds(path)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     regions = {name: extractor.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in CONDUCTORS}
     labels = extractor.make_text_layer(layout.layer(*tech.LAYERS["met1_label"]), "met1_label")
     for name in CONDUCTORS:
@@ -34,7 +24,7 @@ def nets(path):
     extractor.extract_netlist()
     netlist = extractor.netlist()
     netlist.flatten()
-    circuit = netlist.circuit_by_name(tops[0].name)
+    circuit = netlist.circuit_by_name(top.name)
     found = []
     if circuit is None:
         return found

@@ -106,7 +106,7 @@ def test_a_missing_finger_fails_the_check(tmp_path):
 def test_missing_and_garbled_gds_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         centroid.devices(tmp_path / "none.gds")
-    with pytest.raises(ValueError, match="not a readable GDS"):
+    with pytest.raises(ValueError, match="not a readable layout"):
         centroid.devices(CASES / "garbled.gds")
 
 

@@ -1,11 +1,10 @@
 import argparse
 import dataclasses
-import pathlib
 import sys
 
 import klayout.db as db
 
-from longleaf import tech
+from longleaf import draw, tech
 
 # probe this far into the diffusion on each side of a gate
 REACH = 10
@@ -21,27 +20,12 @@ class Device:
     area: float
 
 
-def read(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ValueError(f"{path}: not a readable GDS ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{path}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
-
-
 def devices(path, source="s"):
     """Each device of a pair or mirror, named by its drain's net, with its finger count and gate centroid in um.
 
     A finger is a gate, poly over diffusion. Its drain is the diffusion beside it whose net is not source.
     """
-    layout, top = read(path)
+    layout, top = draw.read_gds(path)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in ("poly", "diff", *CONDUCTORS)}
     gate = layers["poly"] & layers["diff"]
