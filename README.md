@@ -14,6 +14,8 @@ The cells are drawn from the kit's periphery rules, because the kit's KLayout PC
 | `longleaf.cells.capbank` | `mim_s1p55` | side of a square cap_mim_m3_1 unit in um | top, bottom (met4) |
 | `longleaf.cells.onehot` | `onehot_w0p35_l3p5_n4_t3_4_s4_nf2` | segment w and l, segments, the taps used (one for each mode), switch width and fingers | a, v, g3, g4 (one gate for each tap), b |
 | `longleaf.cells.capbank` | `capbank_s3p5_b5_f15_w1_st` | unit side in um, bits, fixed part in units, stack, switch width for each unit in um | in, out, t0 to t4, tb0 to tb4, vdd, b |
+| `longleaf.cells.pair` | `pair_nfet5_w20_l1_nf4_cc_d1` | kind, W and fingers of each side, L, pattern (interdigitated or common_centroid), dummy units at each row end | da, db, ga, gb, s, b |
+| `longleaf.cells.mirror` | `mirror_pfet5_w2_l1_r1_1_2_4_d1` | kind, finger width w and L, ratios in units (input first), dummy units at each end | in, o1 and on, s, b |
 
 A transistor is one row of nf times m fingers of W/nf each, sources and drains alternating from a source at the left. The gates are joined by a poly bar above the diffusion, contacted over every source column, with the g pad over the first one. The drains rise to a met1 bus beside the g pad, the sources fall to a met1 bus under the diffusion, and a body tap strip with its met1 runs along the bottom edge. The subcircuit holds one kit instance for each finger and never uses m=.
 
@@ -85,6 +87,37 @@ The bank bench (benches/bank.sp) holds in at vcm and drives out with 1 V of AC a
 
 The 1.55 um bank misses the DNL stretch row of 0.5 LSB at tt and ff. Each bit's track, exit and switch lines add about 2 fF to out whatever its weight, which is 0.15 LSB of this bank's 13 fF step. Wiring also raises every unit, by 17 % in the 1.55 um bank and 9 % in the 3.5 um bank at tt (code 21 against the kit's area and edge terms), so the synthesis module must size the banks from extracted capacitance.
 
+## Pairs and mirrors
+
+Pairs and mirrors are built from one two-finger unit, a transistor cell of `longleaf.cells.mos` with its drain between two sources, abutted in rows. Every pad of a unit rises in met1 to the top of a channel of met2 tracks above its row and meets its own track with a via1. Each stub therefore crosses every track of its channel, so the two sides of a pair see the same contacts, crossings and metal lengths and differ only in the track that each via lands on. The source buses of a row are joined by one met1 bar. A dummy unit ends each row, with gate, drain and source tied to its body strip.
+
+A pair puts side a and side b in one row as a b b a a b b a for the interdigitated pattern. The common-centroid pattern uses two rows, a b a b over b a b a, whose tracks are joined through met3, side a at the left end and side b at the right. Both patterns give the two sides one centroid when each side has an even number of units, so the common-centroid pattern needs fingers in a multiple of 4. The pair sits in a guard ring of `longleaf.cells.ring`, a p-tap ring for nfets and an n-well ring for pfets, at 0.4 um from the rows. The body strips of the rows run out to the ring's metal, and the box of an n-well ring is filled with n-well. The ring is the port b, so signoff's lvs holds the ring with the devices that it guards.
+
+| Port | Pair | Mirror |
+|---|---|---|
+| da, db | drains of side a and side b, met2 | |
+| ga, gb | gates of side a and side b, met2 | |
+| in | | gate and the drain of the diode-connected input, met2 |
+| o1 and on | | drain of each output, met2 |
+| s | the tail, met1 | the sources, met1 |
+| b | the guard ring, met1 | the body strip, met1 |
+
+A mirror has one row. Each next unit goes to the device that lags its share of the row furthest, so every output is spread along the row. Its gates all rise to the in track, which also takes the input's drains. A ratio counts units of two fingers.
+
+`python -m longleaf.measure.centroid GDS` names every device of a pair or mirror by the net of its drain, and prints its finger count and the centroid of its gate area. The table gives the built sizes at commit 4188122. The two sides of every pair, and the outputs of 2 and 4 units of the bias mirror, sit on one centroid to the 0.1 nm of the printout. An output of a single unit sits half a unit pitch from the row's centre.
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| pair_nfet5_w20_l1_nf4_id_d1 | 21.22 x 10.57 | 224.3 |
+| pair_nfet5_w20_l1_nf4_cc_d1 | 14.78 x 19.54 | 288.8 |
+| pair_nfet5_w20_l0p5_nf4_id_d1 | 15.22 x 10.57 | 160.9 |
+| pair_nfet5_w20_l0p5_nf4_cc_d1 | 10.78 x 19.54 | 210.6 |
+| pair_pfet5_w20_l1_nf4_cc_d1 | 16.82 x 20.73 | 348.7 |
+| mirror_nfet5_w2_l1_r1_4_d1 | 22.54 x 5.165 | 116.4 |
+| mirror_pfet5_w2_l1_r1_1_2_4_d1 | 35.30 x 6.38 | 225.2 |
+
+The interdigitated pair is smaller than the common-centroid one at the same size, because the second row brings its own channel and body strip.
+
 ## Set-up
 
 The tools `signoff`, Magic, Netgen, KLayout and ngspice must be on PATH with the sky130A PDK in `$PDK_ROOT`. Two commands set up everything on a fresh machine.
@@ -124,7 +157,8 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | LVS of the transistors, Magic extraction against netlist.py with Netgen | signoff lvs |
 | parasitic extraction | signoff pex |
 | committed views equal the built ones | signoff rebuilt |
-| each guard ring is one net on its taps, labelled b | `make check-rings`, in place of signoff lvs, which refuses an analog schematic that holds no device |
+| each guard ring is one net on its taps, labelled b | `make check-rings`, in place of signoff lvs, which refuses an analog schematic that holds no device; inside a pair the ring is held by signoff lvs |
+| the two sides of each pair on one centroid, finger counts | `make test`, through `longleaf.measure.centroid` |
 | same bytes from the same parameters, size report against the bounding box, bad parameters refused | `make test` |
 | the synthesis output equals the committed params/lpf6.toml and doc/lpf6_synthesis.rst | the synth stage of .ci/run |
 
