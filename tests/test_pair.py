@@ -94,13 +94,20 @@ def test_a_missing_finger_fails_the_check(tmp_path):
     slot = cell.rows()[0].index("a")
     finger = next(rect for rect in shapes.rects
                   if rect[0] == "poly" and slot * width <= rect[1] < (slot + 1) * width and rect[4] - rect[2] > device.finger_width)
+    # take the gate and the diffusion under it, so that the finger's source and drain stay apart
     shapes.rects.remove(finger)
+    diffusion = next(rect for rect in shapes.rects if rect[0] == "diff" and rect[1] < finger[1] < rect[3])
+    shapes.rects.remove(diffusion)
+    shapes.rect("diff", diffusion[1], diffusion[2], finger[1], diffusion[4])
+    shapes.rect("diff", finger[3], diffusion[2], diffusion[3], diffusion[4])
     layout = draw.new_layout()
     shapes.cell(layout, cell.name, box)
     path = tmp_path / "missing.gds"
     draw.write_gds(layout, path)
-    with pytest.raises(ValueError):
-        centroid.matched(centroid.devices(path), "da", "db", GRID_UM, GRID_UM)
+    found = centroid.devices(path)
+    assert found["da"].fingers == 3
+    with pytest.raises(ValueError, match="da has 3 fingers and db 4"):
+        centroid.matched(found, "da", "db", GRID_UM, GRID_UM)
 
 
 def test_missing_and_garbled_gds_fail(tmp_path):
@@ -134,3 +141,14 @@ def test_bad_parameters_refused():
         mirror.Mirror("nfet", 2, 1, (1, 4), kit="nokit")
     with pytest.raises(ValueError, match="last model bin"):
         mirror.Mirror("nfet", 2, 25, (1, 4))
+
+
+def test_matched_just_inside_and_just_past_its_tolerance(tmp_path):
+    layout, expected = device_layout([("p", 2), ("q", 2)])
+    path = tmp_path / "two.gds"
+    draw.write_gds(layout, path)
+    found = centroid.devices(path)
+    apart = expected["q"][1] - expected["p"][1]
+    assert centroid.matched(found, "p", "q", apart + 1e-4, GRID_UM) == pytest.approx((apart, 0), abs=1e-6)
+    with pytest.raises(ValueError, match="apart along the row"):
+        centroid.matched(found, "q", "p", apart - 1e-4, GRID_UM)
