@@ -5,7 +5,7 @@ PRIMITIVES := params/primitives.toml
 
 .PHONY: all views test check-rings signoff synth clean
 
-all: build/primitives.done
+all: build/primitives.done build/spice/ota.spice
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -17,6 +17,12 @@ build/primitives.done: $(PYTHON) $(SOURCES) $(PRIMITIVES)
 	rm -rf build/gds build/spice build/reports
 	$(PYTHON) -m longleaf.build $(PRIMITIVES) --out build > build/primitives.list
 	touch $@
+
+# the OTA from its schematic, with the sch_path line made relative so that every checkout writes the same file
+build/spice/ota.spice: xschem/ota.sch xschem/ota.sym xschem/xschemrc build/primitives.done
+	mkdir -p build/xschem build/spice
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc -o ../build/xschem ota.sch
+	sed 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' build/xschem/ota.spice > $@
 
 # refresh the committed views from the build
 views: all
@@ -35,6 +41,7 @@ check-rings: all
 
 signoff: all
 	signoff run signoff/primitives.toml
+	signoff run signoff/ota.toml
 
 clean:
 	rm -rf build

@@ -47,13 +47,17 @@ def toml(result, source):
                   f"switch_w = {bank.switch_w}", f"fixed = {bank.fixed}", f"bits = {bank.bits}", ""]
     lines += ["# load of each OTA at every corner, in the mode of least margin, at code 0 and the top code",
               "# bank is the bank cell from output to input at code, legs are one-hot resistors of the mode's segments",
-              "# into the input, from the output to other inputs and from the output back to its own input, and",
+              "# into the input, from the output to other inputs and from the output back to its own input,",
+              "# units are the MIM units of the bank at code and wiring_ff the wire between its plates, and",
               "# output_ff is bank plate, wiring and the filter's load to ground; margin is the model's, start-value OTA"]
     for worst, pair in loads_by_ota(result, every_corner=True):
         for load in pair:
             inputs, outputs, feedback = load.legs
+            bank = result.banks[load.ota - 1]
             lines += ["[[load]]", f"ota = {load.ota}", f'corner = "{load.corner}"', f'mode = "{load.mode}"',
-                      f"code = {load.code}", f'bank = "{bank_cell(result.banks[load.ota - 1]).name}"',
+                      f"code = {load.code}", f'bank = "{bank_cell(bank).name}"', f"units = {bank.fixed + load.code}",
+                      f"size = {bank.size}", f"stack = {str(bank.stack).lower()}",
+                      f"wiring_ff = {(bank.wiring.fixed + load.code * bank.wiring.step) * 1e15:.1f}",
                       f"input_legs = {inputs}", f"output_legs = {outputs}", f"feedback_legs = {feedback}",
                       f"bank_ff = {load.bank_ff:.1f}", f"output_ff = {load.output_ff:.1f}", f"leg_kohm = {load.leg_kohm:.2f}",
                       f"unity_mhz = {load.unity_mhz:.1f}", f"margin_deg = {load.margin_deg:.1f}", ""]

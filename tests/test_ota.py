@@ -1,0 +1,138 @@
+import cmath
+import math
+import re
+import tomllib
+
+import pytest
+
+from conftest import ROOT, ngspice, printed
+
+PARAMS = tomllib.loads((ROOT / "params" / "ota.toml").read_text())
+NETLIST = ROOT / "views" / "spice" / "ota.spice"
+LOADS = tomllib.loads((ROOT / "params" / "lpf6.toml").read_text())["load"]
+SIZE = re.compile(r"\b([WL]|nf)=([0-9.]+)")
+
+
+def devices(text):
+    """Name, nets and sizes of every device line of the schematic's netlist."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        model = next(index for index, field in enumerate(fields) if field.startswith("sky130_fd_pr__"))
+        found[fields[0]] = (fields[1:model], fields[model], dict(SIZE.findall(line)))
+    return found
+
+
+def test_netlist_sizes_equal_the_parameters():
+    found = devices(NETLIST.read_text())
+    assert set(found) == {f"X{name}" for name in PARAMS["device"]}
+    for name, device in PARAMS["device"].items():
+        nets, model, sizes = found[f"X{name}"]
+        kind = {"nfet": "nfet_g5v0d10v5", "pfet": "pfet_g5v0d10v5", "res": "res_xhigh_po_0p35", "cap": "cap_mim_m3_1"}
+        assert model == f"sky130_fd_pr__{kind[device['kind']]}", name
+        assert float(sizes["L"]) == device["l"], name
+        if device["kind"] in ("nfet", "pfet", "cap"):
+            assert float(sizes["W"]) == device["w"], name
+        if device["kind"] in ("nfet", "pfet"):
+            assert int(sizes["nf"]) == device["nf"], name
+            # the pin order of a transistor symbol is d g s b; a resistor's is m p b, which the netlist may swap
+            assert nets == device["nets"], name
+        else:
+            assert sorted(nets) == sorted(device["nets"]), name
+
+
+def test_netlist_ports_and_no_ideal_element():
+    text = NETLIST.read_text()
+    assert re.search(r"^\.subckt ota inp inn outp outn vcm bias vdd vss$", text, re.M)
+    body = [line for line in text.splitlines() if line and line[0].isalpha()]
+    assert all(line[0] in "X" for line in body), [line for line in body if line[0] != "X"]
+
+
+def case(name):
+    """The load case lines of the loop bench for one integrator."""
+    deck = (ROOT / "benches" / "ota_loop.sp").read_text()
+    match = re.search(rf"^\* {name}: (\d+) stacked units of ([0-9.]+) um, ([0-9.]+) fF of wire and ([0-9.]+) fF", deck, re.M)
+    assert match, name
+    return int(match[1]), float(match[2]), float(match[3]), float(match[4])
+
+
+@pytest.mark.parametrize("name, ota, code", [("i3code0", 3, 0), ("i3code31", 3, 31), ("i6code31", 6, 31)])
+def test_loop_loads_come_from_the_synthesis(name, ota, code):
+    load = next(item for item in LOADS if item["ota"] == ota and item["code"] == code and item["corner"] == "tt")
+    assert case(name) == (load["units"], load["size"], load["wiring_ff"], load["output_ff"])
+
+
+def integrator(inp="ip", inn="in", units=46, size=3.705, wire="202.7f", plate="284.3f"):
+    """Bank 3 at code 31 from outputs op and on back to inn and inp, with its legs of four segments to vcm."""
+    lines = []
+    for side, into in (("p", inn), ("n", inp)):
+        out = f"o{side}"
+        lines += [f"XC{side} {into} {out} sky130_fd_pr__cap_mim_m3_1 W={size} L={size} m={units}",
+                  f"XE{side} {out} {into} sky130_fd_pr__cap_mim_m3_2 W={size} L={size} m={units}",
+                  f"Cw{side} {into} {out} {wire}", f"Co{side} {out} 0 {plate}"]
+        for index, node in enumerate((into, into, out, out)):
+            chain = [node] + [f"r{side}{index}_{step}" for step in range(1, 4)] + ["vcm"]
+            lines += [f"XR{side}{index}_{step} {chain[step]} {chain[step + 1]} 0 sky130_fd_pr__res_xhigh_po_0p35 L=2.755"
+                      for step in range(4)]
+    return "\n".join(lines) + "\n"
+
+
+SUPPLIES = f".include {NETLIST}\nVdd vdd 0 3.3\nVcm vcm 0 1.65\nIb vdd bias 10u\n"
+
+
+def test_loop_gain_against_open_loop_times_feedback(tmp_path):
+    # Tian's probe at both outputs, as the loop bench computes it
+    probe = ngspice(tmp_path, "tian", SUPPLIES + integrator() + """
+Xd ip in ap an vcm bias vdd 0 ota
+Vxp ap op dc 0 ac 1
+Vxn an on dc 0 ac 1 180
+Ixp 0 op dc 0 ac 0
+Ixn 0 on dc 0 ac 0 180
+.nodeset v(op)=1.65 v(on)=1.65 v(ip)=1.65 v(in)=1.65
+.control
+ac lin 1 20e6 20e6
+alter @vxp[acmag] = 0
+alter @vxn[acmag] = 0
+alter @ixp[acmag] = 1
+alter @ixn[acmag] = 1
+ac lin 1 20e6 20e6
+let tv = -ac1.v(ap)/ac1.v(op)
+let ti = -ac2.i(vxp)/(1 + ac2.i(vxp))
+let t = (tv*ti - 1)/(tv + ti + 2)
+let size = mag(t)
+let angle = 180/pi*ph(t)
+print size angle
+.endc
+""")
+    # open loop on the same load, its inputs held at the operating point through 1 GH from the outputs and driven
+    # through 1 F, times the feedback factor of the network alone
+    open_loop = ngspice(tmp_path, "open", SUPPLIES + integrator("qp", "qn") + """
+Xd ip in op on vcm bias vdd 0 ota
+Lp op in 1e9
+Ln on ip 1e9
+Vdp dp 0 dc 0 ac 0.5
+Vdn dn 0 dc 0 ac 0.5 180
+Cp dp ip 1
+Cn dn in 1
+.nodeset v(op)=1.65 v(on)=1.65 v(ip)=1.65 v(in)=1.65
+Xb bip bin bop bon vcm network
+Vbp bop 0 dc 1.65 ac 0.5
+Vbn bon 0 dc 1.65 ac 0.5 180
+.subckt network ip in op on vcm
+""" + integrator() + """.ends
+.control
+ac lin 1 20e6 20e6
+let gain = (v(op) - v(on))/(v(ip) - v(in))
+let beta = (v(bin) - v(bip))/(v(bop) - v(bon))
+let t = gain*beta
+let size = mag(t)
+let angle = 180/pi*ph(t)
+print size angle
+.endc
+""")
+    tian = cmath.rect(printed(probe, "size"), math.radians(printed(probe, "angle")))
+    product = cmath.rect(printed(open_loop, "size"), math.radians(printed(open_loop, "angle")))
+    assert abs(tian) == pytest.approx(abs(product), rel=0.1)
+    assert math.degrees(cmath.phase(tian / product)) == pytest.approx(0, abs=5)

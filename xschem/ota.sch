@@ -1,0 +1,314 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -200 0 0 {name=MB0
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l1 lab=bias}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l2 lab=bias}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -200 0 0 {name=MT
+L=2
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l5 lab=tail}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l6 lab=bias}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -200 0 0 {name=M1
+L=1
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l9 lab=x1n}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l10 lab=inp}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -200 0 0 {name=M2
+L=1
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=l13 lab=x1p}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l14 lab=inn}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l15 lab=tail}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -200 0 0 {name=M3
+L=1
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l17 lab=x1n}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l18 lab=cm}
+C {devices/lab_pin.sym} 1020 -230 0 0 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l20 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -200 0 0 {name=M4
+L=1
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l21 lab=x1p}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l22 lab=cm}
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l24 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -200 0 0 {name=M5
+L=0.5
+W=50
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l25 lab=outp}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l26 lab=x1n}
+C {devices/lab_pin.sym} 1420 -230 0 0 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 1420 -200 0 0 {name=l28 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -200 0 0 {name=M6
+L=0.5
+W=50
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -170 0 0 {name=l29 lab=outn}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l30 lab=x1p}
+C {devices/lab_pin.sym} 1620 -230 0 0 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=l32 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -400 0 0 {name=M7
+L=2
+W=100
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -430 0 0 {name=l33 lab=outp}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l34 lab=bias}
+C {devices/lab_pin.sym} 220 -370 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 220 -400 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -400 0 0 {name=M8
+L=2
+W=100
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -430 0 0 {name=l37 lab=outn}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l38 lab=bias}
+C {devices/lab_pin.sym} 420 -370 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 420 -400 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -400 0 0 {name=RZ1
+L=0.35
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 -430 0 0 {name=l41 lab=x1n}
+C {devices/lab_pin.sym} 600 -370 0 0 {name=l42 lab=z1}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l43 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 -400 0 0 {name=RZ2
+L=0.35
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 -430 0 0 {name=l44 lab=x1p}
+C {devices/lab_pin.sym} 800 -370 0 0 {name=l45 lab=z2}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l46 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=C1
+model=cap_mim_m3_1
+W=16
+L=16
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -430 0 0 {name=l47 lab=z1}
+C {devices/lab_pin.sym} 1000 -370 0 0 {name=l48 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C2
+model=cap_mim_m3_1
+W=16
+L=16
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -430 0 0 {name=l49 lab=z2}
+C {devices/lab_pin.sym} 1200 -370 0 0 {name=l50 lab=outn}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 -400 0 0 {name=RS1
+L=40
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -430 0 0 {name=l51 lab=outp}
+C {devices/lab_pin.sym} 1400 -370 0 0 {name=l52 lab=sense}
+C {devices/lab_pin.sym} 1380 -400 0 0 {name=l53 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 -400 0 0 {name=RS2
+L=40
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1600 -430 0 0 {name=l54 lab=outn}
+C {devices/lab_pin.sym} 1600 -370 0 0 {name=l55 lab=sense}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -600 0 0 {name=MCT
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -630 0 0 {name=l57 lab=ctail}
+C {devices/lab_pin.sym} 180 -600 0 0 {name=l58 lab=bias}
+C {devices/lab_pin.sym} 220 -570 0 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 220 -600 0 0 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -600 0 0 {name=M9
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -630 0 0 {name=l61 lab=cm}
+C {devices/lab_pin.sym} 380 -600 0 0 {name=l62 lab=sense}
+C {devices/lab_pin.sym} 420 -570 0 0 {name=l63 lab=ctail}
+C {devices/lab_pin.sym} 420 -600 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -600 0 0 {name=M10
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 -630 0 0 {name=l65 lab=cr}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l66 lab=vcm}
+C {devices/lab_pin.sym} 620 -570 0 0 {name=l67 lab=ctail}
+C {devices/lab_pin.sym} 620 -600 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -600 0 0 {name=M11
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 -570 0 0 {name=l69 lab=cm}
+C {devices/lab_pin.sym} 780 -600 0 0 {name=l70 lab=cm}
+C {devices/lab_pin.sym} 820 -630 0 0 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 820 -600 0 0 {name=l72 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -600 0 0 {name=M12
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -570 0 0 {name=l73 lab=cr}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l74 lab=cr}
+C {devices/lab_pin.sym} 1020 -630 0 0 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 1020 -600 0 0 {name=l76 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -600 0 0 {name=MK1
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -570 0 0 {name=l77 lab=kp}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l78 lab=kp}
+C {devices/lab_pin.sym} 1220 -630 0 0 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 1220 -600 0 0 {name=l80 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -600 0 0 {name=MK2
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -630 0 0 {name=l81 lab=kp}
+C {devices/lab_pin.sym} 1380 -600 0 0 {name=l82 lab=bias}
+C {devices/lab_pin.sym} 1420 -570 0 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 1420 -600 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -600 0 0 {name=MK3
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -570 0 0 {name=l85 lab=kick}
+C {devices/lab_pin.sym} 1580 -600 0 0 {name=l86 lab=kp}
+C {devices/lab_pin.sym} 1620 -630 0 0 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} 1620 -600 0 0 {name=l88 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -800 0 0 {name=MK4
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -830 0 0 {name=l89 lab=kick}
+C {devices/lab_pin.sym} 180 -800 0 0 {name=l90 lab=sense}
+C {devices/lab_pin.sym} 220 -770 0 0 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 220 -800 0 0 {name=l92 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -800 0 0 {name=MK5
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -830 0 0 {name=l93 lab=x1n}
+C {devices/lab_pin.sym} 380 -800 0 0 {name=l94 lab=kick}
+C {devices/lab_pin.sym} 420 -770 0 0 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 420 -800 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -800 0 0 {name=MK6
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 -830 0 0 {name=l97 lab=x1p}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=l98 lab=kick}
+C {devices/lab_pin.sym} 620 -770 0 0 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 620 -800 0 0 {name=l100 lab=vss}
+C {devices/ipin.sym} 60 -200 0 0 {name=p0 lab=inp}
+C {devices/ipin.sym} 60 -240 0 0 {name=p1 lab=inn}
+C {devices/opin.sym} 60 -280 0 0 {name=p2 lab=outp}
+C {devices/opin.sym} 60 -320 0 0 {name=p3 lab=outn}
+C {devices/ipin.sym} 60 -360 0 0 {name=p4 lab=vcm}
+C {devices/iopin.sym} 60 -400 0 0 {name=p5 lab=bias}
+C {devices/iopin.sym} 60 -440 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} 60 -480 0 0 {name=p7 lab=vss}
