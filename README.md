@@ -118,13 +118,17 @@ A mirror has one row. Each next unit goes to the device that lags its share of t
 
 The interdigitated pair is smaller than the common-centroid one at the same size, because the second row brings its own channel and body strip.
 
+## OTA
+
+The OTA is drawn in xschem on the kit's symbols (xschem/ota.sch, its symbol xschem/ota.sym and xschem/xschemrc), with its sizes in params/ota.toml. `make` netlists it with `xschem -n -s -q -x` as a subcircuit of its ports and rewrites the sch_path line relative to the repository, so views/spice/ota.spice is the same from any checkout. signoff/ota.toml holds its rows to that netlist until the OTA is laid out, with the supply, loop and ramp benches in benches/. doc/ota.rst describes the design and gives its figures.
+
 ## Set-up
 
-The tools `signoff`, Magic, Netgen, KLayout and ngspice must be on PATH with the sky130A PDK in `$PDK_ROOT`. Two commands set up everything on a fresh machine.
+The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH with the sky130A PDK in `$PDK_ROOT`. Two commands set up everything on a fresh machine.
 
 | Command | Result |
 |---|---|
-| `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports |
+| `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports, and the OTA's netlist build/spice/ota.spice from xschem/ota.sch |
 | `make test` | the unit tests |
 
 `make` stops with an error that names the parameter file when the file is missing or is not valid TOML, or when an entry holds a size that its generator refuses.
@@ -148,7 +152,7 @@ The bank's wiring comes from its extracted sweeps, because the model's units alo
 
 ## Sign-off
 
-The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives.toml` whole on what `make` has just built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. The limits files in signoff/ are copies of the locked specification and are never edited here.
+The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml` whole on what `make` has just built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. The limits files in signoff/ are copies of the locked specification and are never edited here.
 
 | Check | What holds it |
 |---|---|
