@@ -153,7 +153,8 @@ let tdb_i3code0 = db(t_i3code0)
 let tph_i3code0 = 180/pi*cph(t_i3code0)
 meas ac ugf_i3code0 when tdb_i3code0=0 fall=last
 meas ac phase_i3code0 find tph_i3code0 at=ugf_i3code0
-let pm_deg = 180 + phase_i3code0
+let turned_i3code0 = 180 + phase_i3code0
+let pm_deg = turned_i3code0 - 360*floor((turned_i3code0 + 180)/360)
 print pm_deg
 let ugf_mhz = ugf_i3code0/1e6
 print ugf_mhz
@@ -167,7 +168,8 @@ let tdb_i3code31 = db(t_i3code31)
 let tph_i3code31 = 180/pi*cph(t_i3code31)
 meas ac ugf_i3code31 when tdb_i3code31=0 fall=last
 meas ac phase_i3code31 find tph_i3code31 at=ugf_i3code31
-let pm_deg = 180 + phase_i3code31
+let turned_i3code31 = 180 + phase_i3code31
+let pm_deg = turned_i3code31 - 360*floor((turned_i3code31 + 180)/360)
 print pm_deg
 let ugf_mhz = ugf_i3code31/1e6
 print ugf_mhz
@@ -181,7 +183,8 @@ let tdb_i6code31 = db(t_i6code31)
 let tph_i6code31 = 180/pi*cph(t_i6code31)
 meas ac ugf_i6code31 when tdb_i6code31=0 fall=last
 meas ac phase_i6code31 find tph_i6code31 at=ugf_i6code31
-let pm_deg = 180 + phase_i6code31
+let turned_i6code31 = 180 + phase_i6code31
+let pm_deg = turned_i6code31 - 360*floor((turned_i6code31 + 180)/360)
 print pm_deg
 let ugf_mhz = ugf_i6code31/1e6
 print ugf_mhz
@@ -195,7 +198,8 @@ let tdb_i6mode4 = db(t_i6mode4)
 let tph_i6mode4 = 180/pi*cph(t_i6mode4)
 meas ac ugf_i6mode4 when tdb_i6mode4=0 fall=last
 meas ac phase_i6mode4 find tph_i6mode4 at=ugf_i6mode4
-let pm_deg = 180 + phase_i6mode4
+let turned_i6mode4 = 180 + phase_i6mode4
+let pm_deg = turned_i6mode4 - 360*floor((turned_i6mode4 + 180)/360)
 print pm_deg
 let ugf_mhz = ugf_i6mode4/1e6
 print ugf_mhz

@@ -21,9 +21,9 @@ M5, M6   pfet              50 / 0.5   5       251 uA each
 M7, M8   nfet              100 / 2    10      251 uA each
 MT       nfet              40 / 2     4       98 uA
 MB0      nfet              4 / 2      1       10 uA
-MCT      nfet              8 / 2      1       20 uA
-M9, M10  nfet              4 / 1      1       10 uA each
-M11, M12 pfet              2 / 1      1       10 uA each
+MCT      nfet              16 / 2     2       40 uA
+M9, M10  nfet              4 / 1      1       20 uA each
+M11, M12 pfet              4 / 1      1       20 uA each
 C1, C2   cap_mim_m3_1      16 / 16
 RZ1, RZ2 res_xhigh_po_0p35 L 0.35
 RS1, RS2 res_xhigh_po_0p35 L 40

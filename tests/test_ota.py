@@ -136,3 +136,44 @@ print size angle
     product = cmath.rect(printed(open_loop, "size"), math.radians(printed(open_loop, "angle")))
     assert abs(tian) == pytest.approx(abs(product), rel=0.1)
     assert math.degrees(cmath.phase(tian / product)) == pytest.approx(0, abs=5)
+
+
+def test_sense_resistors_move_to_their_ports():
+    from longleaf.measure import cmfb
+    split = cmfb.split_sense(NETLIST.read_text())
+    assert split.startswith(".subckt ota_cm inp inn outp outn vcm bias vdd vss senp senn\n")
+    sense = [line for line in split.splitlines() if line.startswith("XRS")]
+    assert sorted(line.split()[1:3] for line in sense) == [["sense", "senn"], ["sense", "senp"]]
+    assert "outp" in split and split.count(" outp ") == NETLIST.read_text().count(" outp ") - 1
+
+
+def test_sense_split_refuses_what_it_cannot_find(tmp_path):
+    from longleaf.measure import cmfb
+    text = NETLIST.read_text()
+    with pytest.raises(ValueError, match="no .subckt ota"):
+        cmfb.split_sense(text.replace(".subckt ota ", ".subckt other "))
+    with pytest.raises(ValueError, match="no single node"):
+        cmfb.split_sense(text.replace("XRS2 sense outn", "XRS2 elsewhere outn"))
+    with pytest.raises(ValueError, match="no .ends"):
+        cmfb.split_sense(text.replace(".ends", ""))
+    with pytest.raises(ValueError, match="instantiates no ota"):
+        cmfb.deck("title\nR1 a 0 1k\n.end\n", "")
+    with pytest.raises(ValueError, match="no margin for i3code0"):
+        cmfb.margins("margin_i3code31 = 50\n", ["i3code0", "i3code31"])
+
+
+def test_margin_is_wrapped_into_one_turn(tmp_path):
+    # the bench's own wrap, just either side of 180 and a whole turn away
+    output = ngspice(tmp_path, "wrap", """
+.control
+let turned = vector(4)
+let turned[0] = 179
+let turned[1] = 181
+let turned[2] = 417
+let turned[3] = -190
+let margin = turned - 360*floor((turned + 180)/360)
+print margin[0] margin[1] margin[2] margin[3]
+.endc
+""")
+    values = [float(value) for value in re.findall(r"^margin\[\d\] = ([-+0-9.eE]+)$", output, re.M)]
+    assert values == pytest.approx([179, -179, 57, 170])

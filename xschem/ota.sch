@@ -174,8 +174,8 @@ C {devices/lab_pin.sym} 1600 -370 0 0 {name=l55 lab=sense}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -600 0 0 {name=MCT
 L=2
-W=8
-nf=1
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 620 -570 0 0 {name=l67 lab=ctail}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -600 0 0 {name=M11
 L=1
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 820 -630 0 0 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l72 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -600 0 0 {name=M12
 L=1
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
