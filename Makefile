@@ -22,7 +22,8 @@ build/primitives.done: $(PYTHON) $(SOURCES) $(PRIMITIVES)
 build/spice/ota.spice: xschem/ota.sch xschem/ota.sym xschem/xschemrc build/primitives.done
 	mkdir -p build/xschem build/spice
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc -o ../build/xschem ota.sch
-	sed 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' build/xschem/ota.spice > $@
+	(echo "* made by xschem -n -s -q -x from xschem/ota.sch"; \
+	 sed 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' build/xschem/ota.spice) > $@
 
 # refresh the committed views from the build
 views: all

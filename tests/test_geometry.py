@@ -84,4 +84,4 @@ def test_committed_views_name_their_generator():
     for path in sorted((ROOT / "views").rglob("*")):
         if path.is_file():
             first = path.read_text().splitlines()[0]
-            assert first.startswith(("* made by longleaf.", "# made by longleaf.")), path
+            assert first.startswith(("* made by longleaf.", "# made by longleaf.", "* made by xschem ")), path
