@@ -56,7 +56,7 @@ This table takes the findings of the design review of the architecture into the 
      - At a slow vdd ramp with every output at vss, OTAs 2 to 6 see an input common mode of 0 V and OTA 1 about 0.75 V, so every NMOS pair is off. The CMFB can only reduce the PMOS load current, the second stages stay off and the outputs stay at vss. Benches that start from a solved operating point pass every row.
      - high
      - Each OTA gets a start-up path that pulls its first-stage outputs down while the output common mode is low. A vdd ramp from zero state at every corner, without rshunt, becomes a binding row of the project's own configuration. Both are requirements of the OTA, listed under Requirements in the ota manual.
-     - The startup row of the OTA, met on the schematic at every corner by the ramp bench (benches/ota_ramp.sp) in signoff run signoff/ota.toml at 5b75a05, and held open by ota:spec:startup until the layout exists. The filter's row lpf6:spec:startup waits for the filter. The planted fault startup_removed is not caught, because this OTA's first-stage loads are off while the output common mode is low (ota manual, Planted fault), and stands as ota:faults:startup_removed.
+     - The startup row of the OTA, met on the schematic at every corner by the ramp bench (benches/ota_ramp.sp) in signoff run signoff/ota.toml at edd47c1, and held open by ota:spec:startup until the layout exists. The filter's row lpf6:spec:startup waits for the filter. The planted fault startup_removed is not caught, because this OTA's first-stage loads are off while the output common mode is low (ota manual, Planted fault), and stands as ota:faults:startup_removed.
    * - 10
      - The vcm port was called high impedance, but off-bit plates tied to vcm couple the outputs' common mode into it. From a 50 kOhm source, about 12 pF of off bits at code 2 add a pole near 265 kHz to the common-mode loop and leave about 4 degrees of margin near 3.6 MHz.
      - high
@@ -71,7 +71,7 @@ This table takes the findings of the design review of the architecture into the 
      - The ramp benches were to clear rshunt in their own deck. ngspice ignores a later rshunt=0 with the message "Rshunt option too small" and keeps the shunt of the header. A shunt of 1 GOhm draws 3 nA from first-stage outputs that are held up only by picoamperes of leakage. That current starts a latched OTA by itself, and the startup rows would pass without a start-up path.
      - medium
      - spice.options carries no rshunt. The trim and im3 decks set their own, and the ramp decks set none. A planted fault removes the start-up path and must fail spec:startup.
-     - signoff/ota.toml sets no rshunt in spice.options, and benches/ota_ramp.sp sets none (run at 5b75a05). The fault startup_removed is planted and not caught, see row 9.
+     - signoff/ota.toml sets no rshunt in spice.options, and benches/ota_ramp.sp sets none (run at edd47c1). The fault startup_removed is planted and not caught, see row 9.
    * - 13
      - The new binding rows of the project's configurations could not stand open, because their pending keys were missing from the locked list. CI would have failed from the landing that wrote them until the layouts met them.
      - medium
@@ -81,4 +81,4 @@ This table takes the findings of the design review of the architecture into the 
      - The heaviest OTA load was quoted at typical capacitance. At ss_cold the kit's cap-high corner raises a 1.55 um unit by a factor of 1.24 and a 3.5 um unit by 1.17. A bench of plain capacitors at typical values then runs 15 to 25 % light, and a second stage sized for 48 degrees lands between 42 and 45 degrees in the filter.
      - medium
      - The loop and cmfb benches build their loads from kit devices of the chosen sizes, so that the cap and res corner of each process corner applies.
-     - benches/ota_loop.sp builds the loads of integrators 3 and 6 from kit MIM units and res_xhigh_po legs of the sizes in params/lpf6.toml (tests/test_ota.py holds the numbers equal), and phase_margin_floor and phase_margin are met on the schematic at every corner in signoff run signoff/ota.toml at 5b75a05. The cmfb bench is not written yet.
+     - benches/ota_loop.sp builds the loads of integrators 3 and 6 from kit MIM units and res_xhigh_po legs of the sizes in params/lpf6.toml (tests/test_ota.py holds the numbers equal), and phase_margin_floor and phase_margin are met on the schematic at every corner in signoff run signoff/ota.toml at edd47c1. The cmfb bench (longleaf.measure.cmfb) uses the same loads.

@@ -21,7 +21,7 @@ M5, M6   pfet              50 / 0.5   5       251 uA each
 M7, M8   nfet              100 / 2    10      251 uA each
 MT       nfet              40 / 2     4       98 uA
 MB0      nfet              4 / 2      1       10 uA
-MCT      nfet              16 / 2     2       40 uA
+MCT      nfet              16 / 2     2       39 uA
 M9, M10  nfet              4 / 1      1       20 uA each
 M11, M12 pfet              4 / 1      1       20 uA each
 C1, C2   cap_mim_m3_1      16 / 16
@@ -53,32 +53,36 @@ Testbenches
 
 Every bench places the OTA in an integrator whose load is built from kit devices of the sizes in params/lpf6.toml: the bank of integrator 3 at codes 0 and 31 and of integrator 6 at code 31, as stacked MIM units with their wire and plate capacitance, and one-hot legs of four res_xhigh_po segments (three in the 4 MHz mode). A kit subcircuit carries m= for the units of a bank, which ngspice applies to the kit's own capacitors. The integrator also has a latched solution with its outputs at a rail, so the AC benches start the solver at vcm with .nodeset.
 
-====== ===================== ==================================================================================================================================
-Bench  Deck                  Figures
-====== ===================== ==================================================================================================================================
-supply benches/ota_supply.sp idd_ma, the current of vdd with iref, at the operating point
-loop   benches/ota_loop.sp   pm_deg, ugf_mhz and dc_gain_db of the differential loop by Tian's probe at both outputs, for each of four loads
-ramp   benches/ota_ramp.sp   startup_mv, the worse output's distance from vcm 20 us after vdd rises from zero in 10 us, bank 6 with its feedback leg, no rshunt
-====== ===================== ==================================================================================================================================
+====== =============================== ==================================================================================================================================
+Bench  Deck or command                 Figures
+====== =============================== ==================================================================================================================================
+supply benches/ota_supply.sp           idd_ma, the current of vdd with iref, at the operating point
+loop   benches/ota_loop.sp             pm_deg, ugf_mhz and dc_gain_db of the differential loop by Tian's probe at both outputs, for each of four loads
+cmfb   python -m longleaf.measure.cmfb pm_deg of the common-mode loop for the same four loads
+ramp   benches/ota_ramp.sp             startup_mv, the worse output's distance from vcm 20 us after vdd rises from zero in 10 us, bank 6 with its feedback leg, no rshunt
+====== =============================== ==================================================================================================================================
 
-The probe's loop gain at 20 MHz was compared in tests/test_ota.py with the OTA's open-loop gain on the same load times the network's feedback factor, each simulated apart. At commit 5b75a05 the two were 6.25 at -82.2 degrees and 6.39 at -81.8 degrees.
+The common-mode loop closes inside the OTA, between its outputs and its sense resistors, so no probe at the ports can break it. The cmfb bench therefore reads the netlist that signoff simulates, moves the two sense resistors from the outputs onto two new ports, and puts Tian's probe between each output and its sense port, injected in common mode, on the loads of the loop bench. Each margin is taken into one turn, because the unwrapped phase can start a whole turn away.
+
+The probe's loop gain at 20 MHz was compared in tests/test_ota.py with the OTA's open-loop gain on the same load times the network's feedback factor, each simulated apart. At commit edd47c1 the two were 6.25 at -82.2 degrees and 6.39 at -81.8 degrees.
 
 Results
 -------
 
-signoff run signoff/ota.toml at commit 5b75a05, on the schematic, at the five corners of the specification. Each loop figure is the range over the four loads.
+signoff run signoff/ota.toml at commit edd47c1, on the schematic, at the five corners of the specification. Each loop and cmfb figure is the range over the four loads of the loop bench.
 
-========================= ============= ============== ============== ============= ============= ============
-Row                       tt            ss_cold        ss_hot         ff_cold       ff_hot        Limit
-========================= ============= ============== ============== ============= ============= ============
-supply_current (mA)       0.635         0.643          0.640          0.627         0.627         at most 0.70
-phase_margin_floor (deg)  98.7 to 111.5 106.7 to 120.5 102.5 to 113.8 92.4 to 105.4 89.1 to 100.2 at least 45
-dc_gain, stretch (dB)     68.1 to 105.7 69.5 to 101.9  65.9 to 102.3  68.9 to 109.3 65.1 to 109.8 at least 60
-unity_gain, stretch (MHz) 134 to 163    161 to 230     103 to 120     151 to 186    112 to 131
-startup (mV)              20.0          17.5           18.3           22.0          24.5          at most 50
-========================= ============= ============== ============== ============= ============= ============
+================================ ============= ============== ============== ============= ============= ============
+Row                              tt            ss_cold        ss_hot         ff_cold       ff_hot        Limit
+================================ ============= ============== ============== ============= ============= ============
+supply_current (mA)              0.654         0.661          0.659          0.645         0.645         at most 0.70
+phase_margin_floor (deg)         98.7 to 111.5 106.7 to 120.5 102.5 to 113.8 92.4 to 105.4 89.1 to 100.2 at least 45
+dc_gain, stretch (dB)            68.2 to 105.7 69.5 to 101.9  65.9 to 102.3  68.9 to 109.4 65.2 to 109.9 at least 60
+unity_gain, stretch (MHz)        134 to 163    161 to 230     103 to 120     151 to 186    112 to 131
+cmfb_phase_margin, stretch (deg) 53.8 to 57.4  52.7 to 55.7   54.5 to 57.2   50.1 to 54.2  53.6 to 57.5
+startup (mV)                     12.1          16.2           22.7           10.8          14.4          at most 50
+================================ ============= ============== ============== ============= ============= ============
 
-The lowest DC gain belongs to bank 6, whose feedback leg loads the output. The startup figure is the output common-mode error once the ramp has settled. The cmfb, noise, psrr and mc benches are not written yet, so their stretch rows are printed as not measured.
+The lowest DC gain belongs to bank 6, whose feedback leg loads the output. The startup figure is the output common-mode error once the ramp has settled. The noise, psrr and mc benches are not written yet, so their stretch rows are printed as not measured.
 
 Requirements
 ------------
@@ -90,4 +94,4 @@ A testbench ramps vdd from zero state at every corner, without rshunt, and requi
 Planted fault
 -------------
 
-startup_removed (tests/faults/startup_removed.patch) takes MK1 to MK6 out of the schematic. The plan expected it to fail at ss_cold, and it was run before any prediction of this design was written here. It passes the ramp at every corner, within 25 mV. The CMFB's diode M11 carries no current while the sensed common mode is below vcm, so the first-stage loads are off during the ramp. Nothing then pulls the first-stage outputs up, and the second stage turns on as soon as vdd passes its threshold. The fault therefore stands in signoff/pending as ota:faults:startup_removed. The start-up path is kept, because a state with the loads on and the pairs off would latch.
+startup_removed (tests/faults/startup_removed.patch) takes MK1 to MK6 out of the schematic. The plan expected it to fail at ss_cold, and it was run before any prediction of this design was written here. It passes the ramp at every corner, within 23 mV, at the same settled figures as the design with the path. The CMFB's diode M11 carries no current while the sensed common mode is below vcm, so the first-stage loads are off during the ramp. Nothing then pulls the first-stage outputs up, and the second stage turns on as soon as vdd passes its threshold. The fault therefore stands in signoff/pending as ota:faults:startup_removed. The start-up path is kept, because a state with the loads on and the pairs off would latch.
