@@ -5,7 +5,9 @@ PRIMITIVES := params/primitives.toml
 
 .PHONY: all views test check-rings signoff synth clean
 
-all: build/primitives.done build/spice/ota.spice
+BENCHES := $(patsubst xschem/ota_%_tb.sch,build/benches/ota_%.sp,$(wildcard xschem/ota_*_tb.sch))
+
+all: build/primitives.done build/spice/ota.spice $(BENCHES)
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -25,10 +27,18 @@ build/spice/ota.spice: xschem/ota.sch xschem/ota.sym xschem/xschemrc build/primi
 	(echo "* made by xschem -n -s -q -x from xschem/ota.sch"; \
 	 sed 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' build/xschem/ota.spice) > $@
 
+# testbenches from their schematics, as plain decks whose first line names the schematic
+build/benches/ota_%.sp: xschem/ota_%_tb.sch xschem/ota.sym xschem/ota.sch xschem/xschemrc xschem/benchrc
+	mkdir -p build/xschem build/benches
+	cd xschem && xschem -n -s -q -x --rcfile benchrc -o ../build/xschem ota_$*_tb.sch
+	(echo "* made by xschem -n -s -q -x from xschem/ota_$*_tb.sch"; \
+	 sed 's#^\*\* \(sch\|sym\)_path: .*/xschem/#** \1_path: xschem/#' build/xschem/ota_$*_tb.spice) > $@
+
 # refresh the committed views from the build
 views: all
 	rm -rf views/spice views/reports
 	cp -r build/spice build/reports views/
+	cp build/benches/ota_*.sp benches/
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -51,7 +51,7 @@ vdd, vss   supply    3.0 V to 3.6 V
 Testbenches
 -----------
 
-Every bench places the OTA in an integrator whose load is built from kit devices of the sizes in params/lpf6.toml: the bank of integrator 3 at codes 0 and 31 and of integrator 6 at code 31, as stacked MIM units with their wire and plate capacitance, and one-hot legs of four res_xhigh_po segments (three in the 4 MHz mode). A kit subcircuit carries m= for the units of a bank, which ngspice applies to the kit's own capacitors. The integrator also has a latched solution with its outputs at a rail, so the AC benches start the solver at vcm with .nodeset.
+The supply, loop and ramp benches are drawn in xschem (xschem/ota_supply_tb.sch, xschem/ota_loop_tb.sch and xschem/ota_ramp_tb.sch, with xschem/benchrc) and ``make`` netlists them into benches/, where [[rebuilt]] holds them to their schematics. Every bench places the OTA in an integrator whose load is built from kit devices of the sizes in params/lpf6.toml: the bank of integrator 3 at codes 0 and 31 and of integrator 6 at code 31, as stacked MIM units with their wire and plate capacitance, and one-hot legs of four res_xhigh_po segments (three in the 4 MHz mode). A kit subcircuit carries m= for the units of a bank, which ngspice applies to the kit's own capacitors. The integrator also has a latched solution with its outputs at a rail, so the AC benches start the solver at vcm with .nodeset.
 
 ====== =============================== ==================================================================================================================================
 Bench  Deck or command                 Figures

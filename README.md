@@ -120,7 +120,7 @@ The interdigitated pair is smaller than the common-centroid one at the same size
 
 ## OTA
 
-The OTA is drawn in xschem on the kit's symbols (xschem/ota.sch, its symbol xschem/ota.sym and xschem/xschemrc), with its sizes in params/ota.toml. `make` netlists it with `xschem -n -s -q -x` as a subcircuit of its ports and rewrites the sch_path line relative to the repository, so views/spice/ota.spice is the same from any checkout. signoff/ota.toml holds its rows to that netlist until the OTA is laid out, with the supply, loop and ramp benches in benches/. doc/ota.rst describes the design and gives its figures.
+The OTA is drawn in xschem on the kit's symbols (xschem/ota.sch, its symbol xschem/ota.sym and xschem/xschemrc), with its sizes in params/ota.toml. `make` netlists it with `xschem -n -s -q -x` as a subcircuit of its ports and rewrites the sch_path line relative to the repository, so views/spice/ota.spice is the same from any checkout. signoff/ota.toml holds its rows to that netlist until the OTA is laid out. The supply, loop and ramp testbenches are drawn in xschem as xschem/ota_*_tb.sch, and `make` netlists them into benches/ the same way, with xschem/benchrc, which writes a plain deck instead of a subcircuit. `make views` copies them there, and the cmfb bench is `python -m longleaf.measure.cmfb`. doc/ota.rst describes the design and gives its figures.
 
 ## Set-up
 
