@@ -51,11 +51,18 @@ def test_netlist_ports_and_no_ideal_element():
 
 
 def case(name):
-    """The load case lines of the loop bench for one integrator."""
+    """Units, unit side, wire and plate of one load of the loop bench, from its device lines."""
     deck = (ROOT / "benches" / "ota_loop.sp").read_text()
-    match = re.search(rf"^\* {name}: (\d+) stacked units of ([0-9.]+) um, ([0-9.]+) fF of wire and ([0-9.]+) fF", deck, re.M)
-    assert match, name
-    return int(match[1]), float(match[2]), float(match[3]), float(match[4])
+    found = []
+    for side in "pn":
+        mim = re.search(rf"^XC{side}_{name} \S+ \S+ sky130_fd_pr__cap_mim_m3_1 W=([0-9.]+) L=([0-9.]+) .*\bm=(\d+)", deck, re.M)
+        stacked = re.search(rf"^XE{side}_{name} \S+ \S+ sky130_fd_pr__cap_mim_m3_2 W=([0-9.]+) L=\1 .*\bm={mim[3]}\b", deck, re.M)
+        wire = re.search(rf"^Cw{side}_{name} \S+ \S+ ([0-9.]+)f", deck, re.M)
+        plate = re.search(rf"^Co{side}_{name} \S+ 0 ([0-9.]+)f", deck, re.M)
+        assert mim and stacked and wire and plate and mim[1] == mim[2] == stacked[1], name
+        found.append((int(mim[3]), float(mim[1]), float(wire[1]), float(plate[1])))
+    assert found[0] == found[1], name
+    return found[0]
 
 
 @pytest.mark.parametrize("name, ota, code", [("i3code0", 3, 0), ("i3code31", 3, 31), ("i6code31", 6, 31)])
