@@ -133,7 +133,8 @@ def main():
         sys.exit(f"error: {error}")
     title, rest = text.split("\n", 1)
     run = folder / "cmfb.sp"
-    run.write_text(f"{title}\n.include {header}\n.param vdd={os.environ.get('SIGNOFF_VDD', '3.3')}\n{rest}")
+    # the header carries the corner's models, temperature and vdd
+    run.write_text(f"{title}\n.include {header}\n{rest}")
     result = subprocess.run(["ngspice", "-b", str(run)], capture_output=True, text=True, cwd=folder)
     (folder / "cmfb.log").write_text(result.stdout + result.stderr)
     if result.returncode:
