@@ -1,4 +1,5 @@
 import cmath
+import pathlib
 import math
 import re
 import tomllib
@@ -184,3 +185,63 @@ print margin[0] margin[1] margin[2] margin[3]
 """)
     values = [float(value) for value in re.findall(r"^margin\[\d\] = ([-+0-9.eE]+)$", output, re.M)]
     assert values == pytest.approx([179, -179, 57, 170])
+
+
+def header(section="tt", mismatch=0, seed=1):
+    """Model lines as signoff writes them for a corner of typical passives, with mismatch on or off."""
+    import os
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    names = [f"continuous/parameters_fet_{section}.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
+             "continuous/models_bjt.spice", "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+             "continuous/models_capacitors.spice", f"corners/{section}.spice", f"corners/{section}/specialized_cells.spice",
+             "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice"]
+    lines = [f".param MC_MM_SWITCH={mismatch}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {root / name}" for name in names]
+    lines += [f".option seed={seed}", ".temp 27", ".param vdd=3.3", f".include {NETLIST}"]
+    return "\n".join(lines) + "\n"
+
+
+def bench(tmp_path, name, extra="", **options):
+    """A committed bench deck on the committed OTA netlist, run alone, and what it printed."""
+    import shutil
+    import subprocess
+    program = shutil.which("ngspice")
+    assert program, "ngspice is not on PATH"
+    lines = (ROOT / "benches" / f"ota_{name}.sp").read_text().splitlines()
+    deck = tmp_path / f"{name}.sp"
+    body = "\n".join(lines[1:]).replace(".control", extra + ".control", 1) if extra else "\n".join(lines[1:])
+    deck.write_text(lines[0] + "\n" + header(**options) + body + "\n")
+    result = subprocess.run([program, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    return result.stdout + result.stderr
+
+
+def test_noise_against_the_thermal_noise_of_pair_and_loads(tmp_path):
+    output = bench(tmp_path, "noise", extra="""
+.control
+op
+let gm1 = @m.xd_i3code31.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let gm3 = @m.xd_i3code31.xm3.msky130_fd_pr__pfet_g5v0d10v5[gm]
+print gm1 gm3
+noise v(op_i3code31,on_i3code31) vin dec 10 1e5 1e8
+setplot noise1
+let floor_nv = 2*inoise_spectrum[25]*1e9
+print floor_nv
+.endc
+""")
+    gm1, gm3 = printed(output, "gm1"), printed(output, "gm3")
+    # both halves, 4kT (2/3) / gm1 for the pair and gm3 / gm1 of that for the loads, at 18 MHz where 1/f is gone
+    thermal = math.sqrt(2 * 4 * 1.380649e-23 * 300.15 * (2 / 3) / gm1 * (1 + gm3 / gm1)) * 1e9
+    ratio = printed(output, "floor_nv") / thermal
+    assert 1.0 < ratio < 1.8, ratio
+    assert printed(output, "vn_1m_nv") > printed(output, "floor_nv")
+
+
+def test_offset_sigma_against_the_pair_mismatch(tmp_path):
+    # sw_mm_vth0 of nfet_g5v0d10v5 is 8.2 mV um over the root of W L for each device, root 2 of it for the pair
+    pair = math.sqrt(2) * 8.2 / math.sqrt(20 * 1)
+    offsets = [printed(bench(tmp_path, "mc", mismatch=1, seed=seed), "offset_mv") for seed in range(1, 13)]
+    mean = sum(offsets) / len(offsets)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
+    assert 0.8 < sigma / pair < 2.5, (sigma, pair)
