@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find longleaf -name '*.py') pyproject.toml
 PRIMITIVES := params/primitives.toml
 
-.PHONY: all views test check-rings signoff synth clean
+.PHONY: all views test check-rings signoff synth long clean
 
 BENCHES := $(patsubst xschem/ota_%_tb.sch,build/benches/ota_%.sp,$(wildcard xschem/ota_*_tb.sch))
 
@@ -53,6 +53,16 @@ check-rings: all
 signoff: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/ota.toml
+
+# outside CI: 60 mismatch samples, and the shortest benches at every crossing of the OTA
+CROSSINGS := ff_hot_3v0_low ff_hot_3v0_high ss_cold_low ss_hot_low ff_cold_high
+long: all
+	signoff sim signoff/ota.toml mc --schematic --samples 60
+	for corner in $(CROSSINGS); do \
+	    for bench in supply loop ramp; do \
+	        signoff sim signoff/ota_crossings.toml $$bench --schematic --corner $$corner || exit 1; \
+	    done; \
+	done
 
 clean:
 	rm -rf build

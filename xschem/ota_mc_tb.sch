@@ -118,8 +118,10 @@ C {devices/lab_pin.sym} 420 -790 0 0 {name=l57 lab=ip_i6code31}
 C {devices/lab_pin.sym} 400 -820 0 0 {name=l58 lab=0}
 C {devices/code_shown.sym} 60 100 0 0 {name=control only_toplevel=true value="* no input leg, so at DC the outputs follow the inputs and their difference is the input-referred offset
 * i6code31: 46 stacked units of 1.435 um, 76.6 fF of wire and 655.3 fF to ground on each side
+* skip gmin stepping, whose overflow in a res_xhigh_po body voids a sample now and then
 .nodeset v(op_i6code31)=\{vdd/2\} v(in_i6code31)=\{vdd/2\}
 .nodeset v(on_i6code31)=\{vdd/2\} v(ip_i6code31)=\{vdd/2\}
+.options gminsteps=0
 .control
 op
 let offset_mv = 1000*(v(op_i6code31) - v(on_i6code31))
