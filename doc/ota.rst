@@ -38,29 +38,17 @@ The currents come from the operating point of the supply bench at tt on the sche
 Ports
 -----
 
-========== ========= ==================================
-Port       Direction Use
-========== ========= ==================================
-inp, inn   input     inputs (inp drives outp)
-outp, outn output    outputs
-vcm        input     common-mode reference, a gate only
-bias       inout     10 uA into the OTA
-vdd, vss   supply    3.0 V to 3.6 V
-========== ========= ==================================
-
-Testbenches
------------
-
-The supply, loop and ramp benches are drawn in xschem (xschem/ota_supply_tb.sch, xschem/ota_loop_tb.sch and xschem/ota_ramp_tb.sch, with xschem/benchrc) and ``make`` netlists them into benches/, where [[rebuilt]] holds them to their schematics. Every bench places the OTA in an integrator whose load is built from kit devices of the sizes in params/lpf6.toml: the bank of integrator 3 at codes 0 and 31 and of integrator 6 at code 31, as stacked MIM units with their wire and plate capacitance, and one-hot legs of four res_xhigh_po segments (three in the 4 MHz mode). A kit subcircuit carries m= for the units of a bank, which ngspice applies to the kit's own capacitors. The integrator also has a latched solution with its outputs at a rail, so the AC benches start the solver at vcm with .nodeset.
-
-====== =============================== ==================================================================================================================================
+========== ========= =============================== =====================================================================================================================================
 Bench  Deck or command                 Figures
-====== =============================== ==================================================================================================================================
+====== =============================== =====================================================================================================================================
 supply benches/ota_supply.sp           idd_ma, the current of vdd with iref, at the operating point
 loop   benches/ota_loop.sp             pm_deg, ugf_mhz and dc_gain_db of the differential loop by Tian's probe at both outputs, for each of four loads
 cmfb   python -m longleaf.measure.cmfb pm_deg of the common-mode loop for the same four loads
 ramp   benches/ota_ramp.sp             startup_mv, the worse output's distance from vcm 20 us after vdd rises from zero in 10 us, bank 6 with its feedback leg, no rshunt
-====== =============================== ==================================================================================================================================
+noise  benches/ota_noise.sp            vn_1m_nv, the differential input noise at 1 MHz, open loop on the load of bank 3 at code 31, held at its operating point through 1 GH
+psrr   benches/ota_psrr.sp             psrr_1m_db, vdd to the differential output at 1 MHz in the integrator of bank 3 at code 31, whose n half has a 1 % larger bank
+mc     benches/ota_mc.sp               offset_mv and cm_error_mv of one mismatch sample, the OTA a follower through the feedback leg of bank 6
+====== =============================== =====================================================================================================================================
 
 The common-mode loop closes inside the OTA, between its outputs and its sense resistors, so no probe at the ports can break it. The cmfb bench therefore reads the netlist that signoff simulates, moves the two sense resistors from the outputs onto two new ports, and puts Tian's probe between each output and its sense port, injected in common mode, on the loads of the loop bench. Each margin is taken into one turn, because the unwrapped phase can start a whole turn away.
 
@@ -69,7 +57,7 @@ The probe's loop gain at 20 MHz was compared in tests/test_ota.py with the OTA's
 Results
 -------
 
-signoff run signoff/ota.toml at commit edd47c1, on the schematic, at the five corners of the specification. Each loop and cmfb figure is the range over the four loads of the loop bench.
+signoff run signoff/ota.toml at commit eab671d, on the schematic, at the five corners of the specification. Each loop and cmfb figure is the range over the four loads of the loop bench.
 
 ================================ ============= ============== ============== ============= ============= ============
 Row                              tt            ss_cold        ss_hot         ff_cold       ff_hot        Limit
@@ -79,10 +67,14 @@ phase_margin_floor (deg)         98.7 to 111.5 106.7 to 120.5 102.5 to 113.8 92.
 dc_gain, stretch (dB)            68.2 to 105.7 69.5 to 101.9  65.9 to 102.3  68.9 to 109.4 65.2 to 109.9 at least 60
 unity_gain, stretch (MHz)        134 to 163    161 to 230     103 to 120     151 to 186    112 to 131
 cmfb_phase_margin, stretch (deg) 53.8 to 57.4  52.7 to 55.7   54.5 to 57.2   50.1 to 54.2  53.6 to 57.5
+noise, stretch (nV/rtHz)         22.0          20.8           24.0           21.0          24.2
+psrr, stretch (dB)               76.0          78.0           75.8           75.8          73.5
 startup (mV)                     12.1          16.2           22.7           10.8          14.4          at most 50
 ================================ ============= ============== ============== ============= ============= ============
 
-The lowest DC gain belongs to bank 6, whose feedback leg loads the output. The startup figure is the output common-mode error once the ramp has settled. The noise, psrr and mc benches are not written yet, so their stretch rows are printed as not measured.
+The lowest DC gain belongs to bank 6, whose feedback leg loads the output. The startup figure is the output common-mode error once the ramp has settled. At tt the noise falls from 22 nV/rtHz at 1 MHz to a floor of 11.5 to 12.7 nV/rtHz above 10 MHz, 1.4 times the thermal noise of the pair and its loads alone, which points to flicker noise at 1 MHz.
+
+The mismatch rows run 30 samples at tt with signoff's fixed seeds. The offset is 3.68 mV (one standard deviation). The output common-mode error misses its stretch row of 20 mV: the worst sample is 36.6 mV, and 5 of the 30 lie above 20 mV. Without mismatch the error is already 12.8 mV at tt, likely because M3 and M11 mirror at unequal drain voltages, and the threshold mismatch of the CMFB pair (4 um by 1 um) adds to it. A pair of 16 um halved the systematic part but cut the common-mode margin to 21 degrees, so the pair was kept. ``make long`` runs 60 samples: the offset is 3.81 mV, and the worst common-mode error 37.3 mV, with 9 of the 60 above 20 mV. The crossings are in doc/crossings.rst.
 
 Requirements
 ------------
