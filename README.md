@@ -133,7 +133,7 @@ The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH 
 
 `make` stops with an error that names the parameter file when the file is missing or is not valid TOML, or when an entry holds a size that its generator refuses.
 
-`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make synth` runs the synthesis module on params/lpf6_prototype.toml and writes params/lpf6.toml and doc/lpf6_synthesis.rst, both committed. `bash .ci/run` is the whole CI run.
+`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make synth` runs the synthesis module on params/lpf6_prototype.toml and writes params/lpf6.toml and doc/lpf6_synthesis.rst, both committed. `make long` runs what CI leaves out: 60 mismatch samples of the OTA and its shortest benches at the crossings (doc/crossings.rst). `bash .ci/run` is the whole CI run.
 
 ## Synthesis
 
