@@ -54,10 +54,11 @@ signoff: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/ota.toml
 
-# outside CI: 60 mismatch samples, and the shortest benches at every crossing of the OTA
+# outside CI: 60 mismatch samples, the loop at 500 points a decade, and the shortest benches at every crossing of the OTA
 CROSSINGS := ff_hot_3v0_low ff_hot_3v0_high ss_cold_low ss_hot_low ff_cold_high
 long: all
 	signoff sim signoff/ota.toml mc --schematic --samples 60
+	signoff sim signoff/ota_crossings.toml loop_fine --schematic
 	for corner in $(CROSSINGS); do \
 	    for bench in supply loop ramp; do \
 	        signoff sim signoff/ota_crossings.toml $$bench --schematic --corner $$corner || exit 1; \

@@ -74,7 +74,7 @@ startup (mV)                     12.1          16.2           22.7           10.
 
 The lowest DC gain belongs to bank 6, whose feedback leg loads the output. The startup figure is the output common-mode error once the ramp has settled. At tt the noise falls from 22 nV/rtHz at 1 MHz to a floor of 11.5 to 12.7 nV/rtHz above 10 MHz, 1.4 times the thermal noise of the pair and its loads alone, which points to flicker noise at 1 MHz.
 
-The mismatch rows run 30 samples at tt with signoff's fixed seeds. The offset is 3.68 mV (one standard deviation). The output common-mode error misses its stretch row of 20 mV: the worst sample is 36.6 mV, and 5 of the 30 lie above 20 mV. Without mismatch the error is already 12.8 mV at tt, likely because M3 and M11 mirror at unequal drain voltages, and the threshold mismatch of the CMFB pair (4 um by 1 um) adds to it. A pair of 16 um halved the systematic part but cut the common-mode margin to 21 degrees, so the pair was kept. ``make long`` runs 60 samples: the offset is 3.81 mV, and the worst common-mode error 37.3 mV, with 9 of the 60 above 20 mV. The crossings are in doc/crossings.rst.
+The mismatch rows run 30 samples at tt with signoff's fixed seeds. The offset is 3.68 mV (one standard deviation). The output common-mode error misses its stretch row of 20 mV: the worst sample is 36.6 mV, and 5 of the 30 lie above 20 mV. Without mismatch the error is already 12.8 mV at tt, likely because M3 and M11 mirror at unequal drain voltages, and the threshold mismatch of the CMFB pair (4 um by 1 um) adds to it. A pair of 16 um halved the systematic part but cut the common-mode margin to 21 degrees, so the pair was kept. ``make long`` runs 60 samples: the offset is 3.81 mV, and the worst common-mode error 37.3 mV, with 9 of the 60 above 20 mV. It also runs the loop bench at 500 points a decade (benches/ota_loop_fine.sp), whose margins lie within 0.01 degree of those at 50 points at every corner and crossing. The crossings are in doc/crossings.rst.
 
 Requirements
 ------------
