@@ -205,10 +205,6 @@ def _segments(nets):
     return runs
 
 
-def via2(shapes, x, y):
-    common.via(shapes, "via2", "met2", "met3", x, y, rule("via2.1a"), rule("via2.4a"), rule("via2.5"))
-
-
 def via3(shapes, x, y):
     common.via(shapes, "via3", "met3", "met4", x, y, rule("via3.1"), rule("via3.5"), rule("m4.3"))
 
@@ -454,16 +450,16 @@ def bank_sketch(bank):
         # drain up to the plate's track, source up to the input track or the bottom plate
         common.via1(shapes, drain_x, drain_y)
         shapes.rect("met2", drain_x - LINE // 2, drain_y, drain_x + LINE // 2, track[bit])
-        via2(shapes, drain_x, track[bit])
+        common.via2(shapes, drain_x, track[bit])
         spans[bit].append(drain_x)
         common.via1(shapes, source_x, source_y)
         if role == "on":
             shapes.rect("met2", source_x - LINE // 2, source_y, source_x + LINE // 2, track["in"])
-            via2(shapes, source_x, track["in"])
+            common.via2(shapes, source_x, track["in"])
             spans["in"].append(source_x)
         else:
             shapes.rect("met2", source_x - LINE // 2, source_y, source_x + LINE // 2, out_y)
-            via2(shapes, source_x, out_y)
+            common.via2(shapes, source_x, out_y)
         gate = ports["g"]
         gates[role, bit] = ((gate[0] + gate[2]) // 2, (gate[1] + gate[3]) // 2)
         bodies[kind].append(ports["b"])

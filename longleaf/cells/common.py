@@ -70,6 +70,11 @@ def via1(shapes, x, y):
     return tech.rule("via.1a") // 2 + enclosure
 
 
+def via2(shapes, x, y):
+    """A via2 centred at (x, y) with its met2 and met3 landings."""
+    via(shapes, "via2", "met2", "met3", x, y, tech.rule("via2.1a"), tech.rule("via2.4a"), tech.rule("via2.5"))
+
+
 def size(cell):
     """Width and height of a drawn cell in nm, from its boundary."""
     box = cell.bbox()

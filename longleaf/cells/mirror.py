@@ -81,7 +81,7 @@ def sketch(mirror):
     height, top, spans = row.channel(shapes, slots, ports, nets, box[3], lambda index: "in", net)
     xs = [x for values in spans.values() for x in values]
     left, right = min(xs) - row.LANDING, max(xs) + row.LANDING
-    row.tracks(shapes, height, spans, left, right)
+    row.tracks(shapes, height, left, right)
     for text in nets:
         y = height[text]
         shapes.port(text, left, y - row.TRACK // 2, left + row.TRACK, y + row.TRACK // 2, metal="met2")

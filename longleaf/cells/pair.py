@@ -95,7 +95,7 @@ def sketch(pair):
         box, ports = row.place(shapes, device, sides, y)
         row.tie_dummies(shapes, sides, ports)
         sources.append(row.source_bar(shapes, sides, ports))
-        bodies.append([port["b"] for port in ports])
+        bodies.append(ports[0]["b"])
         height, top, spans = row.channel(shapes, sides, ports, ("ga", "da", "db", "gb"), box[3],
                                          lambda side: f"g{side}", lambda side: f"d{side}")
         channels.append((height, spans))
@@ -110,19 +110,19 @@ def sketch(pair):
     joins = {"ga": left_end + JOIN_PITCH // 2, "da": left_end + 3 * JOIN_PITCH // 2,
              "db": right_end - 3 * JOIN_PITCH // 2, "gb": right_end - JOIN_PITCH // 2}
     for height, spans in channels:
-        row.tracks(shapes, height, spans, left_end, right_end)
+        row.tracks(shapes, height, left_end, right_end)
     if len(channels) > 1:
         for net, x in joins.items():
             low, high = channels[0][0][net], channels[1][0][net]
             for y_via in (low, high):
-                via2(shapes, x, y_via)
+                common.via2(shapes, x, y_via)
             shapes.rect("met3", x - JOIN // 2, low, x + JOIN // 2, high)
         # source bars of the two rows through met3, over a source column so that no drain strap is near
         x = sources[0][0] + row.STUB // 2
         ys = [(bar[1] + bar[3]) // 2 for bar in sources]
         for y_via in ys:
             common.via1(shapes, x, y_via)
-            via2(shapes, x, y_via)
+            common.via2(shapes, x, y_via)
         shapes.rect("met3", x - JOIN // 2, ys[0], x + JOIN // 2, ys[1])
     first = channels[0][0]
     for net in ("ga", "da", "db", "gb"):
@@ -138,18 +138,13 @@ def sketch(pair):
         shapes.rect(layer, x0 + box[0], y0 + box[1], x1 + box[0], y1 + box[1])
     text, x0, y0, x1, y1, metal = ring_shapes.ports[0]
     reach = -(y0 + y1) // 2
-    for strips in bodies:
-        strip = strips[0]
+    for strip in bodies:
         shapes.rect("met1", box[0] - reach, strip[1], box[2] + reach, strip[3])
     if pair.kind == "pfet":
         shapes.rect("nwell", *box)
     shapes.port(text, x0 + box[0], y0 + box[1], x1 + box[0], y1 + box[1], metal)
     edge = -ring_box[0]
     return shapes, (box[0] - edge, box[1] - edge, box[2] + edge, box[3] + edge)
-
-
-def via2(shapes, x, y):
-    common.via(shapes, "via2", "met2", "met3", x, y, rule("via2.1a"), rule("via2.4a"), rule("via2.5"))
 
 
 def draw(layout, pair):

@@ -82,6 +82,6 @@ def channel(shapes, slots, ports, nets, row_top, gate_net, drain_net):
     return height, top, spans
 
 
-def tracks(shapes, height, spans, left, right):
+def tracks(shapes, height, left, right):
     for net, y in height.items():
         shapes.rect("met2", left, y - TRACK // 2, right, y + TRACK // 2)

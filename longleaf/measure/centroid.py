@@ -59,7 +59,7 @@ def devices(path, source="s"):
             raise ValueError(f"{path}: the gate at {box.center().x * dbu:.3f}, {y * dbu:.3f} um has sides {nets}, "
                              f"expected {source} and one drain or one net on both")
         area = polygon.area()
-        centre = polygon.bbox().center()
+        centre = box.center()
         entry = found.setdefault(drains[0], [0, 0.0, 0.0, 0.0])
         entry[0] += 1
         entry[1] += centre.x * area
