@@ -2,7 +2,6 @@ import argparse
 import pathlib
 import sys
 
-from longleaf.cells import capbank
 from longleaf.synth import design, ladder, leapfrog, qerror
 
 
@@ -17,10 +16,6 @@ def loads_by_ota(design_result, every_corner=False):
             pair = [load for load in own if load.corner == corner and load.mode == worst.mode]
             chosen.append((worst, sorted(pair, key=lambda load: load.code)))
     return chosen
-
-
-def bank_cell(bank):
-    return capbank.CapBank(bank.size, bank.bits, bank.fixed, bank.stack, bank.switch_w)
 
 
 def toml(result, source):
@@ -43,7 +38,7 @@ def toml(result, source):
                   f"ideal_ff = {result.ideal[k] * 1e15:.2f}", f"predistortion = {result.factors[k]:.4f}",
                   f"target_ff = {result.targets[k] * 1e15:.2f}", f"cmid_ff = {bank.farads(bank.top / 2, 'typical') * 1e15:.2f}",
                   f"inputs = [{sources}]", f"unit_legs = [{weights}]",
-                  f'bank = "{bank_cell(bank).name}"', f"size = {bank.size}", f"stack = {str(bank.stack).lower()}",
+                  f'bank = "{bank.cell().name}"', f"size = {bank.size}", f"stack = {str(bank.stack).lower()}",
                   f"switch_w = {bank.switch_w}", f"fixed = {bank.fixed}", f"bits = {bank.bits}", ""]
     lines += ["# load of each OTA at every corner, in the mode of least margin, at code 0 and the top code",
               "# bank is the bank cell from output to input at code, legs are one-hot resistors of the mode's segments",
@@ -55,7 +50,7 @@ def toml(result, source):
             inputs, outputs, feedback = load.legs
             bank = result.banks[load.ota - 1]
             lines += ["[[load]]", f"ota = {load.ota}", f'corner = "{load.corner}"', f'mode = "{load.mode}"',
-                      f"code = {load.code}", f'bank = "{bank_cell(bank).name}"', f"units = {bank.fixed + load.code}",
+                      f"code = {load.code}", f'bank = "{bank.cell().name}"', f"units = {bank.fixed + load.code}",
                       f"size = {bank.size}", f"stack = {str(bank.stack).lower()}",
                       f"wiring_ff = {(bank.wiring.fixed + load.code * bank.wiring.step) * 1e15:.1f}",
                       f"input_legs = {inputs}", f"output_legs = {outputs}", f"feedback_legs = {feedback}",
@@ -97,7 +92,7 @@ def rst(result, source):
     for k, bank in enumerate(result.banks):
         middle = bank.farads(bank.top / 2, "typical")
         rows.append([k + 1, f"{result.values[k]:.4f}", f"{result.ideal[k] * 1e15:.1f}", f"{result.factors[k]:.3f}",
-                     f"{result.targets[k] * 1e15:.1f}", f"{middle * 1e15:.1f}", f"{bank.size:g}", bank_cell(bank).name])
+                     f"{result.targets[k] * 1e15:.1f}", f"{middle * 1e15:.1f}", f"{bank.size:g}", bank.cell().name])
     lines += table(["Integrator", "g", "Ideal (fF)", "Predistortion", "At tt code (fF)", "Cmid (fF)", "Unit (um)", "Bank"], rows)
     lines += ["Cmid is the bank at the middle of its codes, at typical passives and with its wiring.", ""]
     lines += [f"The unit resistor is {result.unit() / 1e3:.2f} kOhm at tt, {spec.reference.segments} segments of "

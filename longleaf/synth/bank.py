@@ -5,6 +5,7 @@ import math
 import sys
 
 from longleaf import tech
+from longleaf.cells import capbank
 from longleaf.measure import bank as measure
 from longleaf.synth import kit
 
@@ -81,6 +82,10 @@ class Bank:
 
     def span(self, passives, kit_name=tech.KIT):
         return self.farads(self.top, passives, kit_name) / self.farads(0, passives, kit_name)
+
+    def cell(self, kit_name=tech.KIT):
+        """The bank as the layout generator builds it."""
+        return capbank.CapBank(self.size, self.bits, self.fixed, self.stack, self.switch_w, kit=kit_name)
 
     @property
     def switch_w(self):

@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 import math
 import pathlib
 import tomllib
@@ -124,9 +125,9 @@ def read(path):
                 tuple(crossings), ota, ft, wiring, kit_name)
 
 
-def segment_length(spec, unit=None, grid=0.005):
+def segment_length(spec, grid=0.005):
     """Body length of one segment, so that the reference mode's segments make the unit resistor at tt."""
-    target = (unit or spec.unit) / spec.reference.segments
+    target = spec.unit / spec.reference.segments
     corner = spec.typical
 
     def error(length):
@@ -139,6 +140,11 @@ def segment_length(spec, unit=None, grid=0.005):
 def segment_ohms(spec, length, corner, treatment="model"):
     return kit.xhigh_ohms(spec.width, length, corner.passives, corner.temp, corner.vdd / 2,
                           body_temperature=treatment == "model", kit=spec.kit)
+
+
+def unit_ohms(spec, length, corner, treatment="model"):
+    """The reference mode's unit resistor of segments of one length at a corner."""
+    return segment_ohms(spec, length, corner, treatment) * spec.reference.segments
 
 
 @dataclasses.dataclass
@@ -158,8 +164,7 @@ class Design:
     area: list = dataclasses.field(default_factory=list)
 
     def unit(self, corner=None, treatment="model"):
-        corner = corner or self.spec.typical
-        return segment_ohms(self.spec, self.length, corner, treatment) * self.spec.reference.segments
+        return unit_ohms(self.spec, self.length, corner or self.spec.typical, treatment)
 
 
 def network(spec, capacitors, outputs, unit, mode, devices):
@@ -496,14 +501,11 @@ def estimate(spec, factors, unit):
     """Drawn area of the banks and one-hot resistors for one unit resistor, and the plan's budgets."""
     local = dataclasses.replace(spec, unit=unit)
     length = segment_length(local)
-
-    def unit_of(corner, treatment):
-        return segment_ohms(local, length, corner, treatment) * local.reference.segments
-
+    unit_of = functools.partial(unit_ohms, local, length)
     tt = unit_of(local.typical, "model")
     ideal = [capacitor for capacitor, _ in leapfrog.integrators(spec.order, spec.reference.corner, tt)]
     code, bank_list, needed = place(local, [c * f for c, f in zip(ideal, factors)], unit_of)
-    cells = [capbank.CapBank(bank.size, bank.bits, bank.fixed, bank.stack, bank.switch_w, kit=spec.kit) for bank in bank_list]
+    cells = [bank.cell(spec.kit) for bank in bank_list]
     banks_area = 2 * sum(drawn_area(cell, capbank.draw_bank) for cell in cells)
     resistors_area = 2 * leg_count(spec) * drawn_area(one_hot(local, length), onehot.draw)
     total = banks_area + resistors_area + sum(BUDGETS_UM2.values())
