@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import pathlib
 import sys
 import tomllib
@@ -33,8 +34,11 @@ def read(path):
     cells = []
     for section, entries in data.items():
         kind = GENERATORS[section][0]
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise ValueError(f"{path}: {section} is not a list of [[{section}]] entries")
         for entry in entries:
             try:
+                _check_keys(kind, entry)
                 cells.append((section, kind(**entry)))
             except (TypeError, ValueError) as error:
                 raise ValueError(f"{path}: {section} entry {entry}: {error}") from None
@@ -42,6 +46,16 @@ def read(path):
     if len(set(names)) != len(names):
         raise ValueError(f"{path}: a cell is listed twice")
     return cells
+
+
+def _check_keys(kind, entry):
+    fields = dataclasses.fields(kind)
+    unknown = sorted(set(entry) - {field.name for field in fields})
+    missing = [field.name for field in fields if field.default is dataclasses.MISSING and field.name not in entry]
+    for problem, names in (("unknown", unknown), ("missing", missing)):
+        if names:
+            plural = "s" if len(names) > 1 else ""
+            raise ValueError(f"{problem} key{plural} " + ", ".join(repr(name) for name in names))
 
 
 def build(path, out):

@@ -153,6 +153,7 @@ RULES = {
     "via4.2": 800,
     "via4.4": 190,          # met4 enclosure of via4
     "m5.3": 310,            # met5 enclosure of via4
+    "m5.1": 1600,           # width of met5
     "m5.2": 1600,
     "capm.11": 1340,        # capm to met3 of another net, as Magic checks it
 }
@@ -164,6 +165,8 @@ def rule(name):
 
 def um(value):
     """Micrometres to nanometres on the kit's grid; off-grid values are refused."""
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise ValueError(f"{value!r} is not a length in um")
     nm = round(value * 1000)
     if abs(nm - value * 1000) > 1e-6 or nm % GRID:
         raise ValueError(f"{value} um is not on the {GRID} nm grid")

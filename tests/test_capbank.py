@@ -100,13 +100,33 @@ def count(layout, cell, name):
     return sum(1 for _ in cell.shapes(draw.layer(layout, name)).each())
 
 
-@pytest.mark.parametrize("bank", [SMALL, capbank.CapBank(1, 2, 1)], ids=lambda bank: bank.name)
+# unstacked banks of more than two bits, which once failed the kit's rules, and the least stacked unit
+UNSTACKED = [capbank.CapBank(3.09, 5, 15, switch_w=1.09), capbank.CapBank(1.55, 5, 15), capbank.CapBank(3.09, 4, 7),
+             capbank.CapBank(1.7, 5, 15)]
+
+
+@pytest.mark.parametrize("bank", [SMALL, capbank.CapBank(1, 2, 1), capbank.CapBank(1.2, 3, 3, stack=True), *UNSTACKED],
+                         ids=lambda bank: bank.name)
 def test_drawn_units_match_the_netlist(bank):
     layout, cell = drawn(bank)
     text = netlist.capbank(bank)
     assert count(layout, cell, "capm") == len(re.findall(r"^XC", text, re.M))
     assert count(layout, cell, "capm2") == len(re.findall(r"^XE", text, re.M)) == (count(layout, cell, "capm") if bank.stack else 0)
     assert len(re.findall(rf"^XC\d+ out out ", text, re.M)) == bank.dummies()
+
+
+@pytest.mark.parametrize("bank", UNSTACKED, ids=lambda bank: bank.name)
+def test_unstacked_slot_fills_its_lane(bank):
+    layout, cell = drawn(bank)
+    array = capbank._Array(bank)
+    lane = array.x[1] - array.x[0] - array.size
+    assert lane >= tech.rule("capm.2b") + 2 * tech.rule("capm.3")
+    # a thin probe across the first lane at the middle of the lowest unit, in the cell's own frame
+    _, box = capbank.bank_sketch(bank)
+    left, middle = array.size - box[0], array.size // 2 - box[1]
+    probe = db.Region(db.Box(left, middle, left + lane, middle + tech.GRID))
+    plate = db.Region(cell.begin_shapes_rec(draw.layer(layout, "met3"))).merged()
+    assert (probe - plate).bbox().width() == lane - 2 * tech.rule("capm.3")
 
 
 def test_bits_share_a_centroid():

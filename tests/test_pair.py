@@ -34,6 +34,19 @@ def test_interdigitated_pair_within_half_a_finger_pitch(tmp_path):
     assert found["da"].fingers == 4 and found["b"].fingers == 4
 
 
+@pytest.mark.parametrize("fingers, counts", [(2, "here 4"), (6, "here 4 or 8"), (10, "here 8 or 12")])
+def test_interdigitated_pair_of_odd_units_refused(fingers, counts):
+    with pytest.raises(ValueError, match=f"the interdigitated pattern needs an even one .*{counts}\\)$"):
+        pair.Pair("nfet", 3 * fingers, 1, fingers, "interdigitated")
+
+
+def test_interdigitated_pair_past_the_refused_one_shares_one_centroid(tmp_path):
+    cell = pair.Pair("nfet", 24, 1, 8, "interdigitated")
+    found = centroid.devices(built(tmp_path, cell, pair.draw))
+    assert found["da"].fingers == found["db"].fingers == 8
+    centroid.matched(found, "da", "db", GRID_UM, GRID_UM)
+
+
 def test_mirror_counts_and_spread(tmp_path):
     cell = mirror.Mirror("pfet", 2, 1, (1, 1, 2, 4))
     found = centroid.devices(built(tmp_path, cell, mirror.draw))

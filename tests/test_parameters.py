@@ -95,6 +95,21 @@ def test_bad_parameter_file_writes_nothing(tmp_path, case):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("text, message", [
+    ('[[capbank]]\nsize = 2\nbits = 5\nfixed = 15\ncolour = "red"\n', "unknown key 'colour'"),
+    ('[[mos]]\nkind = "nfet"\nw = 1\nl = 0.5\nshade = 1\ncolour = 2\n', "unknown keys 'colour', 'shade'"),
+    ('[[capbank]]\nbits = 5\nfixed = 15\n', "missing key 'size'"),
+    ('[[pair]]\nkind = "nfet"\nw = 20\n', "missing keys 'l', 'fingers'"),
+    ('capbank = 3\n', "capbank is not a list of \\[\\[capbank\\]\\] entries"),
+    ('[[capbank]]\nsize = "2"\nbits = 5\nfixed = 15\n', "'2' is not a length in um"),
+])
+def test_refusal_names_file_entry_and_key(tmp_path, text, message):
+    params = tmp_path / "params.toml"
+    params.write_text(text)
+    with pytest.raises(ValueError, match=f"^{re.escape(str(params))}: ([a-z]+ entry .*: )?{message}$"):
+        build.read(params)
+
+
 def test_resistor_array_limits():
     from longleaf.cells import resarray
 

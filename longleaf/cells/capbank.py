@@ -244,15 +244,19 @@ class _Array:
         # column and row positions of the capm
         self.x = [0]
         for index in range(1, self.count):
-            self.x.append(self.x[-1] + self.size + self.gap(len(self.lanes[index - 1])))
+            self.x.append(self.x[-1] + self.size + self.gap(len(self.lanes[index - 1]), slotted=index == 1))
         self.y = [0]
         for row in range(1, self.height):
             self.y.append(self.y[-1] + self.size + self.row_gap(row))
 
-    def gap(self, wires):
+    def gap(self, wires, slotted=False):
         if not wires:
             return self.base
-        return max(self.base, 2 * self.edge + wires * WIRE + (wires - 1) * self.between)
+        least = 2 * self.edge + wires * WIRE + (wires - 1) * self.between
+        if slotted:
+            # a slot needs capm.2b between the columns' bottom plates, each capm.3 around its capm
+            least = max(least, rule("capm.2b") + 2 * rule("capm.3"))
+        return max(self.base, least)
 
     def row_gap(self, row):
         differs = any(column[row] != column[row - 1] for column in self.grid)
@@ -337,8 +341,18 @@ class _Array:
         if risers:
             # slot the bottom plate under the risers, which would otherwise add to their bits alone
             highest = max(row for _, _, row, _, _ in risers)
-            slot = (min(wire[3] for wire in risers), bottom - side, max(wire[4] for wire in risers),
-                    self.plate(1, highest, highest)[3])
+            slot_top = self.plate(1, highest, highest)[3]
+            if self.stack:
+                # cap2m.11 keeps the risers capm.11 from both columns, so the slot lies under them alone;
+                # a wider one would lower the span, which the risers' wire raises
+                slot_left = min(wire[3] for wire in risers)
+                slot_right = max(wire[4] for wire in risers)
+                grow = max(0, rule("met3.3cd") - (slot_right - slot_left))
+                grow = tech.GRID * -(-grow // (2 * tech.GRID))
+                slot = (slot_left - grow, bottom - side, slot_right + grow, slot_top)
+            else:
+                # an unstacked lane is too narrow for that, so the slot fills it less capm.3
+                slot = (self.x[0] + self.size + rule("capm.3"), bottom - side, self.x[1] - rule("capm.3"), slot_top)
             shapes.rect("met3", sheet[0], sheet[1], slot[0], sheet[3])
             shapes.rect("met3", slot[2], sheet[1], sheet[2], sheet[3])
             shapes.rect("met3", slot[0], sheet[1], slot[2], slot[1])
@@ -346,12 +360,16 @@ class _Array:
         else:
             shapes.rect("met3", *sheet)
         if self.stack:
-            # met5 in one strip over each column, joined above the ring, so that no lane wire lies under it
-            reach = rule("m5.3") - rule("cap2m.4")
+            # met5 over the columns, cut over every lane that holds a wire and joined above the ring,
+            # so that no lane wire lies under it; a unit under m5.1 gets a strip of m5.1
+            reach = max(rule("m5.3") - rule("cap2m.4"), tech.GRID * -(-(rule("m5.1") - self.size) // (2 * tech.GRID)))
+            strip_left = left - side
             for index, x in enumerate(self.x):
-                strip_left = left - side if index == 0 else x - reach
-                strip_right = right + side if index == self.count - 1 else x + self.size + reach
-                shapes.rect("met5", strip_left, bottom - side, strip_right, top)
+                if index == self.count - 1:
+                    shapes.rect("met5", strip_left, bottom - side, right + side, top)
+                elif self.lanes[index]:
+                    shapes.rect("met5", strip_left, bottom - side, x + self.size + reach, top)
+                    strip_left = self.x[index + 1] - reach
             shapes.rect("met5", left - side, top - self.size, right + side, top + self.top_reach())
         self.sheet = sheet
 
@@ -428,6 +446,7 @@ def bank_sketch(bank):
              for device in (bank.switch(kind, 0) for kind in ("nfet", "pfet"))]
     origin = row_top - max(reach)
     cursor = row_left
+    outs = []
     gates = {}
     bodies = {"nfet": [], "pfet": []}
     row_bottom = row_top
@@ -460,6 +479,7 @@ def bank_sketch(bank):
         else:
             shapes.rect("met2", source_x - LINE // 2, source_y, source_x + LINE // 2, out_y)
             common.via2(shapes, source_x, out_y)
+            outs.append(source_x)
         gate = ports["g"]
         gates[role, bit] = ((gate[0] + gate[2]) // 2, (gate[1] + gate[3]) // 2)
         bodies[kind].append(ports["b"])
@@ -467,8 +487,9 @@ def bank_sketch(bank):
     row_right = cursor + ROW_GAP
     shapes.rect("hvi", row_left, row_bottom, cursor, row_top)
 
-    # tracks of the channel
+    # tracks of the channel, and the bottom plate's bus out to the off switches past the sheet's ends
     half = max(rule("via3.1") // 2 + rule("via3.5"), rule("via2.1a") // 2 + rule("via2.5"))
+    shapes.rect("met3", min(outs) - half, sheet_bottom, max(outs) + half, sheet_bottom + OUT_BUS)
     for net in nets:
         shapes.rect("met3", min(spans[net]) - half, track[net] - TRACK // 2, max(spans[net]) + half,
                     track[net] + TRACK // 2)

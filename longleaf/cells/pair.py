@@ -34,9 +34,13 @@ class Pair:
         whole(self, "dummies", 1)
         if self.fingers % 2:
             raise ValueError(f"fingers = {self.fingers} is odd, and each side is made of two-finger units")
-        if self.pattern == "common_centroid" and self.fingers % 4:
-            raise ValueError(f"fingers = {self.fingers} gives an odd count of two-finger units a side, "
-                             "and the common-centroid pattern needs an even one (fingers a multiple of 4)")
+        if self.fingers % 4:
+            # an odd count n of units a side leaves the sides 1/n of a pitch apart at best, along one row or across two
+            counts = " or ".join(str(count) for count in (self.fingers - 2, self.fingers + 2) if count)
+            pattern = self.pattern.replace("_", "-")
+            raise ValueError(f"fingers = {self.fingers} gives an odd count of two-finger units a side, and the "
+                             f"{pattern} pattern needs an even one to put both sides on one centroid "
+                             f"(fingers a multiple of 4, here {counts})")
         if um(self.w) % (self.fingers * tech.GRID):
             raise ValueError(f"W = {self.w} um does not split into {self.fingers} fingers on the {tech.GRID} nm grid")
         # the unit checks kind, length and finger width
