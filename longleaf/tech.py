@@ -173,6 +173,11 @@ def um(value):
     return nm
 
 
+def ceil_grid(length):
+    """A length in nm rounded up to the grid."""
+    return -(-int(length + 0.999) // GRID) * GRID
+
+
 def check_kit(kit):
     if kit != KIT:
         raise ValueError(f"unknown kit {kit!r}, only {KIT} is supported")

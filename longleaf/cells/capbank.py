@@ -347,8 +347,7 @@ class _Array:
                 # a wider one would lower the span, which the risers' wire raises
                 slot_left = min(wire[3] for wire in risers)
                 slot_right = max(wire[4] for wire in risers)
-                grow = max(0, rule("met3.3cd") - (slot_right - slot_left))
-                grow = tech.GRID * -(-grow // (2 * tech.GRID))
+                grow = tech.ceil_grid(max(0, rule("met3.3cd") - (slot_right - slot_left)) / 2)
                 slot = (slot_left - grow, bottom - side, slot_right + grow, slot_top)
             else:
                 # an unstacked lane is too narrow for that, so the slot fills it less capm.3
@@ -362,7 +361,7 @@ class _Array:
         if self.stack:
             # met5 over the columns, cut over every lane that holds a wire and joined above the ring,
             # so that no lane wire lies under it; a unit under m5.1 gets a strip of m5.1
-            reach = max(rule("m5.3") - rule("cap2m.4"), tech.GRID * -(-(rule("m5.1") - self.size) // (2 * tech.GRID)))
+            reach = max(rule("m5.3") - rule("cap2m.4"), tech.ceil_grid((rule("m5.1") - self.size) / 2))
             strip_left = left - side
             for index, x in enumerate(self.x):
                 if index == self.count - 1:

@@ -158,7 +158,7 @@ def sketch(device):
                 sources[-1] + half + rule("npc.5"), contact_top + rule("npc.5"))
     shapes.rect("li", sources[0] - half - rule("li.5"), contact_bottom, sources[-1] + half + rule("li.5"), contact_top)
     pad_height = rule("ct.1") + 2 * rule("met1.5")
-    pad = max(_ceil(rule("met1.6") / pad_height / 2), rule("ct.1") // 2 + rule("met1.4"))
+    pad = max(tech.ceil_grid(rule("met1.6") / pad_height / 2), rule("ct.1") // 2 + rule("met1.4"))
     shapes.rect("mcon", sources[0] - half, contact_bottom, sources[0] + half, contact_top)
     pad_box = (sources[0] - pad, contact_bottom - rule("met1.5"), sources[0] + pad, contact_top + rule("met1.5"))
     shapes.rect("met1", *pad_box)
@@ -211,10 +211,6 @@ def sketch(device):
         shapes.rect("nsdm", 0, bottom, right, split)
         shapes.rect("psdm", 0, split, right, top)
     return shapes, (0, bottom, right, top)
-
-
-def _ceil(length):
-    return -(-int(length + 0.999) // tech.GRID) * tech.GRID
 
 
 def draw(layout, device):

@@ -42,7 +42,7 @@ The one-hot resistor follows Fig. 2(b) of "A multi-standard active-RC filter wit
 
 ## Capacitor bank
 
-A capacitor bank is the trimmed feedback capacitor of one integrator side. Its capacitance from out to in is C(code) = (fixed + code) C_unit, with bit k made of 2^k units, so C(top) is at least 3 C(0) when the fixed part is at most half of the top code. Every unit is a square cap_mim_m3_1 of the bank's own side, and a stacked bank adds a cap_mim_m3_2 of the same size over each unit's met4 plate. The bottom plate is one met3 sheet on out, joined by a met5 sheet over the stacked plates. It sits on the OTA output because it carries the larger parasitic to the substrate. The met4 plates of the fixed part are the port in, the OTA input.
+A capacitor bank is the trimmed feedback capacitor of one integrator side. Its capacitance from out to in is C(code) = (fixed + code) C_unit, with bit k made of 2^k units, so C(top) is at least 3 C(0) before wiring when the fixed part is at most half of the top code. Every unit is a square cap_mim_m3_1 of the bank's own side, and a stacked bank adds a cap_mim_m3_2 of the same size over each unit's met4 plate. The bottom plate is one met3 sheet on out, joined by a met5 sheet over the stacked plates. It sits on the OTA output because it carries the larger parasitic to the substrate. The met4 plates of the fixed part are the port in, the OTA input.
 
 | Port | Use |
 |---|---|
@@ -55,7 +55,9 @@ A capacitor bank is the trimmed feedback capacitor of one integrator side. Its c
 
 In the abutted pair, b is one net through the substrate, and each copy keeps its own n-well and vdd.
 
-The units stand in columns of 2^(bits - 2) units. The MSB fills two columns on either side of the next bit's column, the fixed part fills the outer columns, and the lower bits share the first column with one dummy, the smallest bit lowest. A ring of dummy units, each shorted to out by via3 beyond the ring, surrounds the grid. Each column's plate leaves through a met4 lane beside it, past the ring, down to a met3 track for its net. The lanes set the pitch. A stacked lane is 2.98 um wide, because Magic wants 1.34 um from met4 of another net to capm2. Met5 is cut over every lane and the bottom plate is slotted under the first column's risers, because wire there adds capacitance to its own bit and no other.
+The units stand in columns of 2^(bits - 2) units. The MSB fills two columns on either side of the next bit's column, the fixed part fills the outer columns, and the lower bits share the first column with one dummy, the smallest bit lowest. A ring of dummy units, each shorted to out by via3 beyond the ring, surrounds the grid. Each column's plate leaves through a met4 lane beside it, past the ring, down to a met3 track for its net. The lanes set the pitch. A stacked lane of one wire is 3.02 um wide, because Magic wants 1.34 um from met4 of another net to capm2, and an unstacked one is 0.84 um, the capm spacing. Met5 is cut over every lane that holds a wire and is at least 1.6 um wide over a column (m5.1), so units under 1.38 um get a wider strip.
+
+The bottom plate is slotted under the first column's risers, because wire there adds capacitance to its own bit and no other. In a stacked bank the slot lies under the risers alone and is at least 0.4 um wide (met3.3d), and the lane keeps the capm 1.34 um from each edge of it (capm.11). The risers' remaining wire to the bottom plate raises C(31) and so the span. A trial slot across the whole lane lowered the 1.55 um bank's span at ff_cold from 3.013 to 3.001 and its DNL from 0.70 to 0.51 LSB (bank bench on the extracted banks, on a variant of commit 76a0a4c that was not kept), so the narrow slot stays. An unstacked lane leaves only 0.2 um from its wires to the capm, so the first lane of an unstacked bank is widened to 1.48 um, the 1.2 um bottom-plate spacing (capm.2b) between the two columns' met3 enclosures of 0.14 um, and the slot fills it less those enclosures. The off switches' sources land on a met3 bus of the bottom plate that runs under the whole switch row, because the row of a small unstacked bank is wider than the sheet.
 
 Each bit has an on switch, an nfet from its plate to in with gate t, and an off switch, a transmission gate from its plate to out whose nfet takes tb and whose pfet takes t. An off capacitor is thus shorted and holds no charge, and no plate is ever tied to vcm or vss. Every switch is switch_w wide for each unit of its bit, so every bit has the same time constant, drawn in the fewest fingers that keep the switch row within the array's width. The off switch has the output at its source. With vdd at 3.0 V and the output at vcm plus 0.4 V, an nfet alone passes nearly nothing at ss and 0 C, so the pfet half carries that case (`tests/test_capbank.py`, test_off_switch_needs_its_p_half).
 
@@ -73,6 +75,10 @@ The table gives the banks of params/primitives.toml. The 3.5 um bank is sized fo
 | capbank_s3p5_b5_f15_w1_st | 53.14 x 63.375 | 3368 | 29 % |
 | capbank_s1p55_b5_f15_w0p42_st | 37.54 x 43.535 | 1634 | 12 % |
 | capbank_s1_b2_f1_w0p42 (for quick runs) | 12.66 x 15.905 | 201 | 9 % |
+| capbank_s1p7_b5_f15_w0p42 (unstacked, for the generator) | 25.0 x 45.595 | 1140 | 20 % |
+| capbank_s1p2_b3_f3_w0p42_st (least stacked unit, for the generator) | 31.66 x 22.625 | 716 | 6 % |
+
+An unstacked bank carries the same wiring as a stacked one on units of half the capacitance, so its span falls under 3. The 1.7 um bank measured 2.968 at tt, 2.984 at ss_cold and 2.948 at ff_cold, with a DNL of 0.85, 0.70 and 1.03 LSB, on its extracted netlist in the bank bench in place of the 1.55 um bank (commit 76a0a4c). It stays out of the bank bench, whose span row binds the filter's banks, and the filter's banks are stacked.
 
 The bank bench (benches/bank.sp) holds in at vcm and drives out with 1 V of AC at 1 MHz, at every code in one ngspice start for each corner. The current that each bank passes into in gives C(code), and `longleaf.measure.bank` prints span_ratio (C(31)/C(0)), dnl_lsb and inl_lsb against the end-point line, lsb_ff, c0_ff, and load_ff, the capacitance that out sees at code 0. Off bits held at vss would add 31 units to load_ff. The figures below come from `signoff run signoff/primitives.toml` at commit dab672f on the extracted banks, at the five corners of the primitives limits. The two ss corners differ by under 0.6 %, as do the two ff corners, so each pair has one line, at 0 C.
 
@@ -91,7 +97,7 @@ The 1.55 um bank misses the DNL stretch row of 0.5 LSB at tt and ff. Each bit's 
 
 Pairs and mirrors are built from one two-finger unit, a transistor cell of `longleaf.cells.mos` with its drain between two sources, abutted in rows. Every pad of a unit rises in met1 to the top of a channel of met2 tracks above its row and meets its own track with a via1. Each stub therefore crosses every track of its channel, so the two sides of a pair see the same contacts, crossings and metal lengths and differ only in the track that each via lands on. The source buses of a row are joined by one met1 bar. A dummy unit ends each row, with gate, drain and source tied to its body strip.
 
-A pair puts side a and side b in one row as a b b a a b b a for the interdigitated pattern. The common-centroid pattern uses two rows, a b a b over b a b a, whose tracks are joined through met3, side a at the left end and side b at the right. Both patterns give the two sides one centroid when each side has an even number of units, so the common-centroid pattern needs fingers in a multiple of 4. The pair sits in a guard ring of `longleaf.cells.ring`, a p-tap ring for nfets and an n-well ring for pfets, at 0.4 um from the rows. The body strips of the rows run out to the ring's metal, and the box of an n-well ring is filled with n-well. The ring is the port b, so signoff's lvs holds the ring with the devices that it guards.
+A pair puts side a and side b in one row as a b b a a b b a for the interdigitated pattern. The common-centroid pattern uses two rows, a b a b over b a b a, whose tracks are joined through met3, side a at the left end and side b at the right. Both patterns give the two sides one centroid when each side has an even number of units, so both take fingers in a multiple of 4. An odd count n of units a side leaves the sides at least 1/n of a pitch apart, along the row or across the two rows, so fingers 2, 6 and 10 are refused with the nearest counts that work. The pair sits in a guard ring of `longleaf.cells.ring`, a p-tap ring for nfets and an n-well ring for pfets, at 0.4 um from the rows. The body strips of the rows run out to the ring's metal, and the box of an n-well ring is filled with n-well. The ring is the port b, so signoff's lvs holds the ring with the devices that it guards.
 
 | Port | Pair | Mirror |
 |---|---|---|
@@ -131,7 +137,7 @@ The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH 
 | `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports, and the OTA's netlist build/spice/ota.spice from xschem/ota.sch |
 | `make test` | the unit tests |
 
-`make` stops with an error that names the parameter file when the file is missing or is not valid TOML, or when an entry holds a size that its generator refuses.
+`make` stops with an error that names the parameter file when the file is missing or is not valid TOML, when a section is not a list of entries, or when an entry holds an unknown or missing key or a size that its generator refuses. The error names the entry and the key, as in "unknown key 'colour'".
 
 `make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make synth` runs the synthesis module on params/lpf6_prototype.toml and writes params/lpf6.toml and doc/lpf6_synthesis.rst, both committed. `make long` runs what CI leaves out: 60 mismatch samples of the OTA and its shortest benches at the crossings (doc/crossings.rst). `bash .ci/run` is the whole CI run.
 
