@@ -51,7 +51,8 @@ def read(path):
 def _check_keys(kind, entry):
     fields = dataclasses.fields(kind)
     unknown = sorted(set(entry) - {field.name for field in fields})
-    missing = [field.name for field in fields if field.default is dataclasses.MISSING and field.name not in entry]
+    missing = [field.name for field in fields if field.name not in entry
+               and field.default is dataclasses.MISSING and field.default_factory is dataclasses.MISSING]
     for problem, names in (("unknown", unknown), ("missing", missing)):
         if names:
             plural = "s" if len(names) > 1 else ""
