@@ -117,12 +117,13 @@ def test_drawn_units_match_the_netlist(bank):
 
 @pytest.mark.parametrize("bank", UNSTACKED, ids=lambda bank: bank.name)
 def test_unstacked_slot_fills_its_lane(bank):
-    layout, cell = drawn(bank)
+    shapes, box = capbank.bank_sketch(bank)
+    layout = draw.new_layout()
+    cell = shapes.cell(layout, bank.name, box)
     array = capbank._Array(bank)
     lane = array.x[1] - array.x[0] - array.size
     assert lane >= tech.rule("capm.2b") + 2 * tech.rule("capm.3")
     # a thin probe across the first lane at the middle of the lowest unit, in the cell's own frame
-    _, box = capbank.bank_sketch(bank)
     left, middle = array.size - box[0], array.size // 2 - box[1]
     probe = db.Region(db.Box(left, middle, left + lane, middle + tech.GRID))
     plate = db.Region(cell.begin_shapes_rec(draw.layer(layout, "met3"))).merged()
