@@ -7,7 +7,7 @@ PRIMITIVES := params/primitives.toml
 
 BENCHES := $(patsubst xschem/ota_%_tb.sch,build/benches/ota_%.sp,$(wildcard xschem/ota_*_tb.sch))
 
-all: build/primitives.done build/spice/ota.spice $(BENCHES)
+all: build/primitives.done build/spice/ota.spice build/gds/ota.gds $(BENCHES)
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -19,6 +19,10 @@ build/primitives.done: $(PYTHON) $(SOURCES) $(PRIMITIVES)
 	rm -rf build/gds build/spice build/reports
 	$(PYTHON) -m longleaf.build $(PRIMITIVES) --out build > build/primitives.list
 	touch $@
+
+# the OTA's layout from its sizes, after the primitives, whose rule empties build/gds
+build/gds/ota.gds: params/ota.toml $(SOURCES) build/primitives.done
+	$(PYTHON) -m longleaf.blocks.ota params/ota.toml --out build
 
 # the OTA from its schematic, with the sch_path line made relative so that every checkout writes the same file
 build/spice/ota.spice: xschem/ota.sch xschem/ota.sym xschem/xschemrc build/primitives.done

@@ -107,6 +107,7 @@ RULES = {
     "met1.4": 30,           # met1 enclosure of mcon
     "met1.5": 60,           # met1 enclosure of mcon in one direction
     "met1.6": 83000,        # area of met1, nm2
+    "met1.3ab": 280,        # spacing of met1 to met1 of 3 um or wider
     # via1 and metal 2
     "via.1a": 150,
     "via.2": 170,
@@ -122,6 +123,7 @@ RULES = {
     "met3.1": 300,
     "met3.2": 300,
     "met3.3cd": 400,        # spacing of met3 to met3 of 3 um or wider
+    "met3.6": 240000,       # area of met3, nm2
     # cap_mim_m3_1, the plate contact as the kit's device generator draws it
     "capm.1": 1000,         # least side of a unit
     "capm.2b": 1200,        # spacing of bottom plates

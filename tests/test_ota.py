@@ -26,22 +26,43 @@ def devices(text):
     return found
 
 
+def instances(name, device):
+    """Schematic names of a parameter entry: one, a segment each in series, or count alike."""
+    if device.get("segments", 1) > 1:
+        return [f"X{name}_{index}" for index in range(device["segments"])]
+    if "count" in device:
+        return [f"X{name}_{index}" for index in range(device["count"])]
+    return [f"X{name}"]
+
+
 def test_netlist_sizes_equal_the_parameters():
     found = devices(NETLIST.read_text())
-    assert set(found) == {f"X{name}" for name in PARAMS["device"]}
+    expected = {instance for name, device in PARAMS["device"].items() for instance in instances(name, device)}
+    assert set(found) == expected
+    kinds = {"nfet": "nfet_g5v0d10v5", "pfet": "pfet_g5v0d10v5", "cap": "cap_mim_m3_1"}
     for name, device in PARAMS["device"].items():
-        nets, model, sizes = found[f"X{name}"]
-        kind = {"nfet": "nfet_g5v0d10v5", "pfet": "pfet_g5v0d10v5", "res": "res_xhigh_po_0p35", "cap": "cap_mim_m3_1"}
-        assert model == f"sky130_fd_pr__{kind[device['kind']]}", name
-        assert float(sizes["L"]) == device["l"], name
-        if device["kind"] in ("nfet", "pfet", "cap"):
-            assert float(sizes["W"]) == device["w"], name
-        if device["kind"] in ("nfet", "pfet"):
-            assert int(sizes["nf"]) == device["nf"], name
-            # the pin order of a transistor symbol is d g s b; a resistor's is m p b, which the netlist may swap
-            assert nets == device["nets"], name
-        else:
-            assert sorted(nets) == sorted(device["nets"]), name
+        names = instances(name, device)
+        for instance in names:
+            nets, model, sizes = found[instance]
+            kind = kinds.get(device["kind"]) or f"res_xhigh_po_{str(device['w']).replace('.', 'p')}"
+            assert model == f"sky130_fd_pr__{kind}", instance
+            assert float(sizes["L"]) == device["l"], instance
+            if device["kind"] in ("nfet", "pfet", "cap"):
+                assert float(sizes["W"]) == device["w"], instance
+            if device["kind"] in ("nfet", "pfet"):
+                assert int(sizes["nf"]) == device["nf"], instance
+                # the pin order of a transistor symbol is d g s b; a resistor's is m p b, which the netlist may swap
+                assert nets == device["nets"], instance
+            elif len(names) == 1 or "count" in device:
+                assert sorted(nets) == sorted(device["nets"]), instance
+        if device.get("segments", 1) > 1:
+            # segments in series from the first net to the second, each on the body
+            ends = [found[instance][0] for instance in names]
+            assert all(nets[2] == device["nets"][2] for nets in ends), name
+            joints = [set(one[:2]) & set(other[:2]) for one, other in zip(ends, ends[1:])]
+            assert all(len(joint) == 1 for joint in joints), name
+            outer = set(ends[0][:2]) - joints[0], set(ends[-1][:2]) - joints[-1]
+            assert outer == ({device["nets"][0]}, {device["nets"][1]}), name
 
 
 def test_netlist_ports_and_no_ideal_element():
@@ -150,9 +171,40 @@ def test_sense_resistors_move_to_their_ports():
     from longleaf.measure import cmfb
     split = cmfb.split_sense(NETLIST.read_text())
     assert split.startswith(".subckt ota_cm inp inn outp outn vcm bias vdd vss senp senn\n")
-    sense = [line for line in split.splitlines() if line.startswith("XRS")]
-    assert sorted(line.split()[1:3] for line in sense) == [["sense", "senn"], ["sense", "senp"]]
-    assert "outp" in split and split.count(" outp ") == NETLIST.read_text().count(" outp ") - 1
+    moved = [line.split()[:3] for line in split.splitlines()[1:] if " senp " in line or " senn " in line]
+    assert sorted(moved) == [["XRS1_0", "rs1_1", "senp"], ["XRS2_0", "rs2_1", "senn"]]
+    assert split.count(" outp ") == NETLIST.read_text().count(" outp ") - 1
+
+
+CASES = ROOT / "tests" / "cases" / "cmfb"
+
+
+def test_sense_strings_found_in_an_extracted_netlist():
+    from longleaf.measure import cmfb
+    # outputs and sense split into pieces joined by parasitic resistors, segments in any order and orientation
+    split = cmfb.split_sense((CASES / "extracted.spice").read_text())
+    moved = sorted(line.split()[:3] for line in split.splitlines()[1:] if " senp " in line or " senn " in line)
+    assert moved == [["X12", "senn", "n_b1"], ["X7", "n_a1", "senp"]]
+    assert "R3 outp outp__1 1.2" in split and "X9 outp__1 x1n vdd vdd" in split
+
+
+@pytest.mark.parametrize("change, message", [
+    # a third device on a joint: the string ends there, short of the shared node
+    ("X20 n_a2 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.ends", "no single node"),
+    # one string ends on a net of its own
+    ("rename", "no single node"),
+    # a second string from outp to the same node
+    ("X21 outp__1 sense__1 vss sky130_fd_pr__res_xhigh_po_0p35 l=5\n.ends", "2 sense resistors on outp"),
+])
+def test_sense_split_fails_loudly_on_an_extracted_netlist(change, message):
+    from longleaf.measure import cmfb
+    text = (CASES / "extracted.spice").read_text()
+    if change == "rename":
+        text = text.replace("n_b2 sense__1", "n_b2 elsewhere")
+    else:
+        text = text.replace(".ends", change)
+    with pytest.raises(ValueError, match=message):
+        cmfb.split_sense(text)
 
 
 def test_sense_split_refuses_what_it_cannot_find(tmp_path):
@@ -161,7 +213,11 @@ def test_sense_split_refuses_what_it_cannot_find(tmp_path):
     with pytest.raises(ValueError, match="no .subckt ota"):
         cmfb.split_sense(text.replace(".subckt ota ", ".subckt other "))
     with pytest.raises(ValueError, match="no single node"):
-        cmfb.split_sense(text.replace("XRS2 sense outn", "XRS2 elsewhere outn"))
+        cmfb.split_sense(text.replace("XRS2_7 sense rs2_7", "XRS2_7 elsewhere rs2_7"))
+    with pytest.raises(ValueError, match="no single node"):
+        cmfb.split_sense(text.replace("XRS1_3 rs1_4 rs1_3", "XRS1_3 rs1_4 vss"))
+    with pytest.raises(ValueError, match="no model"):
+        cmfb.split_sense(text.replace("XRS1_3 rs1_4 rs1_3 vss sky130_fd_pr__", "XRS1_3 rs1_4 rs1_3 vss "))
     with pytest.raises(ValueError, match="no .ends"):
         cmfb.split_sense(text.replace(".ends", ""))
     with pytest.raises(ValueError, match="instantiates no ota"):

@@ -124,17 +124,17 @@ C {devices/lab_pin.sym} 420 -430 0 0 {name=l37 lab=outn}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l38 lab=bias}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -400 0 0 {name=RZ1
-L=0.35
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 -400 0 0 {name=RZ1
+L=0.75
+model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l41 lab=x1n}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l42 lab=z1}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 -400 0 0 {name=RZ2
-L=0.35
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 -400 0 0 {name=RZ2
+L=0.75
+model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 -430 0 0 {name=l44 lab=x1p}
@@ -156,22 +156,6 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l49 lab=z2}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l50 lab=outn}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 -400 0 0 {name=RS1
-L=40
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1400 -430 0 0 {name=l51 lab=outp}
-C {devices/lab_pin.sym} 1400 -370 0 0 {name=l52 lab=sense}
-C {devices/lab_pin.sym} 1380 -400 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 -400 0 0 {name=RS2
-L=40
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1600 -430 0 0 {name=l54 lab=outn}
-C {devices/lab_pin.sym} 1600 -370 0 0 {name=l55 lab=sense}
-C {devices/lab_pin.sym} 1580 -400 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -600 0 0 {name=MCT
 L=2
 W=16
@@ -187,7 +171,7 @@ C {devices/lab_pin.sym} 220 -600 0 0 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -600 0 0 {name=M9
 L=1
 W=4
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -199,7 +183,7 @@ C {devices/lab_pin.sym} 420 -600 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -600 0 0 {name=M10
 L=1
 W=4
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -304,6 +288,194 @@ C {devices/lab_pin.sym} 620 -830 0 0 {name=l97 lab=x1p}
 C {devices/lab_pin.sym} 580 -800 0 0 {name=l98 lab=kick}
 C {devices/lab_pin.sym} 620 -770 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 620 -800 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -1000 0 0 {name=RS1_0
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 -1030 0 0 {name=l101 lab=outp}
+C {devices/lab_pin.sym} 200 -970 0 0 {name=l102 lab=rs1_1}
+C {devices/lab_pin.sym} 180 -1000 0 0 {name=l103 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -1000 0 0 {name=RS1_1
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 -1030 0 0 {name=l104 lab=rs1_1}
+C {devices/lab_pin.sym} 400 -970 0 0 {name=l105 lab=rs1_2}
+C {devices/lab_pin.sym} 380 -1000 0 0 {name=l106 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -1000 0 0 {name=RS1_2
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 -1030 0 0 {name=l107 lab=rs1_2}
+C {devices/lab_pin.sym} 600 -970 0 0 {name=l108 lab=rs1_3}
+C {devices/lab_pin.sym} 580 -1000 0 0 {name=l109 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 -1000 0 0 {name=RS1_3
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 -1030 0 0 {name=l110 lab=rs1_3}
+C {devices/lab_pin.sym} 800 -970 0 0 {name=l111 lab=rs1_4}
+C {devices/lab_pin.sym} 780 -1000 0 0 {name=l112 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 -1000 0 0 {name=RS1_4
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 -1030 0 0 {name=l113 lab=rs1_4}
+C {devices/lab_pin.sym} 1000 -970 0 0 {name=l114 lab=rs1_5}
+C {devices/lab_pin.sym} 980 -1000 0 0 {name=l115 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -1000 0 0 {name=RS1_5
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 -1030 0 0 {name=l116 lab=rs1_5}
+C {devices/lab_pin.sym} 1200 -970 0 0 {name=l117 lab=rs1_6}
+C {devices/lab_pin.sym} 1180 -1000 0 0 {name=l118 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 -1000 0 0 {name=RS1_6
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -1030 0 0 {name=l119 lab=rs1_6}
+C {devices/lab_pin.sym} 1400 -970 0 0 {name=l120 lab=rs1_7}
+C {devices/lab_pin.sym} 1380 -1000 0 0 {name=l121 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 -1000 0 0 {name=RS1_7
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1600 -1030 0 0 {name=l122 lab=rs1_7}
+C {devices/lab_pin.sym} 1600 -970 0 0 {name=l123 lab=sense}
+C {devices/lab_pin.sym} 1580 -1000 0 0 {name=l124 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -1200 0 0 {name=RS2_0
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 -1230 0 0 {name=l125 lab=outn}
+C {devices/lab_pin.sym} 200 -1170 0 0 {name=l126 lab=rs2_1}
+C {devices/lab_pin.sym} 180 -1200 0 0 {name=l127 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -1200 0 0 {name=RS2_1
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 -1230 0 0 {name=l128 lab=rs2_1}
+C {devices/lab_pin.sym} 400 -1170 0 0 {name=l129 lab=rs2_2}
+C {devices/lab_pin.sym} 380 -1200 0 0 {name=l130 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -1200 0 0 {name=RS2_2
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 -1230 0 0 {name=l131 lab=rs2_2}
+C {devices/lab_pin.sym} 600 -1170 0 0 {name=l132 lab=rs2_3}
+C {devices/lab_pin.sym} 580 -1200 0 0 {name=l133 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 -1200 0 0 {name=RS2_3
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 -1230 0 0 {name=l134 lab=rs2_3}
+C {devices/lab_pin.sym} 800 -1170 0 0 {name=l135 lab=rs2_4}
+C {devices/lab_pin.sym} 780 -1200 0 0 {name=l136 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 -1200 0 0 {name=RS2_4
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 -1230 0 0 {name=l137 lab=rs2_4}
+C {devices/lab_pin.sym} 1000 -1170 0 0 {name=l138 lab=rs2_5}
+C {devices/lab_pin.sym} 980 -1200 0 0 {name=l139 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -1200 0 0 {name=RS2_5
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 -1230 0 0 {name=l140 lab=rs2_5}
+C {devices/lab_pin.sym} 1200 -1170 0 0 {name=l141 lab=rs2_6}
+C {devices/lab_pin.sym} 1180 -1200 0 0 {name=l142 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 -1200 0 0 {name=RS2_6
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -1230 0 0 {name=l143 lab=rs2_6}
+C {devices/lab_pin.sym} 1400 -1170 0 0 {name=l144 lab=rs2_7}
+C {devices/lab_pin.sym} 1380 -1200 0 0 {name=l145 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 -1200 0 0 {name=RS2_7
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1600 -1230 0 0 {name=l146 lab=rs2_7}
+C {devices/lab_pin.sym} 1600 -1170 0 0 {name=l147 lab=sense}
+C {devices/lab_pin.sym} 1580 -1200 0 0 {name=l148 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -1400 0 0 {name=MD1
+L=1
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -1430 0 0 {name=l149 lab=vss}
+C {devices/lab_pin.sym} 180 -1400 0 0 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 220 -1370 0 0 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 220 -1400 0 0 {name=l152 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -1400 0 0 {name=RDS_0
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 -1430 0 0 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 400 -1370 0 0 {name=l154 lab=vss}
+C {devices/lab_pin.sym} 380 -1400 0 0 {name=l155 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 -1400 0 0 {name=RDZ1_0
+L=0.75
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 -1430 0 0 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 800 -1370 0 0 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 780 -1400 0 0 {name=l158 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 -1400 0 0 {name=RDZ2_0
+L=0.75
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 -1430 0 0 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 1200 -1370 0 0 {name=l160 lab=vss}
+C {devices/lab_pin.sym} 1180 -1400 0 0 {name=l161 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -1400 0 0 {name=RDS_1
+L=5
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 -1430 0 0 {name=l162 lab=vss}
+C {devices/lab_pin.sym} 600 -1370 0 0 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 580 -1400 0 0 {name=l164 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 -1400 0 0 {name=RDZ1_1
+L=0.75
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 -1430 0 0 {name=l165 lab=vss}
+C {devices/lab_pin.sym} 1000 -1370 0 0 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 980 -1400 0 0 {name=l167 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1400 -1400 0 0 {name=RDZ2_1
+L=0.75
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -1430 0 0 {name=l168 lab=vss}
+C {devices/lab_pin.sym} 1400 -1370 0 0 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 1380 -1400 0 0 {name=l170 lab=vss}
 C {devices/ipin.sym} 60 -200 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} 60 -240 0 0 {name=p1 lab=inn}
 C {devices/opin.sym} 60 -280 0 0 {name=p2 lab=outp}

@@ -121,6 +121,10 @@ C {devices/code_shown.sym} 60 100 0 0 {name=control only_toplevel=true value="* 
 * skip gmin stepping, whose overflow in a res_xhigh_po body voids a sample now and then
 .nodeset v(op_i6code31)=\{vdd/2\} v(in_i6code31)=\{vdd/2\}
 .nodeset v(on_i6code31)=\{vdd/2\} v(ip_i6code31)=\{vdd/2\}
+* start the OTA's own nodes near the operating point at tt, because the sense strings' segments, whose
+* res_xhigh_po bodies fall with the voltage across them, let the solver settle on a sense node far past vdd
+.nodeset v(xd_i6code31.sense)=\{vdd/2\} v(xd_i6code31.tail)=0.49 v(xd_i6code31.cm)=1.83
+.nodeset v(xd_i6code31.x1n)=2.08 v(xd_i6code31.x1p)=2.08
 .options gminsteps=0
 .control
 op

@@ -45,23 +45,27 @@ class MimUnit:
         return MODEL
 
 
-def unit(shapes, size, x, y):
-    """One square unit with its lower left capm corner at (x, y); returns its met3 and the met4 of top and bottom."""
+def unit(shapes, size, x, y, length=None):
+    """One unit, size wide and length (by default size) high, with its lower left capm corner at (x, y).
+
+    Returns its met3 and the met4 of top and bottom.
+    """
+    length = size if length is None else length
     plate = rule("mim.plate")
     via = rule("via3.1")
     right = x + size
     strip = (right + rule("mim.strip"), y - plate + rule("via3.4"),
-             right + rule("mim.strip") + rule("mim.strip_width"), y + size + plate - rule("via3.4"))
-    plate_box = (x - plate, y - plate, strip[2] + rule("mim.plate_end"), y + size + plate)
-    shapes.rect("capm", x, y, right, y + size)
+             right + rule("mim.strip") + rule("mim.strip_width"), y + length + plate - rule("via3.4"))
+    plate_box = (x - plate, y - plate, strip[2] + rule("mim.plate_end"), y + length + plate)
+    shapes.rect("capm", x, y, right, y + length)
     shapes.rect("met3", *plate_box)
 
     # top plate
     inset = rule("mim.top")
-    top = (x + inset, y + inset, right - inset, y + size - inset)
+    top = (x + inset, y + inset, right - inset, y + length - inset)
     shapes.rect("met4", *top)
     for vx in spread(x + rule("mim.via"), right - rule("mim.via"), via, rule("via3.2")):
-        for vy in spread(y + rule("mim.via"), y + size - rule("mim.via"), via, rule("via3.2")):
+        for vy in spread(y + rule("mim.via"), y + length - rule("mim.via"), via, rule("via3.2")):
             shapes.rect("via3", vx, vy, vx + via, vy + via)
 
     # bottom plate brought up to a met4 strip

@@ -28,39 +28,104 @@ def subckt(text, name):
     return lines[start].split()[2:], lines[start + 1:end]
 
 
+def _devices(body):
+    """Each device line's index, name and terminals; a parasitic R or C line is returned apart, as its two nodes."""
+    devices, parasitics = [], []
+    for index, line in enumerate(body):
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+":
+            continue
+        if fields[0][0] in "rRcC":
+            parasitics.append((fields[0][0].lower(), fields[1:3]))
+            continue
+        model = next((position for position, field in enumerate(fields) if position and "=" not in field
+                      and field.startswith("sky130_")), None)
+        if model is None:
+            raise ValueError(f"no model on the device line {line!r}")
+        devices.append((index, fields[model], fields[1:model]))
+    return devices, parasitics
+
+
+def _nets(devices, parasitics):
+    """The net of every node: pieces NAME__k of a split net, and nodes joined by a parasitic R, are one net."""
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    def join(one, other):
+        parent[find(one)] = find(other)
+
+    for _, _, nodes in devices:
+        for node in nodes:
+            join(node, re.sub(r"__\d+$", "", node))
+    for kind, nodes in parasitics:
+        for node in nodes:
+            join(node, re.sub(r"__\d+$", "", node))
+        if kind == "r":
+            join(*nodes)
+    return find
+
+
 def split_sense(text, name="ota"):
     """The OTA with its common-mode sense resistors moved off the outputs onto two new ports.
 
-    A sense resistor is a res_xhigh_po with one end on an output and the other on a node that
-    the sense resistor of the other output shares. Returns the new subcircuit, named NAME_cm.
+    A sense resistor is a string of res_xhigh_po segments from an output to a node that the string of the
+    other output shares, through joints that hold nothing but the two segments. An extracted netlist may
+    split a net into pieces (outp, outp__1) and join them by parasitic resistors; they count as one net.
+    Returns the new subcircuit, named NAME_cm, whose first segment of each string ends on its sense port.
     """
     ports, body = subckt(text, name)
     for port in OUTPUTS:
         if port not in ports:
             raise ValueError(f".subckt {name} has no port {port}")
-    found = {}
-    for index, line in enumerate(body):
-        fields = line.split()
-        if not fields or not fields[0][0] in "xX" or not any(field.startswith(SENSE_MODEL) for field in fields):
-            continue
-        model = next(position for position, field in enumerate(fields) if field.startswith(SENSE_MODEL))
-        ends = fields[1:3]
-        for output in OUTPUTS:
-            if output in ends and len(fields[1:model]) >= 2:
-                other = ends[1] if ends[0] == output else ends[0]
-                found.setdefault(output, []).append((index, other))
-    shared = [{other for _, other in found.get(output, [])} for output in OUTPUTS]
-    common = set.intersection(*shared) if all(shared) else set()
+    devices, parasitics = _devices(body)
+    net = _nets(devices, parasitics)
+    ends = {}
+    users = {}
+    for index, model, nodes in devices:
+        resistor = model.startswith(SENSE_MODEL) and len(nodes) == 3
+        if resistor:
+            ends[index] = nodes[:2]
+        for position, node in enumerate(nodes):
+            if not (resistor and position == 2):
+                users.setdefault(net(node), []).append(index if resistor and position < 2 else None)
+    strings = {}
+    for output in OUTPUTS:
+        home = net(output)
+        for index, pair in ends.items():
+            if not any(net(node) == home for node in pair):
+                continue
+            first, current, seen = index, index, {index}
+            node = pair[1] if net(pair[0]) == home else pair[0]
+            # a joint holds the two segments and nothing else
+            while len(users[net(node)]) == 2 and None not in users[net(node)]:
+                following = next(other for other in users[net(node)] if other != current)
+                if following in seen:
+                    raise ValueError(f"the res_xhigh_po string from {output} in .subckt {name} closes on itself")
+                seen.add(following)
+                after = ends[following]
+                node = after[1] if net(after[0]) == net(node) else after[0]
+                current = following
+            strings.setdefault(output, []).append((first, net(node)))
+    reached = [{far for _, far in strings.get(output, [])} for output in OUTPUTS]
+    common = set.intersection(*reached) if all(reached) else set()
     if len(common) != 1:
-        raise ValueError(f"no single node joins a res_xhigh_po from each of {', '.join(OUTPUTS)} in .subckt {name}")
+        raise ValueError(f"no single node joins a res_xhigh_po string from each of {', '.join(OUTPUTS)} "
+                         f"in .subckt {name}")
     node = common.pop()
     body = list(body)
     for output, sense in zip(OUTPUTS, SENSE_PORTS):
-        matches = [index for index, other in found[output] if other == node]
+        matches = [first for first, far in strings[output] if far == node]
         if len(matches) != 1:
             raise ValueError(f"{len(matches)} sense resistors on {output}, expected one")
         fields = body[matches[0]].split()
-        fields[1:3] = [sense if field == output else field for field in fields[1:3]]
+        home = net(output)
+        fields[1:3] = [sense if net(field) == home else field for field in fields[1:3]]
         body[matches[0]] = " ".join(fields)
     return "\n".join([f".subckt {name}_cm {' '.join(ports + list(SENSE_PORTS))}", *body, ".ends"]) + "\n"
 
