@@ -142,16 +142,16 @@ C {devices/lab_pin.sym} 800 -370 0 0 {name=l45 lab=z2}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l46 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=C1
 model=cap_mim_m3_1
-W=16
-L=16
+W=18
+L=7.04
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l47 lab=z1}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l48 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C2
 model=cap_mim_m3_1
-W=16
-L=16
+W=18
+L=7.04
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l49 lab=z2}
@@ -476,6 +476,22 @@ mult=1}
 C {devices/lab_pin.sym} 1400 -1430 0 0 {name=l168 lab=vss}
 C {devices/lab_pin.sym} 1400 -1370 0 0 {name=l169 lab=vss}
 C {devices/lab_pin.sym} 1380 -1400 0 0 {name=l170 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1600 -1400 0 0 {name=C1U
+model=cap_mim_m3_2
+W=18
+L=7.04
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -1430 0 0 {name=l200 lab=outp}
+C {devices/lab_pin.sym} 1600 -1370 0 0 {name=l201 lab=z1}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1800 -1400 0 0 {name=C2U
+model=cap_mim_m3_2
+W=18
+L=7.04
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -1430 0 0 {name=l202 lab=outn}
+C {devices/lab_pin.sym} 1800 -1370 0 0 {name=l203 lab=z2}
 C {devices/ipin.sym} 60 -200 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} 60 -240 0 0 {name=p1 lab=inn}
 C {devices/opin.sym} 60 -280 0 0 {name=p2 lab=outp}

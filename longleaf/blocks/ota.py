@@ -22,8 +22,10 @@ CAP_CLEAR = rule("capm.11") + 100
 ISLAND = tech.ceil_grid(rule("met3.6") ** 0.5)
 
 # the floorplan: each row from the centre line outwards, the right half mirrored
-BOTTOM = (["M9", "MT", "MK4", "MK5", "M7"], ["M10", "MCT", "MB0", "MK2", "MK6", "M8"])
-TOP = (["MK1", "M11", "M3", "M5", "RZ1", "C1"], ["MK3", "M12", "M4", "M6", "RZ2", "C2"])
+BOTTOM = (["M9", "MK4", "MK5", "M7"], ["M10", "MB0", "MK6", "M8"])
+TOP = (["MK1", "M11", "M3", "M5", "RZ1", "MT"], ["MK3", "M12", "M4", "M6", "RZ2", "MCT", "MK2"])
+# each Miller capacitor, cap_mim_m3_1 under cap_mim_m3_2, over the sink of its output
+SINKS = {"M7": ("C1", "C1U"), "M8": ("C2", "C2U")}
 INPUT_PAIR = ("M1", "M2", "MD1")
 SENSE = ("RS1", "RS2", "RDS")
 NULLING = {"RZ1": "RDZ1", "RZ2": "RDZ2"}
@@ -44,6 +46,7 @@ class Item:
     keepouts: list = dataclasses.field(default_factory=list)
     extra: dict = dataclasses.field(default_factory=dict)
     top_net: str = None
+    body: str = None
 
 
 def _map(box, dx, dy, flip_x, flip_y, frame):
@@ -69,7 +72,7 @@ def place(item, x, y, flip_x=False, flip_y=False):
     keepouts = [route.Keepout(moved(keepout.box), keepout.space, keepout.net) for keepout in item.keepouts]
     extra = {key: moved(value) for key, value in item.extra.items()}
     return Item(item.name, shapes, moved(frame), pins, item.kind, item.strip and moved(item.strip), keepouts, extra,
-                item.top_net)
+                item.top_net, item.body)
 
 
 def _device(params, name):
@@ -98,7 +101,7 @@ def transistor(params, name):
         shapes.rect("met1", s[0], ports["b"][1], s[0] + row.STUB, s[3])
     else:
         pins.append(route.Pin(source, ports["s"]))
-    return Item(name, shapes, box, pins, kind=entry["kind"], strip=ports["b"])
+    return Item(name, shapes, box, pins, kind=entry["kind"], strip=ports["b"], body=body)
 
 
 def input_pair(params):
@@ -172,20 +175,47 @@ def string(params, names, dummy_name):
     return Item("+".join(names), shapes, box, pins, kind="ring")
 
 
-def miller(params, name):
-    """The Miller capacitor: its bottom plate is a met3 pin of the output, its top plate met4."""
-    entry = _device(params, name)
-    top, bottom = entry["nets"]
+def miller(params, name, upper):
+    """The Miller capacitor, cap_mim_m3_1 under cap_mim_m3_2 of one size, in nm from its capm's lower left corner.
+
+    The met3 plate and the met5 over capm2 are the bottom net, joined through a met4 strip beside the stack,
+    capm2.11 from it. The met4 between them is the top net. Returns the shapes, the met3 plate, the met4 plate
+    and the capm.
+    """
+    lower, stacked = _device(params, name), _device(params, upper)
+    if (stacked["kind"], lower["kind"]) != ("cap2", "cap"):
+        raise ValueError(f"{name} must be a cap and {upper} a cap2 over it")
+    if (lower["w"], lower["l"]) != (stacked["w"], stacked["l"]) or lower["nets"] != stacked["nets"][::-1]:
+        raise ValueError(f"{upper} must be of {name}'s size, between the same nets with the plates swapped")
     shapes = Sketch()
-    width, length = um(entry["w"]), um(entry["l"])
-    plate, top_plate, strip = capbank.unit(shapes, width, 0, 0, length)
+    width, length = um(lower["w"]), um(lower["l"])
     capm = (0, 0, width, length)
-    margin = rule("capm.2b") // 2
-    box = (plate[0] - margin, plate[1] - margin, plate[2] + margin, plate[3] + margin)
-    item = Item(name, shapes, box, [route.Pin(bottom, plate, "met3")], kind="cap",
-                keepouts=[route.Keepout(capm, rule("capm.11"), bottom), route.Keepout(plate, rule("met3.3cd"), bottom)],
-                extra={"top": top_plate, "capm": capm}, top_net=top)
-    return item
+    shapes.rect("capm", *capm)
+    shapes.rect("capm2", *capm)
+    inset = rule("mim.via")
+    shapes.cuts("via3", inset, inset, width - inset, length - inset, rule("via3.1"), rule("via3.2"))
+    inset = rule("cap2m.4")
+    shapes.cuts("via4", inset, inset, width - inset, length - inset, rule("via4.1"), rule("via4.2"))
+    grow = rule("cap2m.3")
+    middle = (-grow, -grow, width + grow, length + grow)
+    shapes.rect("met4", *middle)
+
+    # the bottom net's strip: via3 down to the plate in its lower half, via4 up to met5 in its upper half
+    strip_left = width + rule("cap2m.11")
+    strip = (strip_left, -grow, strip_left + rule("via4.1") + 2 * rule("via4.4"), length + grow)
+    shapes.rect("met4", *strip)
+    half = (strip[1] + strip[3]) // 2
+    centre = (strip[0] + strip[2]) // 2
+    cut = rule("via3.1")
+    shapes.cuts("via3", centre - cut // 2, strip[1] + rule("m4.3"), centre + cut // 2, half - rule("via3.2") // 2,
+                cut, rule("via3.2"))
+    shapes.cuts("via4", strip[0] + rule("via4.4"), half + rule("via4.2") // 2, strip[2] - rule("via4.4"),
+                strip[3] - rule("via4.4"), rule("via4.1"), rule("via4.2"))
+    plate = (-rule("mim.plate"), -rule("mim.plate"), strip[2] + rule("mim.plate_end"), length + rule("mim.plate"))
+    shapes.rect("met3", *plate)
+    reach = rule("m5.3") - rule("cap2m.4")
+    shapes.rect("met5", -reach, -reach, strip[2] + rule("m5.3") - rule("via4.4"), length + reach)
+    return shapes, plate, middle, capm
 
 
 def _stack(shapes, x, y):
@@ -196,14 +226,38 @@ def _stack(shapes, x, y):
     shapes.rect("met3", x - ISLAND // 2, y - ISLAND // 2, x + ISLAND // 2, y + ISLAND // 2)
 
 
+def sink(params, name, cap, upper):
+    """A second-stage sink with its Miller capacitor over it, capm.11 clear of the sink's pins of other nets."""
+    item = transistor(params, name)
+    shapes, plate, middle, capm = miller(params, cap, upper)
+    top_net, bottom_net = _device(params, cap)["nets"]
+    low = min(pin.box[1] for pin in item.pins if pin.net != bottom_net)
+    dx = (item.box[0] + item.box[2]) // 2 - (plate[0] + plate[2]) // 2
+    dy = low - route.STUB // 2 - CAP_CLEAR - capm[3]
+    dx -= dx % tech.GRID
+    dy -= dy % tech.GRID
+    move = lambda box: (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+    for layer, *edges in shapes.rects:
+        item.shapes.rect(layer, *move(edges))
+    plate, middle, capm = move(plate), move(middle), move(capm)
+    item.pins.append(route.Pin(bottom_net, plate, "met3"))
+    item.keepouts += [route.Keepout(capm, rule("capm.11"), bottom_net), route.Keepout(plate, rule("met3.3cd"), bottom_net)]
+    clear = rule("capm.11")
+    item.box = (min(item.box[0], capm[0] - clear, plate[0] - rule("met3.3cd")), min(item.box[1], plate[1]),
+                max(item.box[2], capm[2] + clear, plate[2] + rule("met3.3cd")), item.box[3])
+    item.extra = {"top": middle}
+    item.top_net = top_net
+    return item
+
+
 def _parts(params):
     parts = {}
     for side in BOTTOM + TOP:
         for name in side:
             if name in NULLING:
                 parts[name] = string(params, [name], NULLING[name])
-            elif name.startswith("C"):
-                parts[name] = miller(params, name)
+            elif name in SINKS:
+                parts[name] = sink(params, name, *SINKS[name])
             else:
                 parts[name] = transistor(params, name)
     parts["pair"] = input_pair(params)
@@ -221,7 +275,8 @@ def _gap(one, other):
 def _half(parts, names, centre, start, direction, y, flip_y, mirror, tallest):
     """Items of one half row from the centre outwards; returns them placed and the outer edge.
 
-    In a flipped row the pfets hang from one line, tallest above y, so that their body strips align.
+    In the bottom row every body strip lies tallest above y. In the flipped top row the pfets hang from
+    one line, tallest above y, so that their body strips align too, and the rest stand on y.
     """
     placed = []
     edge = start
@@ -232,13 +287,16 @@ def _half(parts, names, centre, start, direction, y, flip_y, mirror, tallest):
         width = item.box[2] - item.box[0]
         left = edge if direction > 0 else edge - width
         lift = 0
-        if flip_y and item.kind == "pfet":
+        hangs = flip_y and item.kind in ("nfet", "pfet")
+        if hangs:
             lift = tallest - (item.box[3] - item.box[1])
-        if item.kind == "cap":
-            # keep its capm clear of the channel's stubs by capm.11
-            lift = max(0, CAP_CLEAR - route.EDGE - (item.extra["capm"][1] - item.box[1]))
-        flip_x = mirror != (item.kind == "cap")
-        placed.append(place(item, left, y + lift, flip_x=flip_x, flip_y=flip_y and item.kind == "pfet"))
+        elif not flip_y:
+            lift = tallest - (item.strip[1] - item.box[1])
+        moved = place(item, left, y + lift, flip_x=mirror, flip_y=hangs)
+        if hangs and item.kind == "nfet":
+            # an nfet of the top row reaches vss through the channel from its body strip
+            moved.pins.append(route.Pin(item.body, moved.strip))
+        placed.append(moved)
         edge += direction * width
         previous = item
     return placed, edge
@@ -247,10 +305,14 @@ def _half(parts, names, centre, start, direction, y, flip_y, mirror, tallest):
 def _row(parts, centre_name, halves, y, flip_y):
     """A row about x = 0 with the centre part on the centre line, the right half mirrored."""
     centre = parts[centre_name]
-    width = centre.box[2] - centre.box[0]
-    middle = place(centre, -(width // 2), y)
-    heights = [parts[name].box[3] - parts[name].box[1] for half in halves for name in half if parts[name].kind == "pfet"]
-    tallest = max(heights, default=0)
+    names = [name for half in halves for name in half]
+    if flip_y:
+        tallest = max((parts[name].box[3] - parts[name].box[1] for name in names if parts[name].kind in ("nfet", "pfet")),
+                      default=0)
+        middle = place(centre, -((centre.box[2] - centre.box[0]) // 2), y)
+    else:
+        tallest = max(parts[name].strip[1] - parts[name].box[1] for name in names + [centre_name])
+        middle = place(centre, -((centre.box[2] - centre.box[0]) // 2), y + tallest - (centre.strip[1] - centre.box[1]))
     left, left_edge = _half(parts, halves[0], centre, middle.box[0], -1, y, flip_y, False, tallest)
     right, right_edge = _half(parts, halves[1], centre, middle.box[2], 1, y, flip_y, True, tallest)
     # the outermost parts of the two halves at equal distances from the centre line
@@ -272,7 +334,7 @@ def sketch(params):
     bottom = _row(parts, "pair", BOTTOM, 0, False)
     channel_bottom = _top_bottom(bottom)[1]
     pins = [pin for item in bottom for pin in item.pins]
-    z_nets = {parts[name].top_net for name in ("C1", "C2")}
+    z_nets = {parts[name].top_net for name in SINKS}
 
     # the channel's height follows from the order of its tracks, which the top row's pins add to
     trial = _row(parts, "sense", TOP, channel_bottom + 10**6, True)
@@ -288,16 +350,17 @@ def sketch(params):
     for item in items:
         shapes.rects += item.shapes.rects
 
-    # top plate of each Miller capacitor to its nulling resistor, on met4 over the resistor's pad
-    for cap_name, resistor_name in (("C1", "RZ1"), ("C2", "RZ2")):
-        cap = next(item for item in top if item.name == cap_name)
-        resistor = next(item for item in top if item.name == resistor_name)
+    # the met4 between each Miller capacitor's plates up across the channel to its nulling resistor's pad
+    for sink_name in SINKS:
+        cap = next(item for item in bottom if item.name == sink_name)
+        resistor = next(item for item in top if cap.top_net in {pin.net for pin in item.pins})
         pad = next(pin.box for pin in resistor.pins if pin.net == cap.top_net)
         x, y = (pad[0] + pad[2]) // 2, (pad[1] + pad[3]) // 2
         plate = cap.extra["top"]
         half = rule("via3.1") // 2 + rule("m4.3")
-        left, right = sorted((x, plate[0] if plate[0] > x else plate[2]))
-        shapes.rect("met4", left - half, y - half, right + half, y + half)
+        riser = min(max(x, plate[0] + half), plate[2] - half)
+        shapes.rect("met4", riser - half, plate[3] - half, riser + half, y + half)
+        shapes.rect("met4", min(x, riser) - half, y - half, max(x, riser) + half, y + half)
         _stack(shapes, x, y)
         land = ISLAND // 2
         keepouts.append(route.Keepout((x - land, y - land, x + land, y + land), rule("met3.2"), cap.top_net))

@@ -126,6 +126,10 @@ class Channel:
             # met3 of one net keeps met3.2 too, unless the two stubs share heights, where a bridge joins them
             if _near(stub, box, STUB_SPACE) and (other != net or _bridge(stub, box) is None):
                 return other
+            # two stubs of one net share their track's via2 or keep via2.2 between them
+            shift = abs((stub[0] + stub[2]) - (box[0] + box[2])) // 2
+            if other == net and 0 < shift < rule("via2.1a") + rule("via2.2"):
+                return other
         for keepout in self.keepouts:
             if keepout.net != net and _near(keepout.box, box, keepout.space):
                 return keepout.net or "a keepout"
