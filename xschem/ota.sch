@@ -492,6 +492,22 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -1430 0 0 {name=l202 lab=outn}
 C {devices/lab_pin.sym} 1800 -1370 0 0 {name=l203 lab=z2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -1400 0 0 {name=CF1
+model=cap_mim_m3_1
+W=3
+L=3
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -1430 0 0 {name=l210 lab=sense}
+C {devices/lab_pin.sym} 2000 -1370 0 0 {name=l211 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -1400 0 0 {name=CF2
+model=cap_mim_m3_1
+W=3
+L=3
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -1430 0 0 {name=l212 lab=sense}
+C {devices/lab_pin.sym} 2200 -1370 0 0 {name=l213 lab=outn}
 C {devices/ipin.sym} 60 -200 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} 60 -240 0 0 {name=p1 lab=inn}
 C {devices/opin.sym} 60 -280 0 0 {name=p2 lab=outp}

@@ -18,6 +18,8 @@ GAP = max(rule("hvi.2a"), rule("hvntm.2"))
 RING_GAP = 1000
 # capm to met3 of another net (capm.11), with room for the channel's edge
 CAP_CLEAR = rule("capm.11") + 100
+# orders of the channel's tracks tried before the layout is refused
+ATTEMPTS = 20
 # the met3 under the via3 that takes a top plate down to its resistor, of m3.6 area
 ISLAND = tech.ceil_grid(rule("met3.6") ** 0.5)
 
@@ -28,6 +30,7 @@ TOP = (["MK1", "M11", "M3", "M5", "RZ1", "MT"], ["MK3", "M12", "M4", "M6", "RZ2"
 SINKS = {"M7": ("C1", "C1U"), "M8": ("C2", "C2U")}
 INPUT_PAIR = ("M1", "M2", "MD1")
 SENSE = ("RS1", "RS2", "RDS")
+FEEDFORWARD = ("CF1", "CF2")
 NULLING = {"RZ1": "RDZ1", "RZ2": "RDZ2"}
 # track ends that carry the ports, at the left or right edge of the channel
 PORT_SIDES = {"inp": "left", "outp": "left", "bias": "left", "vcm": "right", "inn": "right", "outn": "right"}
@@ -68,7 +71,8 @@ def place(item, x, y, flip_x=False, flip_y=False):
     for text, *edges, metal in item.shapes.ports:
         shapes.port(text, *_map(edges, dx, dy, flip_x, flip_y, frame), metal=metal)
     moved = lambda box: _map(box, dx, dy, flip_x, flip_y, frame)
-    pins = [route.Pin(pin.net, moved(pin.box), pin.layer) for pin in item.pins]
+    at = lambda x: moved((x, 0, x, 0))[0]
+    pins = [route.Pin(pin.net, moved(pin.box), pin.layer, tuple(sorted(at(x) for x in pin.xs))) for pin in item.pins]
     keepouts = [route.Keepout(moved(keepout.box), keepout.space, keepout.net) for keepout in item.keepouts]
     extra = {key: moved(value) for key, value in item.extra.items()}
     return Item(item.name, shapes, moved(frame), pins, item.kind, item.strip and moved(item.strip), keepouts, extra,
@@ -80,6 +84,13 @@ def _device(params, name):
     if entry is None:
         raise ValueError(f"params hold no device {name}")
     return entry
+
+
+def _columns(shapes, bar):
+    """Centres of the source straps that rise from a source bar, where a via landing keeps clear of the drains."""
+    return tuple(sorted((edges[0] + edges[2]) // 2 for layer, *edges in shapes.rects
+                        if layer == "met1" and edges[1] == bar[1] and edges[2] - edges[0] == 2 * mos.STRAP
+                        and bar[0] <= edges[0] and edges[2] <= bar[2]))
 
 
 def transistor(params, name):
@@ -100,7 +111,7 @@ def transistor(params, name):
         s = ports["s"]
         shapes.rect("met1", s[0], ports["b"][1], s[0] + row.STUB, s[3])
     else:
-        pins.append(route.Pin(source, ports["s"]))
+        pins.append(route.Pin(source, ports["s"], xs=_columns(shapes, ports["s"])))
     return Item(name, shapes, box, pins, kind=entry["kind"], strip=ports["b"], body=body)
 
 
@@ -131,7 +142,7 @@ def input_pair(params):
         track = next(edges for layer, *edges in shapes.rects
                      if layer == "met2" and edges[1] == port[1] and edges[3] == port[3] and edges[0] <= port[0])
         pins.append(route.Pin(net, tuple(track), "met2"))
-    pins.append(route.Pin(first["nets"][2], ports["s"]))
+    pins.append(route.Pin(first["nets"][2], ports["s"], xs=_columns(shapes, ports["s"])))
     body = ports["b"]
     top_side = (body[0], box[3] - (body[1] - box[1]) - (body[3] - body[1]), body[2], box[3] - (body[1] - box[1]))
     pins.append(route.Pin(first["nets"][3], top_side))
@@ -172,7 +183,7 @@ def string(params, names, dummy_name):
     ring_metal = next(edges for layer, *edges in shapes.rects if layer == "met1" and edges[1] < box[1] + 1000
                       and edges[2] - edges[0] > (box[2] - box[0]) // 2)
     pins.append(route.Pin(entries[0]["nets"][2], tuple(ring_metal)))
-    return Item("+".join(names), shapes, box, pins, kind="ring")
+    return Item("+".join(names), shapes, box, pins, kind="ring", body=entries[0]["nets"][2])
 
 
 def miller(params, name, upper):
@@ -209,13 +220,58 @@ def miller(params, name, upper):
     cut = rule("via3.1")
     shapes.cuts("via3", centre - cut // 2, strip[1] + rule("m4.3"), centre + cut // 2, half - rule("via3.2") // 2,
                 cut, rule("via3.2"))
+    reach = rule("m5.3") - rule("cap2m.4")
     shapes.cuts("via4", strip[0] + rule("via4.4"), half + rule("via4.2") // 2, strip[2] - rule("via4.4"),
-                strip[3] - rule("via4.4"), rule("via4.1"), rule("via4.2"))
+                min(strip[3] - rule("via4.4"), length + reach - rule("m5.3")), rule("via4.1"), rule("via4.2"))
     plate = (-rule("mim.plate"), -rule("mim.plate"), strip[2] + rule("mim.plate_end"), length + rule("mim.plate"))
     shapes.rect("met3", *plate)
-    reach = rule("m5.3") - rule("cap2m.4")
     shapes.rect("met5", -reach, -reach, strip[2] + rule("m5.3") - rule("via4.4"), length + reach)
     return shapes, plate, middle, capm
+
+
+def feedforward(params, item, names):
+    """Capacitors from each end of the sense string to its middle, over the string, capm.11 clear of its pads.
+
+    Their top plates meet on met4 over the middle, where one via3 takes them to a met3 pin.
+    """
+    entries = [_device(params, name) for name in names]
+    if any((entry["kind"], entry["w"], entry["l"]) != (entries[0]["kind"], entries[0]["w"], entries[0]["l"])
+           for entry in entries) or entries[0]["kind"] != "cap":
+        raise ValueError(f"{' and '.join(names)} must be cap_mim_m3_1 of one size")
+    ends = [pin for pin in item.pins if pin.net != item.body]
+    middle = ends[1].net
+    if [entry["nets"] for entry in entries] != [[middle, ends[0].net], [middle, ends[2].net]]:
+        raise ValueError(f"{names[0]} and {names[1]} must run from {middle} to {ends[0].net} and {ends[2].net}")
+    width, length = um(entries[0]["w"]), um(entries[0]["l"])
+    centre = (item.box[0] + item.box[2]) // 2
+    bottom = max(pin.centre for pin in ends) + route.STUB // 2 + CAP_CLEAR
+    bottom += -bottom % tech.GRID
+    inner = ISLAND // 2 + rule("capm.11")
+    plate = rule("mim.plate")
+    inset = rule("mim.top")
+    half = rule("via3.1") // 2 + rule("m4.3")
+    level = bottom + length // 2
+    for side, entry, end in ((-1, entries[0], ends[0]), (1, entries[1], ends[2])):
+        near = centre + side * inner
+        far = near + side * width
+        capm = (min(near, far), bottom, max(near, far), bottom + length)
+        if capm[3] + plate > item.box[3]:
+            raise ValueError(f"the feed-forward capacitor of {entry['w']} by {entry['l']} um stands above its string")
+        item.shapes.rect("capm", *capm)
+        box = (capm[0] - plate, capm[1] - plate, capm[2] + plate, capm[3] + plate)
+        item.shapes.rect("met3", *box)
+        item.shapes.rect("met4", capm[0] + inset, capm[1] + inset, capm[2] - inset, capm[3] - inset)
+        item.shapes.cuts("via3", capm[0] + rule("mim.via"), capm[1] + rule("mim.via"), capm[2] - rule("mim.via"),
+                         capm[3] - rule("mim.via"), rule("via3.1"), rule("via3.2"))
+        item.pins.append(route.Pin(end.net, box, "met3"))
+        item.keepouts += [route.Keepout(capm, rule("capm.11"), end.net), route.Keepout(box, rule("met3.2"), end.net)]
+    item.shapes.rect("met4", centre - inner - inset, level - half, centre + inner + inset, level + half)
+    island = (centre - ISLAND // 2, level - ISLAND // 2, centre + ISLAND // 2, level + ISLAND // 2)
+    item.shapes.rect("met3", *island)
+    cut = rule("via3.1") // 2
+    item.shapes.rect("via3", centre - cut, level - cut, centre + cut, level + cut)
+    item.pins.append(route.Pin(middle, island, "met3"))
+    return item
 
 
 def _stack(shapes, x, y):
@@ -261,7 +317,7 @@ def _parts(params):
             else:
                 parts[name] = transistor(params, name)
     parts["pair"] = input_pair(params)
-    parts["sense"] = string(params, list(SENSE[:2]), SENSE[2])
+    parts["sense"] = feedforward(params, string(params, list(SENSE[:2]), SENSE[2]), FEEDFORWARD)
     return parts
 
 
@@ -324,6 +380,36 @@ def _row(parts, centre_name, halves, y, flip_y):
     return [middle, *left, *right]
 
 
+def _riser_points(bottom, top):
+    """For each sink: its capacitor's met4 plate, the top net and the pad of the resistor in the top row it meets."""
+    found = []
+    for sink_name in SINKS:
+        cap = next(item for item in bottom if item.name == sink_name)
+        resistor = next((item for item in top if cap.top_net in {pin.net for pin in item.pins}), None)
+        if resistor is None:
+            raise ValueError(f"no part of the top row meets {cap.top_net}, the top plate of {sink_name}'s capacitor")
+        pad = next(pin.box for pin in resistor.pins if pin.net == cap.top_net)
+        found.append((cap.extra["top"], cap.top_net, ((pad[0] + pad[2]) // 2, (pad[1] + pad[3]) // 2)))
+    return found
+
+
+def _risers(bottom, top):
+    """The met3 island under each riser's via3, which the channel's stubs keep clear of."""
+    land = ISLAND // 2
+    return [route.Keepout((x - land, y - land, x + land, y + land), rule("met3.2"), net)
+            for _, net, (x, y) in _riser_points(bottom, top)]
+
+
+def _draw_risers(shapes, bottom, top):
+    """The met4 between each Miller capacitor's plates up across the channel to its nulling resistor's pad."""
+    half = rule("via3.1") // 2 + rule("m4.3")
+    for plate, _, (x, y) in _riser_points(bottom, top):
+        riser = min(max(x, plate[0] + half), plate[2] - half)
+        shapes.rect("met4", riser - half, plate[3] - half, riser + half, y + half)
+        shapes.rect("met4", min(x, riser) - half, y - half, max(x, riser) + half, y + half)
+        _stack(shapes, x, y)
+
+
 def _top_bottom(items):
     return min(item.box[1] for item in items), max(item.box[3] for item in items)
 
@@ -336,37 +422,35 @@ def sketch(params):
     pins = [pin for item in bottom for pin in item.pins]
     z_nets = {parts[name].top_net for name in SINKS}
 
-    # the channel's height follows from the order of its tracks, which the top row's pins add to
-    trial = _row(parts, "sense", TOP, channel_bottom + 10**6, True)
-    trial_pins = pins + [pin for item in trial for pin in item.pins if pin.net not in z_nets]
-    tracks = route.order(trial_pins, channel_bottom, channel_bottom + 10**6)
-    channel_top = channel_bottom + route.height(len(tracks))
-    top = _row(parts, "sense", TOP, channel_top, True)
-    items = bottom + top
-    pins += [pin for item in top for pin in item.pins if pin.net not in z_nets]
-    keepouts = [keepout for item in items for keepout in item.keepouts]
+    # the channel's height follows from the order of its tracks, which the top row's pins add to; a stub
+    # that finds no place puts its track beyond the stubs in its way, and the channel is drawn again
+    constraints = set()
+    for _ in range(ATTEMPTS):
+        trial = _row(parts, "sense", TOP, channel_bottom + 10**6, True)
+        trial_pins = pins + [pin for item in trial for pin in item.pins if pin.net not in z_nets]
+        tracks = route.order(trial_pins, channel_bottom, channel_bottom + 10**6, constraints)
+        channel_top = channel_bottom + route.height(len(tracks))
+        top = _row(parts, "sense", TOP, channel_top, True)
+        items = bottom + top
+        routed = pins + [pin for item in top for pin in item.pins if pin.net not in z_nets]
+        keepouts = [keepout for item in items for keepout in item.keepouts] + _risers(bottom, top)
+        channel = route.Channel(routed, channel_bottom, channel_top, keepouts, constraints)
+        try:
+            placed = channel.route()
+            break
+        except route.Blocked as blocked:
+            found = blocked.constraints()
+            if not found or found <= constraints:
+                raise
+            constraints |= found
+    else:
+        raise ValueError(f"no order of the channel's tracks found in {ATTEMPTS} attempts")
 
     shapes = Sketch()
     for item in items:
         shapes.rects += item.shapes.rects
 
-    # the met4 between each Miller capacitor's plates up across the channel to its nulling resistor's pad
-    for sink_name in SINKS:
-        cap = next(item for item in bottom if item.name == sink_name)
-        resistor = next(item for item in top if cap.top_net in {pin.net for pin in item.pins})
-        pad = next(pin.box for pin in resistor.pins if pin.net == cap.top_net)
-        x, y = (pad[0] + pad[2]) // 2, (pad[1] + pad[3]) // 2
-        plate = cap.extra["top"]
-        half = rule("via3.1") // 2 + rule("m4.3")
-        riser = min(max(x, plate[0] + half), plate[2] - half)
-        shapes.rect("met4", riser - half, plate[3] - half, riser + half, y + half)
-        shapes.rect("met4", min(x, riser) - half, y - half, max(x, riser) + half, y + half)
-        _stack(shapes, x, y)
-        land = ISLAND // 2
-        keepouts.append(route.Keepout((x - land, y - land, x + land, y + land), rule("met3.2"), cap.top_net))
-
-    channel = route.Channel(pins, channel_bottom, channel_top, keepouts)
-    placed = channel.route()
+    _draw_risers(shapes, bottom, top)
     left_edge = min(item.box[0] for item in items)
     right_edge = max(item.box[2] for item in items)
     ends = {net: (left_edge + route.TRACK // 2 if side == "left" else right_edge - route.TRACK // 2)
@@ -416,15 +500,17 @@ def draw_ota(layout, params):
 
 
 def build(path, out):
+    """Write the GDS and size report; returns the GDS's path."""
     out = pathlib.Path(out)
     params = read(path)
     layout = draw.new_layout()
     cell = draw_ota(layout, params)
     for folder in ("gds", "reports"):
         (out / folder).mkdir(parents=True, exist_ok=True)
-    draw.write_gds(layout, out / "gds" / f"{NAME}.gds")
+    gds = out / "gds" / f"{NAME}.gds"
+    draw.write_gds(layout, gds)
     (out / "reports" / f"{NAME}.toml").write_text(report.header(path) + report.report(cell))
-    return cell
+    return gds
 
 
 def main():

@@ -19,10 +19,17 @@ class Pin:
     net: str
     box: tuple
     layer: str = "met1"
+    # where only some places along the pin take a via landing, their x
+    xs: tuple = ()
 
     @property
     def centre(self):
         return (self.box[1] + self.box[3]) // 2
+
+    def candidates(self):
+        """Every x that a stub's centre may take on this pin."""
+        left, right = self.span()
+        return list(self.xs) or list(range(left, right + 1, STEP))
 
     def span(self):
         """Least and greatest x of a stub's centre on this pin."""
@@ -48,12 +55,32 @@ def _up(value):
     return -(-value // STEP) * STEP
 
 
-def order(pins, bottom, top):
+class Blocked(ValueError):
+    """A stub that found no place: its net, whether its pin lies above, and the nets in its way with theirs."""
+
+    def __init__(self, message, net, above, blockers, pin=None):
+        super().__init__(message)
+        self.pin = pin
+        self.net = net
+        self.above = above
+        self.blockers = blockers
+
+    def constraints(self):
+        """(higher, lower) pairs of nets that put the stub's track clear of the stubs from the other side."""
+        pairs = set()
+        for other, above in self.blockers:
+            if other != self.net and above != self.above:
+                pairs.add((self.net, other) if self.above else (other, self.net))
+        return pairs
+
+
+def order(pins, bottom, top, constraints=()):
     """Nets from the lowest track up, None for a track left empty.
 
     Nets with pins only below the channel come first and those only above last. A net whose pin above
     cannot move clear of another net's pin below gets the higher track, and not the next one, because
-    the via landings of two neighbouring tracks lie under met3.2 apart.
+    the via landings of two neighbouring tracks lie under met3.2 apart. constraints adds (higher, lower)
+    pairs that an earlier attempt found.
     """
     below = {pin.net for pin in pins if pin.centre < bottom}
     above = {pin.net for pin in pins if pin.centre > top}
@@ -63,9 +90,12 @@ def order(pins, bottom, top):
     for upper in pins:
         for lower in pins:
             if upper.centre > top and lower.centre < bottom and upper.net != lower.net:
-                (a, b), (c, d) = upper.span(), lower.span()
+                (a, b), (c, d) = _ends(upper), _ends(lower)
                 if max(abs(b - c), abs(d - a)) < reach:
                     higher[upper.net].add(lower.net)
+    for upper, lower in constraints:
+        if upper in higher and lower in higher:
+            higher[upper].add(lower)
     middle = []
     waiting = sorted(both)
     while waiting:
@@ -83,6 +113,11 @@ def order(pins, bottom, top):
     return spaced
 
 
+def _ends(pin):
+    places = pin.candidates()
+    return min(places), max(places)
+
+
 def height(count):
     """The channel's height for count tracks."""
     return 2 * EDGE + count * TRACK_PITCH - rule("met2.2")
@@ -91,11 +126,11 @@ def height(count):
 class Channel:
     """Met2 tracks between y = bottom and y = top, one for each net, and a met3 stub from every pin to its track."""
 
-    def __init__(self, pins, bottom, top, keepouts=()):
+    def __init__(self, pins, bottom, top, keepouts=(), constraints=()):
         self.pins = list(pins)
         self.bottom = bottom
         self.top = top
-        nets = order(self.pins, bottom, top)
+        nets = order(self.pins, bottom, top, constraints)
         if height(len(nets)) > top - bottom:
             raise ValueError(f"{len(nets)} tracks need a channel of {height(len(nets))} nm, not {top - bottom}")
         for pin in self.pins:
@@ -107,13 +142,30 @@ class Channel:
         self.stubs = []
 
     def route(self):
-        """Place a stub for every pin, the most constrained pins first; returns (net, x, pin)."""
-        placed = []
-        for pin in sorted(self.pins, key=lambda pin: (pin.span()[1] - pin.span()[0], pin.box, pin.net)):
-            x = self._place(pin)
-            placed.append((pin.net, x, pin))
-            self.stubs.append((pin.net, self._stub(pin, x)))
-        return placed
+        """Place a stub for every pin, the most constrained pins first; returns (net, x, pin).
+
+        A pin that finds no place for stubs from its own side of the channel goes first in the next attempt.
+        One that meets stubs from the other side is left to a new order of the tracks (Blocked.constraints).
+        """
+        self._reach = {}
+        for pin in self.pins:
+            low, high = _ends(pin)
+            self._reach.setdefault(pin.net, []).append((low, high))
+        ordered = sorted(self.pins, key=lambda pin: (len(pin.candidates()), pin.box, pin.net))
+        first = []
+        while True:
+            self.stubs = []
+            placed = []
+            try:
+                for pin in first + [pin for pin in ordered if pin not in first]:
+                    x = self._place(pin)
+                    placed.append((pin.net, x, pin))
+                    self.stubs.append((pin.net, self._stub(pin, x)))
+                return placed
+            except Blocked as blocked:
+                if blocked.constraints() or blocked.pin in first:
+                    raise
+                first.insert(0, blocked.pin)
 
     def _stub(self, pin, x):
         track = self.tracks[pin.net]
@@ -123,30 +175,39 @@ class Channel:
     def _blocking(self, net, box):
         """The first net whose met3 lies too close to a stub of net in box, or None."""
         for other, stub in self.stubs:
+            above = stub[3] > self.top
             # met3 of one net keeps met3.2 too, unless the two stubs share heights, where a bridge joins them
             if _near(stub, box, STUB_SPACE) and (other != net or _bridge(stub, box) is None):
-                return other
+                return other, above
             # two stubs of one net share their track's via2 or keep via2.2 between them
             shift = abs((stub[0] + stub[2]) - (box[0] + box[2])) // 2
             if other == net and 0 < shift < rule("via2.1a") + rule("via2.2"):
-                return other
+                return other, above
         for keepout in self.keepouts:
             if keepout.net != net and _near(keepout.box, box, keepout.space):
-                return keepout.net or "a keepout"
+                return keepout.net or "a keepout", None
         return None
+
+    def _crowding(self, pin, x):
+        """How many pins of other nets lie within a stub's reach of x, and so may need that place."""
+        reach = STUB + STUB_SPACE
+        return sum(low - reach < x < high + reach for net, ends in self._reach.items() if net != pin.net
+                   for low, high in ends)
 
     def _place(self, pin):
         left, right = pin.span()
         middle = _up((left + right) // 2)
-        candidates = sorted(range(left, right + 1, STEP), key=lambda x: (abs(x - middle), x))
+        # the middle of the pin first, unless another net's pin needs that place
+        candidates = sorted(pin.candidates(), key=lambda x: (self._crowding(pin, x), abs(x - middle), x))
         blocking = set()
         for x in candidates:
             other = self._blocking(pin.net, self._stub(pin, x))
             if other is None:
                 return x
             blocking.add(other)
-        raise ValueError(f"no stub of {pin.net} from {pin.box} reaches its track clear of "
-                         f"{', '.join(sorted(blocking))}")
+        raise Blocked(f"no stub of {pin.net} from {pin.box} reaches its track clear of "
+                      f"{', '.join(sorted({net for net, _ in blocking}))}", pin.net, pin.centre > self.top, blocking,
+                      pin)
 
     def draw(self, shapes, placed, ends=None):
         """The stubs, vias and tracks; ends maps a net to the x to which its track runs, for a port."""
