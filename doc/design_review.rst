@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
+This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15 and 16 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,13 @@ This table takes the findings of the design review of the architecture into the 
      - medium
      - The loop and cmfb benches build their loads from kit devices of the chosen sizes, so that the cap and res corner of each process corner applies.
      - benches/ota_loop.sp builds the loads of integrators 3 and 6 from kit MIM units and res_xhigh_po legs of the sizes in params/lpf6.toml (tests/test_ota.py holds the numbers equal), and phase_margin_floor and phase_margin are met on the schematic at every corner in signoff run signoff/ota.toml at edd47c1. The cmfb bench (longleaf.measure.cmfb) uses the same loads.
+   * - 15
+     - Drawn, the OTA's sense node carries about 12 fF of wiring, which with the two 228 kOhm sense strings in parallel puts a pole near 115 MHz into the common-mode loop. The loop's margin fell to 38.5 to 45.4 degrees after extraction, from 48.6 to 56.5 degrees on the schematic.
+     - medium
+     - Feed-forward capacitors CF1 and CF2, cap_mim_m3_1 of 3 by 3 um, bridge the sense strings, so that the sense node follows the outputs at high frequency. They are drawn over the sense string and cost no area.
+     - The cmfb bench, 61.7 to 66.0 degrees after extraction at every corner in signoff run signoff/ota.toml at 23ef91f (Results of the ota manual).
+   * - 16
+     - The sense strings are drawn as segments of L 5 um, and the res_xhigh_po body falls with the square of the voltage across it over L squared. In one mismatch sample of 30 the mc bench's operating point settled on a sense node near 316 V, which read as an offset of 2 V.
+     - medium
+     - The mc bench starts the OTA's inner nodes (sense, tail, cm, x1n and x1p) near the operating point at tt.
+     - signoff sim signoff/ota.toml mc --schematic at 23ef91f, whose 30 offsets lie from -7.0 to 8.3 mV, and the mc rows after extraction in signoff run signoff/ota.toml at 23ef91f.

@@ -1,44 +1,75 @@
 ota
 ===
 
-ota is the fully differential two-stage Miller OTA with common-mode feedback from which each integrator of lpf6 is built. Its schematic is xschem/ota.sch on the kit's symbols, and its sizes are in params/ota.toml. It is not laid out yet, so signoff/ota.toml holds every row to the schematic (views/spice/ota.spice, written by ``make`` from the schematic).
+ota is the fully differential two-stage Miller OTA with common-mode feedback from which each integrator of lpf6 is built. Its schematic is xschem/ota.sch on the kit's symbols, its sizes are in params/ota.toml, and longleaf.blocks.ota draws its layout, build/gds/ota.gds, from the same sizes. signoff/ota.toml runs every bench on the netlist that signoff extracts from the layout.
 
 Design
 ------
 
-An nfet_g5v0d10v5 pair (M1, M2) with pfet loads (M3, M4) drives a pfet common-source second stage (M5, M6) into nfet current sinks (M7, M8). Each side is compensated by a cap_mim_m3_1 Miller capacitor (C1, C2) in series with a res_xhigh_po nulling resistor (RZ1, RZ2). The nulling resistor is larger than 1/gm of the second stage, so its zero lies in the left half plane near the unity-gain frequency and adds phase there. The 10 uA bias current flows into the port bias, through the diode MB0, which sets the tail (MT), the second-stage sinks and the CMFB's tail (MCT).
+An nfet_g5v0d10v5 pair (M1, M2) with pfet loads (M3, M4) drives a pfet common-source second stage (M5, M6) into nfet current sinks (M7, M8). Each side is compensated by a Miller capacitor (C1 with C1U, C2 with C2U) in series with a res_xhigh_po nulling resistor (RZ1, RZ2). The nulling resistor is larger than 1/gm of the second stage, so its zero lies in the left half plane near the unity-gain frequency and adds phase there. The 10 uA bias current flows into the port bias, through the diode MB0, which sets the tail (MT), the second-stage sinks and the CMFB's tail (MCT).
 
-Two res_xhigh_po resistors (RS1, RS2) sense the output common mode. The CMFB pair (M9, M10) compares it with vcm, and its diode loads (M11, M12) carry the difference. M11's gate drives the first-stage loads, so a rising output common mode turns the loads on harder, lifts the first-stage outputs and turns the second stage down.
+Two res_xhigh_po strings (RS1, RS2) sense the output common mode. The CMFB pair (M9, M10) compares it with vcm, and its diode loads (M11, M12) carry the difference. M11's gate drives the first-stage loads, so a rising output common mode turns the loads on harder, lifts the first-stage outputs and turns the second stage down. The feed-forward capacitors CF1 and CF2 bridge the sense strings, so that the sense node follows the outputs at high frequency, where the wiring on that node would otherwise add a pole to the common-mode loop.
 
 The start-up path (MK1 to MK6) pulls the first-stage outputs down while the output common mode is low. The node kick is pulled up by a 2.4 uA copy of the bias and pulled down by MK4, whose gate is the sensed common mode. While the outputs sit below an nfet threshold, kick is high and MK5 and MK6 pull the first-stage outputs down, so the second stage turns on. In normal operation MK4 holds kick at 12 mV and the path draws 4.8 uA at tt.
 
-======== ================= ========== ======= =============
-Device   Kind              W / L (um) Fingers Current at tt
-======== ================= ========== ======= =============
-M1, M2   nfet              20 / 1     4       49 uA each
-M3, M4   pfet              10 / 1     2       49 uA each
-M5, M6   pfet              50 / 0.5   5       251 uA each
-M7, M8   nfet              100 / 2    10      251 uA each
-MT       nfet              40 / 2     4       98 uA
-MB0      nfet              4 / 2      1       10 uA
-MCT      nfet              16 / 2     2       39 uA
-M9, M10  nfet              4 / 1      1       20 uA each
-M11, M12 pfet              4 / 1      1       20 uA each
-C1, C2   cap_mim_m3_1      16 / 16
-RZ1, RZ2 res_xhigh_po_0p35 L 0.35
-RS1, RS2 res_xhigh_po_0p35 L 40
-MK1, MK3 pfet              1 / 4      1       2.4 uA each
-MK2      nfet              1 / 2      1       2.4 uA
-MK4      nfet              2 / 1      1       2.4 uA
-MK5, MK6 nfet              2 / 1      1       off
-======== ================= ========== ======= =============
+========== ====================== ============= ======= =============
+Device     Kind                   W / L (um)    Fingers Current at tt
+========== ====================== ============= ======= =============
+M1, M2     nfet                   20 / 1        4       49 uA each
+M3, M4     pfet                   10 / 1        2       49 uA each
+M5, M6     pfet                   50 / 0.5      5       251 uA each
+M7, M8     nfet                   100 / 2       10      251 uA each
+MT         nfet                   40 / 2        4       98 uA
+MB0        nfet                   4 / 2         1       10 uA
+MCT        nfet                   16 / 2        2       39 uA
+M9, M10    nfet                   4 / 1         2       20 uA each
+M11, M12   pfet                   4 / 1         1       20 uA each
+C1, C2     cap_mim_m3_1           18 / 7.04
+C1U, C2U   cap_mim_m3_2           18 / 7.04
+RZ1, RZ2   res_xhigh_po_0p69      L 0.75        1
+RS1, RS2   res_xhigh_po_0p35      L 5           8
+CF1, CF2   cap_mim_m3_1           3 / 3
+MK1, MK3   pfet                   1 / 4         1       2.4 uA each
+MK2        nfet                   1 / 2         1       2.4 uA
+MK4        nfet                   2 / 1         1       2.4 uA
+MK5, MK6   nfet                   2 / 1         1       off
+========== ====================== ============= ======= =============
 
-The currents come from the operating point of the supply bench at tt on the schematic.
+The currents come from the operating point of the supply bench at tt on the schematic. The fingers of a resistor are its segments in series. The schematic also holds the dummies that the layout draws, each with all its terminals on vss: MD1 (four fingers of 5 um at L 1 um, the input pair's end units), RDS_0 and RDS_1 at the ends of the sense string, and RDZ1_0 to RDZ2_1 beside the nulling resistors.
+
+Sizes that the layout changed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The nulling resistors were res_xhigh_po_0p35 at L 0.35 um, under the least body length of 0.5 um that the kit's device generator and longleaf.cells.resarray draw. res_xhigh_po_0p69 at L 0.75 um has the same resistance, about 2.6 kOhm with the model's end resistance, and is drawable. On the schematic it moved the loop's margins by at most 0.15 degree at every corner.
+
+Each sense resistor, one res_xhigh_po_0p35 of L 40 um before, is eight segments of L 5 um in series, and the two strings are one array with sense between them. The segments' end resistance adds 4.1 kOhm to the 228 kOhm of each string. The res_xhigh_po body falls with the voltage across it by a term in the square of that voltage over L squared, so the short segments let the mc bench's operating point settle on a sense node near 316 V in one sample out of 30. The bench now starts the OTA's inner nodes near the operating point at tt (.nodeset of sense, tail, cm, x1n and x1p).
+
+The CMFB pair is drawn in two fingers of 2 um, so that its common source reaches the channel clear of the gate pad.
+
+Each Miller capacitor, one cap_mim_m3_1 of 16 by 16 um before, is a cap_mim_m3_1 of 18 by 7.04 um under a cap_mim_m3_2 of the same size, 0.52 pF at tt as before. The stack fits over the second-stage sink of its own output.
+
+CF1 and CF2 are new. With the layout drawn and without them, the common-mode loop's margin fell from 48.6 to 56.5 degrees on the schematic to 38.5 to 45.4 degrees after extraction (signoff run at commit 00b4248). The extraction put 12 fF of wiring on the sense node, which with the two strings in parallel makes a pole near 115 MHz. The cmfb bench on that extracted netlist at ff_cold gave 48.4 degrees with feed-forward capacitors of 5 fF, 55.6 with 10 fF and 65.0 with 20 fF, and a 3 by 3 um unit gives about 20 fF.
 
 Ports
 -----
 
-========== ========= =============================== =====================================================================================================================================
+====== ========= =============================================================
+Port   Direction Description
+====== ========= =============================================================
+inp    input     non-inverting input, met2 at the left end of the channel
+inn    input     inverting input, met2 at the right end
+outp   output    output of the side of M5, met2 at the left end
+outn   output    output of the side of M6, met2 at the right end
+vcm    input     common-mode reference for the CMFB, met2 at the right end
+bias   inout     10 uA into the diode MB0, met2 at the left end
+vdd    inout     supply, the met1 rail over the top row
+vss    inout     ground, the met1 strip under the bottom row
+====== ========= =============================================================
+
+Benches
+-------
+
+====== =============================== =====================================================================================================================================
 Bench  Deck or command                 Figures
 ====== =============================== =====================================================================================================================================
 supply benches/ota_supply.sp           idd_ma, the current of vdd with iref, at the operating point
@@ -50,31 +81,63 @@ psrr   benches/ota_psrr.sp             psrr_1m_db, vdd to the differential outpu
 mc     benches/ota_mc.sp               offset_mv and cm_error_mv of one mismatch sample, the OTA a follower through the feedback leg of bank 6
 ====== =============================== =====================================================================================================================================
 
-The common-mode loop closes inside the OTA, between its outputs and its sense resistors, so no probe at the ports can break it. The cmfb bench therefore reads the netlist that signoff simulates, moves the two sense resistors from the outputs onto two new ports, and puts Tian's probe between each output and its sense port, injected in common mode, on the loads of the loop bench. Each margin is taken into one turn, because the unwrapped phase can start a whole turn away.
+The common-mode loop closes inside the OTA, between its outputs and its sense resistors, so no probe at the ports can break it. The cmfb bench therefore reads the netlist that signoff simulates, moves the first segment of each sense string from its output onto a new port, and puts Tian's probe between each output and its sense port, injected in common mode, on the loads of the loop bench. It follows each string from an output through joints that hold nothing but two segments to the one node that both strings reach. A net split into pieces (outp, outp__1) or joined by parasitic resistors counts as one net, and a string that cannot be traced stops the bench with an error that names what is missing (tests/cases/cmfb/extracted.spice). Each margin is taken into one turn, because the unwrapped phase can start a whole turn away.
 
 The probe's loop gain at 20 MHz was compared in tests/test_ota.py with the OTA's open-loop gain on the same load times the network's feedback factor, each simulated apart. At commit edd47c1 the two were 6.25 at -82.2 degrees and 6.39 at -81.8 degrees.
+
+Layout
+------
+
+longleaf.blocks.ota places the primitives in two rows about the vertical centre line and joins them through one routing channel between the rows. Every part of the right half is the mirror image of its twin on the left: M3 and M4, M5 and M6, M7 and M8, M11 and M12, RZ1 and RZ2, and the two Miller capacitors and feed-forward capacitors. The positions follow from the parts' sizes, so a new size in params/ota.toml gives a new layout.
+
+The bottom row holds the nfets with their pins facing up. The input pair stands on the centre line inside its p-tap ring (longleaf.cells.pair, interdigitated with one dummy unit at each end), where its two sides share one centroid. The CMFB pair M9 and M10 stands beside it, then MK4 and MK5 on the left and MB0 and MK6 on the right, and the sinks M7 and M8 at the ends. The body strips of every cell and the ring's bottom side lie on one line and form the vss strip. Each Miller capacitor is stacked over its own sink, whose drain is the capacitor's bottom net, with its capm capm.11 below the sink's gate pin. Its met3 plate and the met5 over its capm2 are the output, and the met4 between them rises on met4 across the channel to the nulling resistor's pad.
+
+The top row holds the pfets under one n-well, flipped so that their pins face down, and their body strips form the vdd rail. The sense string stands on the centre line with the feed-forward capacitors over it, capm.11 above its pads, their top plates joined on met4 above the string's middle. The loads and second stage follow outwards (MK1, M11, M3, M5 on the left and MK3, M12, M4, M6 on the right), then the nulling resistors beside the second stage they compensate, and at the ends the flipped nfets MT on the left and MCT and MK2 on the right, whose body strips reach vss through the channel.
+
+The channel holds one met2 track for each of its 16 nets, and every pin reaches its track by a met3 stub (longleaf.blocks.route). Two tracks are left empty where a stub from above and one from below could not move apart. The channel is 9.64 um high, about 29 % of the area.
+
+================================ =========================== ============
+Part                             Size (um)                   Area (um2)
+================================ =========================== ============
+ota                              90.66 x 32.825              2975.9
+M7 or M8 with its capacitor      23.54 x 11.49               270.5
+input pair in its ring           21.22 x 10.57               224.3
+sense string with CF1, CF2       16.27 x 10.97               178.5
+MT                               9.80 x 11.49                112.6
+M5 or M6                         4.90 x 11.69                57.3
+================================ =========================== ============
+
+The plan's budget is 3,000 um2 for each OTA, and the drawn OTA takes 2975.9 um2. The first floorplan, with 16 um Miller capacitors beside the top row, took 4289 um2. Stacking each capacitor over its sink and moving MT, MCT and MK2 into the top row's ends brought it under the budget. The channel, the gaps of 0.7 um between nfet cells (hvi.2a and hvntm.2) and of 1 um around rings, and the corners that the shorter cells leave take the rest.
 
 Results
 -------
 
-signoff run signoff/ota.toml at commit eab671d, on the schematic, at the five corners of the specification. Each loop and cmfb figure is the range over the four loads of the loop bench.
+signoff run signoff/ota.toml at commit 23ef91f on the extracted netlist (layout), and signoff sim --schematic of each bench at the same commit (schematic), at the five corners of the specification. Each loop and cmfb figure is the range over the four loads of the loop bench.
 
-================================ ============= ============== ============== ============= ============= ============
-Row                              tt            ss_cold        ss_hot         ff_cold       ff_hot        Limit
-================================ ============= ============== ============== ============= ============= ============
-supply_current (mA)              0.654         0.661          0.659          0.645         0.645         at most 0.70
-phase_margin_floor (deg)         98.7 to 111.5 106.7 to 120.5 102.5 to 113.8 92.4 to 105.4 89.1 to 100.2 at least 45
-dc_gain, stretch (dB)            68.2 to 105.7 69.5 to 101.9  65.9 to 102.3  68.9 to 109.4 65.2 to 109.9 at least 60
-unity_gain, stretch (MHz)        134 to 163    161 to 230     103 to 120     151 to 186    112 to 131
-cmfb_phase_margin, stretch (deg) 53.8 to 57.4  52.7 to 55.7   54.5 to 57.2   50.1 to 54.2  53.6 to 57.5
-noise, stretch (nV/rtHz)         22.0          20.8           24.0           21.0          24.2
-psrr, stretch (dB)               76.0          78.0           75.8           75.8          73.5
-startup (mV)                     12.1          16.2           22.7           10.8          14.4          at most 50
-================================ ============= ============== ============== ============= ============= ============
+================================ ========= ============= ============== ============== ============= ============= ============
+Row                              Netlist   tt            ss_cold        ss_hot         ff_cold       ff_hot        Limit
+================================ ========= ============= ============== ============== ============= ============= ============
+supply_current (mA)              schematic 0.654         0.661          0.659          0.645         0.645         at most 0.70
+\                                layout    0.654         0.659          0.656          0.648         0.647
+phase_margin_floor (deg)         schematic 98.1 to 110.6 106.2 to 119.6 102.1 to 113.2 91.7 to 104.5 88.5 to 99.5  at least 45
+\                                layout    95.3 to 107.0 102.6 to 114.5 99.5 to 110.0  89.1 to 101.0 86.5 to 96.9
+dc_gain, stretch (dB)            schematic 68.2 to 105.7 69.5 to 101.9  65.8 to 102.3  68.9 to 109.4 65.2 to 109.9 at least 60
+\                                layout    68.2 to 105.7 69.5 to 101.9  65.9 to 102.3  68.9 to 109.3 65.1 to 109.8
+unity_gain, stretch (MHz)        schematic 133 to 162    158 to 223     102 to 118     151 to 186    112 to 131
+\                                layout    123 to 153    145 to 205     95 to 112      139 to 175    104 to 124
+cmfb_phase_margin, stretch (deg) schematic 68.9 to 69.5  68.7 to 69.1   66.4 to 66.9   67.2 to 68.2  65.9 to 67.0
+\                                layout    65.4 to 66.0  65.4 to 65.8   62.7 to 63.3   63.3 to 64.3  61.7 to 62.9
+noise, stretch (nV/rtHz)         schematic 22.0          20.8           24.0           21.0          24.2
+\                                layout    22.0          20.8           24.0           21.0          24.2
+psrr, stretch (dB)               schematic 76.0          77.9           75.7           76.0          73.7
+\                                layout    77.2          79.3           76.4           77.1          74.2
+startup (mV)                     schematic 12.2          17.0           23.8           10.7          14.2          at most 50
+\                                layout    12.2          17.4           24.3           10.5          13.9
+================================ ========= ============= ============== ============== ============= ============= ============
 
-The lowest DC gain belongs to bank 6, whose feedback leg loads the output. The startup figure is the output common-mode error once the ramp has settled. At tt the noise falls from 22 nV/rtHz at 1 MHz to a floor of 11.5 to 12.7 nV/rtHz above 10 MHz, 1.4 times the thermal noise of the pair and its loads alone, which points to flicker noise at 1 MHz.
+Every binding row holds after extraction at every corner. The lowest DC gain belongs to bank 6, whose feedback leg loads the output. The wiring lowers the unity-gain frequency by 5 to 9 % and the differential margin by 2 to 5 degrees. At ss_hot the unity-gain frequency falls to 95 MHz after extraction, under the 100 MHz that the plan starts from at ss_cold, where it is 145 MHz. The startup figure is the output common-mode error once the ramp has settled. At tt the noise falls from 22 nV/rtHz at 1 MHz to a floor of 11.5 to 12.7 nV/rtHz above 10 MHz, 1.4 times the thermal noise of the pair and its loads alone, which points to flicker noise at 1 MHz.
 
-The mismatch rows run 30 samples at tt with signoff's fixed seeds. The offset is 3.68 mV (one standard deviation). The output common-mode error misses its stretch row of 20 mV: the worst sample is 36.6 mV, and 5 of the 30 lie above 20 mV. Without mismatch the error is already 12.8 mV at tt, likely because M3 and M11 mirror at unequal drain voltages, and the threshold mismatch of the CMFB pair (4 um by 1 um) adds to it. A pair of 16 um halved the systematic part but cut the common-mode margin to 21 degrees, so the pair was kept. ``make long`` runs 60 samples: the offset is 3.81 mV, and the worst common-mode error 37.3 mV, with 9 of the 60 above 20 mV. It also runs the loop bench at 500 points a decade (benches/ota_loop_fine.sp), whose margins lie within 0.01 degree of those at 50 points at every corner and crossing. The crossings are in doc/crossings.rst.
+The mismatch rows run 30 samples at tt with signoff's fixed seeds. On the schematic the offset is 3.68 mV (one standard deviation), and the output common-mode error misses its stretch row of 20 mV. The worst sample is 38.5 mV, and 8 of the 30 lie above 20 mV. After extraction the offset is 3.66 mV and the worst error 26.8 mV, with 4 of the 30 above 20 mV. The extracted netlist holds each finger as a device of its own, so its samples draw other mismatch than the schematic's, and the two sets are not the same 30 OTAs. Without mismatch the error is 12.2 mV at tt on both netlists (signoff sim mc --samples 0), likely because M3 and M11 mirror at unequal drain voltages, and the threshold mismatch of the CMFB pair (4 um by 1 um) adds to it. A CMFB pair of 16 um halved the systematic part but cut the common-mode margin to 21 degrees, with the earlier sizes and before CF1 and CF2, so the pair was kept. ``make long`` runs 60 samples on the schematic and the loop bench at 500 points a decade (benches/ota_loop_fine.sp), and the crossings are in doc/crossings.rst. Those figures were taken before the sizes above changed and were not run again.
 
 Requirements
 ------------
@@ -86,4 +149,4 @@ A testbench ramps vdd from zero state at every corner, without rshunt, and requi
 Planted fault
 -------------
 
-startup_removed (tests/faults/startup_removed.patch) takes MK1 to MK6 out of the schematic. The plan expected it to fail at ss_cold, and it was run before any prediction of this design was written here. It passes the ramp at every corner, within 23 mV, at the same settled figures as the design with the path. The CMFB's diode M11 carries no current while the sensed common mode is below vcm, so the first-stage loads are off during the ramp. Nothing then pulls the first-stage outputs up, and the second stage turns on as soon as vdd passes its threshold. The fault therefore stands in signoff/pending as ota:faults:startup_removed. The start-up path is kept, because a state with the loads on and the pairs off would latch.
+startup_removed (tests/faults/startup_removed.patch) takes MK1 to MK6 out of the schematic, out of params/ota.toml and out of the floorplan, so that the extracted netlist loses them too. The plan expected it to fail at ss_cold, and it was run before any prediction of this design was written here. It passes the ramp at every corner after extraction, at the same figures as the design with the path, from 10.5 mV at ff_cold to 24.3 mV at ss_hot. The CMFB's diode M11 carries no current while the sensed common mode is below vcm, so the first-stage loads are off during the ramp. Nothing then pulls the first-stage outputs up, and the second stage turns on as soon as vdd passes its threshold. The fault therefore stands in signoff/pending as ota:faults:startup_removed. The start-up path is kept, because a state with the loads on and the pairs off would latch.

@@ -39,7 +39,7 @@ def test_netlist_sizes_equal_the_parameters():
     found = devices(NETLIST.read_text())
     expected = {instance for name, device in PARAMS["device"].items() for instance in instances(name, device)}
     assert set(found) == expected
-    kinds = {"nfet": "nfet_g5v0d10v5", "pfet": "pfet_g5v0d10v5", "cap": "cap_mim_m3_1"}
+    kinds = {"nfet": "nfet_g5v0d10v5", "pfet": "pfet_g5v0d10v5", "cap": "cap_mim_m3_1", "cap2": "cap_mim_m3_2"}
     for name, device in PARAMS["device"].items():
         names = instances(name, device)
         for instance in names:
@@ -47,11 +47,14 @@ def test_netlist_sizes_equal_the_parameters():
             kind = kinds.get(device["kind"]) or f"res_xhigh_po_{str(device['w']).replace('.', 'p')}"
             assert model == f"sky130_fd_pr__{kind}", instance
             assert float(sizes["L"]) == device["l"], instance
-            if device["kind"] in ("nfet", "pfet", "cap"):
+            if device["kind"] in ("nfet", "pfet", "cap", "cap2"):
                 assert float(sizes["W"]) == device["w"], instance
             if device["kind"] in ("nfet", "pfet"):
                 assert int(sizes["nf"]) == device["nf"], instance
                 # the pin order of a transistor symbol is d g s b; a resistor's is m p b, which the netlist may swap
+                assert nets == device["nets"], instance
+            elif device["kind"] in ("cap", "cap2"):
+                # the top plate first, as LVS reads a MIM
                 assert nets == device["nets"], instance
             elif len(names) == 1 or "count" in device:
                 assert sorted(nets) == sorted(device["nets"]), instance

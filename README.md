@@ -126,7 +126,23 @@ The interdigitated pair is smaller than the common-centroid one at the same size
 
 ## OTA
 
-The OTA is drawn in xschem on the kit's symbols (xschem/ota.sch, its symbol xschem/ota.sym and xschem/xschemrc), with its sizes in params/ota.toml. `make` netlists it with `xschem -n -s -q -x` as a subcircuit of its ports and rewrites the sch_path line relative to the repository, so views/spice/ota.spice is the same from any checkout. signoff/ota.toml holds its rows to that netlist until the OTA is laid out. The supply, loop and ramp testbenches are drawn in xschem as xschem/ota_*_tb.sch, and `make` netlists them into benches/ the same way, with xschem/benchrc, which writes a plain deck instead of a subcircuit. `make views` copies them there, and the cmfb bench is `python -m longleaf.measure.cmfb`. doc/ota.rst describes the design and gives its figures.
+The OTA is drawn in xschem on the kit's symbols (xschem/ota.sch, its symbol xschem/ota.sym and xschem/xschemrc), with its sizes in params/ota.toml. `make` netlists it with `xschem -n -s -q -x` as a subcircuit of its ports and rewrites the sch_path line relative to the repository, so views/spice/ota.spice is the same from any checkout. The schematic holds every dummy that the layout draws, each with all its terminals on the body, so that LVS compares every device.
+
+`longleaf.blocks.ota` draws the layout, build/gds/ota.gds and its size report, from the same parameter file, so a new size gives a new layout without new code. Two rows of primitives stand about the centre line, the right half mirrored, and one channel between them joins their pins.
+
+| Part | Row | Drawn with |
+|---|---|---|
+| input pair M1, M2 with its dummy units | bottom, on the centre line | `longleaf.cells.pair`, inside its p-tap ring |
+| second-stage sinks M7, M8, each under its stacked Miller capacitor | bottom, outer ends | `longleaf.cells.mos`, with the capacitor drawn over it |
+| CMFB pair M9, M10, bias diode MB0, start-up switches MK4 to MK6 | bottom | `longleaf.cells.mos` |
+| sense resistors RS1, RS2 with the feed-forward capacitors CF1, CF2 over them | top, on the centre line | one `longleaf.cells.resarray` string |
+| loads M3, M4, second stage M5, M6, CMFB loads M11, M12, start-up MK1, MK3 | top, under one n-well | `longleaf.cells.mos`, flipped so that their pins face the channel |
+| nulling resistors RZ1, RZ2 | top | `longleaf.cells.resarray` |
+| tail MT, CMFB tail MCT, start-up MK2 | top, outer ends | `longleaf.cells.mos`, flipped |
+
+`longleaf.blocks.route` routes the channel. Every net gets one met2 track, and every pin a met3 stub from a via stack on the pin to its track. A stub keeps met3.2 from the stubs of other nets and capm.11 from every capacitor of another net, and two stubs of one net share their via2 or keep via2.2. Nets with pins only below the channel take the lowest tracks and those only above the highest. A stub that finds no place between stubs from the other side puts its net's track beyond theirs, and the channel is drawn again. A stub blocked by stubs from its own side is placed first in the next attempt. A layout that cannot be routed is refused with the nets in the way named. The ports are met2 pins at the tracks' ends, vdd the met1 rail over the top row and vss the met1 strip under the bottom row.
+
+The testbenches are drawn in xschem as xschem/ota_*_tb.sch, and `make` netlists them into benches/ the same way, with xschem/benchrc, which writes a plain deck instead of a subcircuit. `make views` copies them there. The cmfb bench is `python -m longleaf.measure.cmfb`, which follows each sense string from its output through joints that hold nothing else, so that it finds the resistors in the extracted netlist too, where a net may be split into pieces. doc/ota.rst describes the design and the layout and gives the figures on both netlists.
 
 ## Set-up
 
@@ -134,7 +150,7 @@ The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH 
 
 | Command | Result |
 |---|---|
-| `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports, and the OTA's netlist build/spice/ota.spice from xschem/ota.sch |
+| `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports, the OTA's layout build/gds/ota.gds and its size report from params/ota.toml, and its netlist build/spice/ota.spice from xschem/ota.sch |
 | `make test` | the unit tests |
 
 `make` stops with an error that names the parameter file when the file is missing or is not valid TOML, when a section is not a list of entries, or when an entry holds an unknown or missing key or a size that its generator refuses. The error names the entry and the key, as in "unknown key 'colour'".
@@ -164,12 +180,13 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules, alone and abutted | signoff drc |
 | span of the capacitor banks at every corner, with DNL and INL as stretch rows | signoff spec, bank bench |
-| LVS of the transistors, Magic extraction against netlist.py with Netgen | signoff lvs |
-| parasitic extraction | signoff pex |
+| LVS of the primitives against netlist.py and of the OTA against its schematic, Magic extraction with Netgen | signoff lvs |
+| parasitic extraction, on which every OTA bench runs at the five corners | signoff pex and spec |
 | committed views equal the built ones | signoff rebuilt |
 | each guard ring is one net on its taps, labelled b | `make check-rings`, in place of signoff lvs, which refuses an analog schematic that holds no device; inside a pair the ring is held by signoff lvs |
 | the two sides of each pair on one centroid, finger counts | `make test`, through `longleaf.measure.centroid` |
 | same bytes from the same parameters, size report against the bounding box, bad parameters refused | `make test` |
+| the OTA's capacitors and resistors mirrored about the centre line, a new size drawn without new code, the channel's spacing and track order | `make test` |
 | the synthesis output equals the committed params/lpf6.toml and doc/lpf6_synthesis.rst | the synth stage of .ci/run |
 
 ## Layout of the repository
