@@ -20,14 +20,19 @@ GENERATORS = {
 SHARED = ("b",)
 
 
-def read(path):
-    """Every cell that a parameter file lists, checked before anything is drawn."""
+def load(path):
+    """A parameter file's tables; a missing or garbled file is refused with its name."""
     try:
-        data = tomllib.loads(pathlib.Path(path).read_text())
+        return tomllib.loads(pathlib.Path(path).read_text())
     except OSError as error:
         raise ValueError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path}: {error}") from None
+
+
+def read(path):
+    """Every cell that a parameter file lists, checked before anything is drawn."""
+    data = load(path)
     unknown = sorted(set(data) - set(GENERATORS))
     if unknown:
         raise ValueError(f"{path}: unknown sections {unknown}")

@@ -2,9 +2,9 @@ import argparse
 import dataclasses
 import pathlib
 import sys
-import tomllib
 
 from longleaf import draw, report, tech
+from longleaf.build import load
 from longleaf.blocks import route
 from longleaf.cells import capbank, common, mos, pair, resarray, row
 from longleaf.cells.common import Sketch
@@ -485,15 +485,6 @@ def sketch(params):
     return shapes, box
 
 
-def read(path):
-    try:
-        return tomllib.loads(pathlib.Path(path).read_text())
-    except OSError as error:
-        raise ValueError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
-
-
 def draw_ota(layout, params):
     shapes, box = sketch(params)
     return shapes.cell(layout, NAME, box)
@@ -502,7 +493,7 @@ def draw_ota(layout, params):
 def build(path, out):
     """Write the GDS and size report; returns the GDS's path."""
     out = pathlib.Path(out)
-    params = read(path)
+    params = load(path)
     layout = draw.new_layout()
     cell = draw_ota(layout, params)
     for folder in ("gds", "reports"):

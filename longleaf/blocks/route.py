@@ -1,11 +1,10 @@
 import dataclasses
 
 from longleaf.cells import common
+from longleaf.cells.row import TRACK, TRACK_PITCH
 from longleaf.tech import rule
 
-# met2 tracks along the channel, met3 stubs across it
-TRACK = rule("via2.1a") + 2 * rule("via2.4a")
-TRACK_PITCH = TRACK + rule("met2.2")
+# met2 tracks along the channel, as wide as a via2's landing, and met3 stubs across it
 STUB = rule("via2.1a") + 2 * rule("via2.5")
 STUB_SPACE = rule("met3.2")
 EDGE = 300
