@@ -311,6 +311,10 @@ C {devices/lab_pin.sym} 1280 -1340 0 0 {name=l130 lab=0}
 C {devices/code_shown.sym} 60 100 0 0 {name=control only_toplevel=true value="* i3code0: 15 stacked units of 3.705 um, 71.4 fF of wire and 284.3 fF to ground on each side
 .nodeset v(op_i3code0)=\{vdd/2\} v(in_i3code0)=\{vdd/2\}
 .nodeset v(on_i3code0)=\{vdd/2\} v(ip_i3code0)=\{vdd/2\}
+* start the OTA's own nodes near the operating point at tt, because at ff, 3.6 V, 0 C with high passives the
+* operating point otherwise settles with both first-stage outputs at 0.33 V and draws 15.4 mA
+.nodeset v(xd_i3code0.sense)=\{vdd/2\} v(xd_i3code0.tail)=0.49 v(xd_i3code0.cm)=1.83
+.nodeset v(xd_i3code0.x1n)=2.08 v(xd_i3code0.x1p)=2.08
 .control
 op
 let idd_ma = -i(vdd)*1000
