@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15 and 16 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
+This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15 to 17 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
 
 .. list-table::
    :header-rows: 1
@@ -91,4 +91,9 @@ This table takes the findings of the design review of the architecture into the 
      - The sense strings are drawn as segments of L 5 um, and the res_xhigh_po body falls with the square of the voltage across it over L squared. In one mismatch sample of 30 the mc bench's operating point settled on a sense node near 316 V, which read as an offset of 2 V.
      - medium
      - The mc bench starts the OTA's inner nodes (sense, tail, cm, x1n and x1p) near the operating point at tt.
-     - signoff sim signoff/ota.toml mc --schematic at 23ef91f, whose 30 offsets lie from -7.0 to 8.3 mV, and the mc rows after extraction in signoff run signoff/ota.toml at 23ef91f.
+     - signoff sim signoff/ota.toml mc --schematic at 52a68c7, whose 30 offsets lie from -7.0 to 8.3 mV, and the mc rows after extraction in signoff run signoff/ota.toml at 52a68c7.
+   * - 17
+     - At the crossing ff_cold_high the supply bench's operating point on the schematic settled with both first-stage outputs at 0.33 V and drew 15.4 mA, so ``make long`` failed supply_current there. The extracted netlist settled at 0.648 mA. Whether that state holds in a transient was not settled.
+     - medium
+     - The supply bench starts the OTA's inner nodes near the operating point at tt, as the mc bench does. The ramp bench, a binding row, starts from zero state at every corner and crossing.
+     - ``make long`` at 52a68c7, 0.645 mA at ff_cold_high on the schematic, and the ramp bench there at 10.7 mV on the schematic and 10.5 mV after extraction (doc/crossings.rst).

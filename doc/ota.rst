@@ -42,7 +42,7 @@ Sizes that the layout changed
 
 The nulling resistors were res_xhigh_po_0p35 at L 0.35 um, under the least body length of 0.5 um that the kit's device generator and longleaf.cells.resarray draw. res_xhigh_po_0p69 at L 0.75 um has the same resistance, about 2.6 kOhm with the model's end resistance, and is drawable. On the schematic it moved the loop's margins by at most 0.15 degree at every corner.
 
-Each sense resistor, one res_xhigh_po_0p35 of L 40 um before, is eight segments of L 5 um in series, and the two strings are one array with sense between them. The segments' end resistance adds 4.1 kOhm to the 228 kOhm of each string. The res_xhigh_po body falls with the voltage across it by a term in the square of that voltage over L squared, so the short segments let the mc bench's operating point settle on a sense node near 316 V in one sample out of 30. The bench now starts the OTA's inner nodes near the operating point at tt (.nodeset of sense, tail, cm, x1n and x1p).
+Each sense resistor, one res_xhigh_po_0p35 of L 40 um before, is eight segments of L 5 um in series, and the two strings are one array with sense between them. The segments' end resistance adds 4.1 kOhm to the 228 kOhm of each string. The res_xhigh_po body falls with the voltage across it by a term in the square of that voltage over L squared, so the short segments let the mc bench's operating point settle on a sense node near 316 V in one sample out of 30. The bench now starts the OTA's inner nodes near the operating point at tt (.nodeset of sense, tail, cm, x1n and x1p). The supply bench does the same, because at the crossing ff_cold_high its operating point on the schematic settled with both first-stage outputs at 0.33 V, drawing 15.4 mA. Whether that state holds in a transient was not settled, since a run from it did not finish within 300 s. The ramp bench, which starts from zero state, reaches the normal operating point there.
 
 The CMFB pair is drawn in two fingers of 2 um, so that its common source reaches the channel clear of the gate pad.
 
@@ -112,7 +112,7 @@ The plan's budget is 3,000 um2 for each OTA, and the drawn OTA takes 2975.9 um2.
 Results
 -------
 
-signoff run signoff/ota.toml at commit 23ef91f on the extracted netlist (layout), and signoff sim --schematic of each bench at the same commit (schematic), at the five corners of the specification. Each loop and cmfb figure is the range over the four loads of the loop bench.
+signoff run signoff/ota.toml at commit 52a68c7 on the extracted netlist (layout), and signoff sim --schematic of each bench at the same commit (schematic), at the five corners of the specification. Each loop and cmfb figure is the range over the four loads of the loop bench.
 
 ================================ ========= ============= ============== ============== ============= ============= ============
 Row                              Netlist   tt            ss_cold        ss_hot         ff_cold       ff_hot        Limit
@@ -137,7 +137,7 @@ startup (mV)                     schematic 12.2          17.0           23.8    
 
 Every binding row holds after extraction at every corner. The lowest DC gain belongs to bank 6, whose feedback leg loads the output. The wiring lowers the unity-gain frequency by 5 to 9 % and the differential margin by 2 to 5 degrees. At ss_hot the unity-gain frequency falls to 95 MHz after extraction, under the 100 MHz that the plan starts from at ss_cold, where it is 145 MHz. The startup figure is the output common-mode error once the ramp has settled. At tt the noise falls from 22 nV/rtHz at 1 MHz to a floor of 11.5 to 12.7 nV/rtHz above 10 MHz, 1.4 times the thermal noise of the pair and its loads alone, which points to flicker noise at 1 MHz.
 
-The mismatch rows run 30 samples at tt with signoff's fixed seeds. On the schematic the offset is 3.68 mV (one standard deviation), and the output common-mode error misses its stretch row of 20 mV. The worst sample is 38.5 mV, and 8 of the 30 lie above 20 mV. After extraction the offset is 3.66 mV and the worst error 26.8 mV, with 4 of the 30 above 20 mV. The extracted netlist holds each finger as a device of its own, so its samples draw other mismatch than the schematic's, and the two sets are not the same 30 OTAs. Without mismatch the error is 12.2 mV at tt on both netlists (signoff sim mc --samples 0), likely because M3 and M11 mirror at unequal drain voltages, and the threshold mismatch of the CMFB pair (4 um by 1 um) adds to it. A CMFB pair of 16 um halved the systematic part but cut the common-mode margin to 21 degrees, with the earlier sizes and before CF1 and CF2, so the pair was kept. ``make long`` runs 60 samples on the schematic and the loop bench at 500 points a decade (benches/ota_loop_fine.sp), and the crossings are in doc/crossings.rst. Those figures were taken before the sizes above changed and were not run again.
+The mismatch rows run 30 samples at tt with signoff's fixed seeds. On the schematic the offset is 3.68 mV (one standard deviation), and the output common-mode error misses its stretch row of 20 mV. The worst sample is 38.5 mV, and 8 of the 30 lie above 20 mV. After extraction the offset is 3.66 mV and the worst error 26.8 mV, with 4 of the 30 above 20 mV. The extracted netlist holds each finger as a device of its own, so its samples draw other mismatch than the schematic's, and the two sets are not the same 30 OTAs. Without mismatch the error is 12.2 mV at tt on both netlists (signoff sim mc --samples 0), likely because M3 and M11 mirror at unequal drain voltages, and the threshold mismatch of the CMFB pair (4 um by 1 um) adds to it. A CMFB pair of 16 um halved the systematic part but cut the common-mode margin to 21 degrees, with the earlier sizes and before CF1 and CF2, so the pair was kept. ``make long`` at commit 52a68c7 runs 60 samples on the schematic. The offset is 3.81 mV, and the worst common-mode error 43.5 mV, with 18 of the 60 above 20 mV. Its loop bench at 500 points a decade (benches/ota_loop_fine.sp) gives margins within 0.02 degree of those at 50 points at every corner. The crossings are in doc/crossings.rst.
 
 Requirements
 ------------
