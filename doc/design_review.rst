@@ -83,7 +83,7 @@ This table takes the findings of the design review of the architecture into the 
      - The loop and cmfb benches build their loads from kit devices of the chosen sizes, so that the cap and res corner of each process corner applies.
      - benches/ota_loop.sp builds the loads of integrators 3 and 6 from kit MIM units and res_xhigh_po legs of the sizes in params/lpf6.toml (tests/test_ota.py holds the numbers equal), and phase_margin_floor and phase_margin are met on the schematic at every corner in signoff run signoff/ota.toml at edd47c1. The cmfb bench (longleaf.measure.cmfb) uses the same loads.
    * - 15
-     - Drawn, the OTA's sense node carries about 12 fF of wiring, which with the two 228 kOhm sense strings in parallel puts a pole near 115 MHz into the common-mode loop. The loop's margin fell to 38.5 to 45.4 degrees after extraction, from 48.6 to 56.5 degrees on the schematic.
+     - Drawn, the OTA's sense node carries about 12 fF of wiring, which with the two 228 kOhm sense strings in parallel puts a pole near 115 MHz into the common-mode loop. The loop's margin falls to 40.8 to 47.2 degrees after extraction, from 48.5 to 56.3 degrees on the schematic.
      - medium
      - Feed-forward capacitors CF1 and CF2, cap_mim_m3_1 of 3 by 3 um, bridge the sense strings, so that the sense node follows the outputs at high frequency. They are drawn over the sense string and cost no area.
      - The cmfb bench, 61.7 to 66.0 degrees after extraction at every corner in signoff run signoff/ota.toml at 23ef91f (Results of the ota manual).

@@ -48,7 +48,7 @@ The CMFB pair is drawn in two fingers of 2 um, so that its common source reaches
 
 Each Miller capacitor, one cap_mim_m3_1 of 16 by 16 um before, is a cap_mim_m3_1 of 18 by 7.04 um under a cap_mim_m3_2 of the same size, 0.52 pF at tt as before. The stack fits over the second-stage sink of its own output.
 
-CF1 and CF2 are new. With the layout drawn and without them, the common-mode loop's margin fell from 48.6 to 56.5 degrees on the schematic to 38.5 to 45.4 degrees after extraction (signoff run at commit 00b4248). The extraction put 12 fF of wiring on the sense node, which with the two strings in parallel makes a pole near 115 MHz. The cmfb bench on that extracted netlist at ff_cold gave 48.4 degrees with feed-forward capacitors of 5 fF, 55.6 with 10 fF and 65.0 with 20 fF, and a 3 by 3 um unit gives about 20 fF.
+CF1 and CF2 are new. Without them the common-mode loop's margin is 48.5 to 56.3 degrees on the schematic and 40.8 to 47.2 degrees after extraction, with CF1 and CF2 taken out of the netlists of the run below. The extraction puts about 12 fF of wiring on the sense node, which with the two strings in parallel makes a pole near 115 MHz. The cmfb bench on the extracted netlist at ff_cold gave 49.5 degrees with feed-forward capacitors of 5 fF, 56.2 with 10 fF and 65.2 with 20 fF, and a 3 by 3 um unit gives about 20 fF.
 
 Ports
 -----
@@ -81,9 +81,9 @@ psrr   benches/ota_psrr.sp             psrr_1m_db, vdd to the differential outpu
 mc     benches/ota_mc.sp               offset_mv and cm_error_mv of one mismatch sample, the OTA a follower through the feedback leg of bank 6
 ====== =============================== =====================================================================================================================================
 
-The common-mode loop closes inside the OTA, between its outputs and its sense resistors, so no probe at the ports can break it. The cmfb bench therefore reads the netlist that signoff simulates, moves the first segment of each sense string from its output onto a new port, and puts Tian's probe between each output and its sense port, injected in common mode, on the loads of the loop bench. It follows each string from an output through joints that hold nothing but two segments to the one node that both strings reach. A net split into pieces (outp, outp__1) or joined by parasitic resistors counts as one net, and a string that cannot be traced stops the bench with an error that names what is missing (tests/cases/cmfb/extracted.spice). Each margin is taken into one turn, because the unwrapped phase can start a whole turn away.
+The common-mode loop closes inside the OTA, between its outputs and its sense resistors, so no probe at the ports can break it. The cmfb bench therefore reads the netlist that signoff simulates, moves everything that joins an output to the sense network onto a new port, and puts Tian's probe between each output and its sense port, injected in common mode, on the loads of the loop bench. It follows each string from an output through joints that hold nothing but two segments to the one node that both strings reach. The first segment of each string moves, and so does every capacitor from the output to a joint or to that node, the feed-forward capacitor and the extracted coupling alike, so that the probe breaks the whole loop. A net split into pieces (outp, outp__1) or joined by parasitic resistors counts as one net, and a string that cannot be traced stops the bench with an error that names what is missing (tests/cases/cmfb/extracted.spice). Each margin is taken into one turn, because the unwrapped phase can start a whole turn away.
 
-The probe's loop gain at 20 MHz was compared in tests/test_ota.py with the OTA's open-loop gain on the same load times the network's feedback factor, each simulated apart. At commit edd47c1 the two were 6.25 at -82.2 degrees and 6.39 at -81.8 degrees.
+The probe's loop gain at 20 MHz was compared in tests/test_ota.py with the OTA's open-loop gain on the same load times the network's feedback factor, each simulated apart. At commit edd47c1 the two were 6.25 at -82.2 degrees and 6.39 at -81.8 degrees. The common-mode probe is compared there in the same way with the loop broken at the sense ports, which are held at the outputs' operating point through 1 GH and driven together through 1 F, on the schematic at tt. The two were 0.787 at -114.6 degrees and 0.788 at -114.6 degrees.
 
 Layout
 ------

@@ -170,13 +170,62 @@ print size angle
     assert math.degrees(cmath.phase(tian / product)) == pytest.approx(0, abs=5)
 
 
+def test_common_mode_probe_against_the_loop_broken_at_the_sense_ports(tmp_path):
+    from longleaf.measure import cmfb
+    split = cmfb.split_sense(NETLIST.read_text())
+    nodeset = ".nodeset v(op)=1.65 v(on)=1.65 v(ip)=1.65 v(in)=1.65\n"
+    # Tian's probe between each output and its sense port, in common mode, as the cmfb bench computes it
+    probe = ngspice(tmp_path, "cm_tian", SUPPLIES + split + integrator() + nodeset + """
+Xd ip in op on vcm bias vdd 0 sp sn ota_cm
+Vcp op sp dc 0 ac 1
+Vcn on sn dc 0 ac 1
+Icp 0 sp dc 0 ac 0
+Icn 0 sn dc 0 ac 0
+.control
+ac lin 1 20e6 20e6
+alter @vcp[acmag] = 0
+alter @vcn[acmag] = 0
+alter @icp[acmag] = 1
+alter @icn[acmag] = 1
+ac lin 1 20e6 20e6
+let tv = -ac1.v(op)/ac1.v(sp)
+let ti = -ac2.i(vcp)/(1 + ac2.i(vcp))
+let t = (tv*ti - 1)/(tv + ti + 2)
+let size = mag(t)
+let angle = 180/pi*ph(t)
+print size angle
+.endc
+""")
+    # the sense ports held at the outputs' operating point through 1 GH and driven together through 1 F
+    broken = ngspice(tmp_path, "cm_broken", SUPPLIES + split + integrator() + nodeset + """
+Xd ip in op on vcm bias vdd 0 sp sn ota_cm
+Lp op sp 1e9
+Ln on sn 1e9
+Vs s 0 dc 0 ac 1
+Cp s sp 1
+Cn s sn 1
+.control
+ac lin 1 20e6 20e6
+let t = -(v(op) + v(on))/(v(sp) + v(sn))
+let size = mag(t)
+let angle = 180/pi*ph(t)
+print size angle
+.endc
+""")
+    tian = cmath.rect(printed(probe, "size"), math.radians(printed(probe, "angle")))
+    open_loop = cmath.rect(printed(broken, "size"), math.radians(printed(broken, "angle")))
+    assert abs(tian) == pytest.approx(abs(open_loop), rel=0.1)
+    assert math.degrees(cmath.phase(tian / open_loop)) == pytest.approx(0, abs=5)
+
+
 def test_sense_resistors_move_to_their_ports():
     from longleaf.measure import cmfb
     split = cmfb.split_sense(NETLIST.read_text())
     assert split.startswith(".subckt ota_cm inp inn outp outn vcm bias vdd vss senp senn\n")
     moved = [line.split()[:3] for line in split.splitlines()[1:] if " senp " in line or " senn " in line]
-    assert sorted(moved) == [["XRS1_0", "rs1_1", "senp"], ["XRS2_0", "rs2_1", "senn"]]
-    assert split.count(" outp ") == NETLIST.read_text().count(" outp ") - 1
+    assert sorted(moved) == [["XCF1", "sense", "senp"], ["XCF2", "sense", "senn"],
+                             ["XRS1_0", "rs1_1", "senp"], ["XRS2_0", "rs2_1", "senn"]]
+    assert split.count(" outp ") == NETLIST.read_text().count(" outp ") - 2
 
 
 CASES = ROOT / "tests" / "cases" / "cmfb"
@@ -187,8 +236,15 @@ def test_sense_strings_found_in_an_extracted_netlist():
     # outputs and sense split into pieces joined by parasitic resistors, segments in any order and orientation
     split = cmfb.split_sense((CASES / "extracted.spice").read_text())
     moved = sorted(line.split()[:3] for line in split.splitlines()[1:] if " senp " in line or " senn " in line)
-    assert moved == [["X12", "senn", "n_b1"], ["X7", "n_a1", "senp"]]
+    # the first segment of each string, the feed-forward capacitor and the coupling into the other string
+    assert moved == [["Cw3", "senp", "n_b1"], ["X12", "senn", "n_b1"], ["X19", "sense", "senp"], ["X7", "n_a1", "senp"]]
     assert "R3 outp outp__1 1.2" in split and "X9 outp__1 x1n vdd vdd" in split
+    assert "Cw4 outp x1n 1e-15" in split and "C1 outp vss 1e-15" in split and "Cw2 n_a1 sense 1e-17" in split
+    # nothing joins an output to the sense network any more
+    network = {"n_a1", "n_a2", "n_b1", "n_b2", "sense", "sense__1"}
+    for line in split.splitlines()[1:-1]:
+        nodes = set(cmfb.devices_nodes(line.split()))
+        assert not (nodes & {"outp", "outp__1", "outn", "outn__2"} and nodes & network), line
 
 
 @pytest.mark.parametrize("change, message", [

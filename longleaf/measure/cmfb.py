@@ -36,7 +36,7 @@ def _devices(body):
         if not fields or fields[0][0] in "*.+":
             continue
         if fields[0][0] in "rRcC":
-            parasitics.append((fields[0][0].lower(), fields[1:3]))
+            parasitics.append((index, fields[0][0].lower(), fields[1:3]))
             continue
         model = next((position for position, field in enumerate(fields) if position and "=" not in field
                       and field.startswith("sky130_")), None)
@@ -63,12 +63,20 @@ def _nets(devices, parasitics):
     for _, _, nodes in devices:
         for node in nodes:
             join(node, re.sub(r"__\d+$", "", node))
-    for kind, nodes in parasitics:
+    for _, kind, nodes in parasitics:
         for node in nodes:
             join(node, re.sub(r"__\d+$", "", node))
         if kind == "r":
             join(*nodes)
     return find
+
+
+def devices_nodes(fields):
+    """The nodes of a device or parasitic line: those before its model, or the two of an R or C."""
+    if fields[0][0] in "rRcC":
+        return fields[1:3]
+    return fields[1:next(position for position, field in enumerate(fields) if position and "=" not in field
+                         and field.startswith("sky130_"))]
 
 
 def split_sense(text, name="ota"):
@@ -102,8 +110,10 @@ def split_sense(text, name="ota"):
                 continue
             first, current, seen = index, index, {index}
             node = pair[1] if net(pair[0]) == home else pair[0]
+            joints = set()
             # a joint holds the two segments and nothing else
             while len(users[net(node)]) == 2 and None not in users[net(node)]:
+                joints.add(net(node))
                 following = next(other for other in users[net(node)] if other != current)
                 if following in seen:
                     raise ValueError(f"the res_xhigh_po string from {output} in .subckt {name} closes on itself")
@@ -111,22 +121,35 @@ def split_sense(text, name="ota"):
                 after = ends[following]
                 node = after[1] if net(after[0]) == net(node) else after[0]
                 current = following
-            strings.setdefault(output, []).append((first, net(node)))
-    reached = [{far for _, far in strings.get(output, [])} for output in OUTPUTS]
+            strings.setdefault(output, []).append((first, net(node), joints))
+    reached = [{far for _, far, _ in strings.get(output, [])} for output in OUTPUTS]
     common = set.intersection(*reached) if all(reached) else set()
     if len(common) != 1:
         raise ValueError(f"no single node joins a res_xhigh_po string from each of {', '.join(OUTPUTS)} "
                          f"in .subckt {name}")
     node = common.pop()
-    body = list(body)
-    for output, sense in zip(OUTPUTS, SENSE_PORTS):
-        matches = [first for first, far in strings[output] if far == node]
+    firsts = {}
+    network = {node}
+    for output in OUTPUTS:
+        matches = [(first, joints) for first, far, joints in strings[output] if far == node]
         if len(matches) != 1:
             raise ValueError(f"{len(matches)} sense resistors on {output}, expected one")
-        fields = body[matches[0]].split()
+        firsts[output] = matches[0][0]
+        network |= matches[0][1]
+    # every element from an output into the sense network moves with the string, a feed-forward capacitor
+    # or a parasitic one too, so that the probe breaks the whole common-mode loop
+    elements = [(index, nodes) for index, model, nodes in devices if index not in firsts.values()]
+    elements += [(index, nodes) for index, kind, nodes in parasitics if kind == "c"]
+    body = list(body)
+    for output, sense in zip(OUTPUTS, SENSE_PORTS):
         home = net(output)
-        fields[1:3] = [sense if net(field) == home else field for field in fields[1:3]]
-        body[matches[0]] = " ".join(fields)
+        moved = [firsts[output]] + [index for index, nodes in elements
+                                    if home in map(net, nodes) and network & set(map(net, nodes))]
+        for index in moved:
+            fields = body[index].split()
+            count = len(devices_nodes(fields))
+            fields[1:1 + count] = [sense if net(field) == home else field for field in fields[1:1 + count]]
+            body[index] = " ".join(fields)
     return "\n".join([f".subckt {name}_cm {' '.join(ports + list(SENSE_PORTS))}", *body, ".ends"]) + "\n"
 
 
