@@ -86,7 +86,7 @@ This table takes the findings of the design review of the architecture into the 
      - Drawn, the OTA's sense node carries about 12 fF of wiring, which with the two 228 kOhm sense strings in parallel puts a pole near 115 MHz into the common-mode loop. The loop's margin falls to 40.8 to 47.2 degrees after extraction, from 48.5 to 56.3 degrees on the schematic.
      - medium
      - Feed-forward capacitors CF1 and CF2, cap_mim_m3_1 of 3 by 3 um, bridge the sense strings, so that the sense node follows the outputs at high frequency. They are drawn over the sense string and cost no area.
-     - The cmfb bench, 61.7 to 66.0 degrees after extraction at every corner in signoff run signoff/ota.toml at 23ef91f (Results of the ota manual).
+     - The cmfb bench, 61.0 to 73.0 degrees after extraction at every corner in signoff run signoff/ota.toml at 307dbb8 (Results of the ota manual), and the comparison of its probe with the loop broken at the sense ports in tests/test_ota.py.
    * - 16
      - The sense strings are drawn as segments of L 5 um, and the res_xhigh_po body falls with the square of the voltage across it over L squared. In one mismatch sample of 30 the mc bench's operating point settled on a sense node near 316 V, which read as an offset of 2 V.
      - medium

@@ -112,7 +112,7 @@ The plan's budget is 3,000 um2 for each OTA, and the drawn OTA takes 2975.9 um2.
 Results
 -------
 
-signoff run signoff/ota.toml at commit 52a68c7 on the extracted netlist (layout), and signoff sim --schematic of each bench at the same commit (schematic), at the five corners of the specification. Each loop and cmfb figure is the range over the four loads of the loop bench.
+signoff run signoff/ota.toml at commit 307dbb8 on the extracted netlist (layout), and signoff sim --schematic of each bench at commit 52a68c7 and of the cmfb bench at 307dbb8 (schematic), at the five corners of the specification. Each loop and cmfb figure is the range over the four loads of the loop bench.
 
 ================================ ========= ============= ============== ============== ============= ============= ============
 Row                              Netlist   tt            ss_cold        ss_hot         ff_cold       ff_hot        Limit
@@ -125,8 +125,8 @@ dc_gain, stretch (dB)            schematic 68.2 to 105.7 69.5 to 101.9  65.8 to 
 \                                layout    68.2 to 105.7 69.5 to 101.9  65.9 to 102.3  68.9 to 109.3 65.1 to 109.8
 unity_gain, stretch (MHz)        schematic 133 to 162    158 to 223     102 to 118     151 to 186    112 to 131
 \                                layout    123 to 153    145 to 205     95 to 112      139 to 175    104 to 124
-cmfb_phase_margin, stretch (deg) schematic 68.9 to 69.5  68.7 to 69.1   66.4 to 66.9   67.2 to 68.2  65.9 to 67.0
-\                                layout    65.4 to 66.0  65.4 to 65.8   62.7 to 63.3   63.3 to 64.3  61.7 to 62.9
+cmfb_phase_margin, stretch (deg) schematic 73.5 to 76.5  77.4 to 80.0   73.6 to 75.9   68.8 to 72.3  67.4 to 70.7
+\                                layout    67.5 to 70.0  70.8 to 73.0   66.9 to 68.7   62.7 to 65.8  61.0 to 64.0
 noise, stretch (nV/rtHz)         schematic 22.0          20.8           24.0           21.0          24.2
 \                                layout    22.0          20.8           24.0           21.0          24.2
 psrr, stretch (dB)               schematic 76.0          77.9           75.7           76.0          73.7
