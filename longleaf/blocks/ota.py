@@ -14,7 +14,7 @@ NAME = "ota"
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "bias", "vdd", "vss")
 # between two cells of a row: hvi.2a and hvntm.2 across the gap
 GAP = max(rule("hvi.2a"), rule("hvntm.2"))
-# around a ring or a capacitor, for n diffusion and n-well against the ring's p tap
+# keeps the n diffusion and n-wells of a row clear of a ring's p tap
 RING_GAP = 1000
 # capm to met3 of another net (capm.11), with room for the channel's edge
 CAP_CLEAR = rule("capm.11") + 100
