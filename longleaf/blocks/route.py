@@ -7,6 +7,8 @@ from longleaf.tech import rule
 # met2 tracks along the channel, as wide as a via2's landing, and met3 stubs across it
 STUB = rule("via2.1a") + 2 * rule("via2.5")
 STUB_SPACE = rule("met3.2")
+# centres of two stubs of different nets this close collide
+REACH = STUB + STUB_SPACE
 EDGE = 300
 STEP = 10
 
@@ -85,12 +87,11 @@ def order(pins, bottom, top, constraints=()):
     above = {pin.net for pin in pins if pin.centre > top}
     both = below & above
     higher = {net: set() for net in below | above}
-    reach = STUB + STUB_SPACE
     for upper in pins:
         for lower in pins:
             if upper.centre > top and lower.centre < bottom and upper.net != lower.net:
                 (a, b), (c, d) = _ends(upper), _ends(lower)
-                if max(abs(b - c), abs(d - a)) < reach:
+                if max(abs(b - c), abs(d - a)) < REACH:
                     higher[upper.net].add(lower.net)
     for upper, lower in constraints:
         if upper in higher and lower in higher:
@@ -113,8 +114,7 @@ def order(pins, bottom, top, constraints=()):
 
 
 def _ends(pin):
-    places = pin.candidates()
-    return min(places), max(places)
+    return (min(pin.xs), max(pin.xs)) if pin.xs else pin.span()
 
 
 def height(count):
@@ -189,8 +189,7 @@ class Channel:
 
     def _crowding(self, pin, x):
         """How many pins of other nets lie within a stub's reach of x, and so may need that place."""
-        reach = STUB + STUB_SPACE
-        return sum(low - reach < x < high + reach for net, ends in self._reach.items() if net != pin.net
+        return sum(low - REACH < x < high + REACH for net, ends in self._reach.items() if net != pin.net
                    for low, high in ends)
 
     def _place(self, pin):
@@ -239,7 +238,8 @@ def _bridge(one, other):
     bottom, top = max(one[1], other[1]), min(one[3], other[3])
     if top <= bottom:
         return None
-    left, right = sorted((one, other))[0][2], sorted((one, other))[1][0]
+    first, second = sorted((one, other))
+    left, right = first[2], second[0]
     if right <= left:
         left, right = max(one[0], other[0]), min(one[2], other[2])
     return (left, bottom, right, top)

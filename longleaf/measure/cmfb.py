@@ -38,11 +38,8 @@ def _devices(body):
         if fields[0][0] in "rRcC":
             parasitics.append((index, fields[0][0].lower(), fields[1:3]))
             continue
-        model = next((position for position, field in enumerate(fields) if position and "=" not in field
-                      and field.startswith("sky130_")), None)
-        if model is None:
-            raise ValueError(f"no model on the device line {line!r}")
-        devices.append((index, fields[model], fields[1:model]))
+        nodes = devices_nodes(fields)
+        devices.append((index, fields[len(nodes) + 1], nodes))
     return devices, parasitics
 
 
@@ -75,8 +72,11 @@ def devices_nodes(fields):
     """The nodes of a device or parasitic line: those before its model, or the two of an R or C."""
     if fields[0][0] in "rRcC":
         return fields[1:3]
-    return fields[1:next(position for position, field in enumerate(fields) if position and "=" not in field
-                         and field.startswith("sky130_"))]
+    model = next((position for position, field in enumerate(fields) if position and "=" not in field
+                  and field.startswith("sky130_")), None)
+    if model is None:
+        raise ValueError(f"no model on the device line {' '.join(fields)!r}")
+    return fields[1:model]
 
 
 def split_sense(text, name="ota"):
