@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find longleaf -name '*.py') pyproject.toml
 PRIMITIVES := params/primitives.toml
 
-.PHONY: all views test check-rings signoff synth long clean
+.PHONY: all views test check-rings check-guard signoff synth long clean
 
 BENCHES := $(patsubst xschem/ota_%_tb.sch,build/benches/ota_%.sp,$(wildcard xschem/ota_*_tb.sch))
 
@@ -52,7 +52,16 @@ synth: $(PYTHON)
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m longleaf.synth params/lpf6_prototype.toml --out params/lpf6.toml --doc doc/lpf6_synthesis.rst
 
 check-rings: all
-	$(PYTHON) -m longleaf.ringcheck build/gds/ring_*.gds
+	$(PYTHON) -m longleaf.rules.ring_net build/gds/ring_*.gds
+
+# every built OTA and pair, or the one layout that GDS names
+ifdef GDS
+check-guard: $(PYTHON)
+	$(PYTHON) -m longleaf.rules.guard_ring $(GDS)
+else
+check-guard: all
+	$(PYTHON) -m longleaf.rules.guard_ring build/gds/ota*.gds build/gds/pair_*.gds
+endif
 
 signoff: all
 	signoff run signoff/primitives.toml

@@ -302,6 +302,57 @@ print margin[0] margin[1] margin[2] margin[3]
     assert values == pytest.approx([179, -179, 57, 170])
 
 
+def loop_case(name):
+    """The loop bench with the lines of every other load left out."""
+    text = (ROOT / "benches" / "ota_loop.sp").read_text()
+    names = re.findall(r"^Xd_(\w+) ", text, re.M)
+    assert name in names and len(names) > 1, names
+    other = re.compile(rf"_({'|'.join(set(names) - {name})})(?![a-z0-9])")
+    return "\n".join(line for line in text.splitlines() if not other.search(line)) + "\n"
+
+
+def test_common_mode_margin_against_the_loop_broken_at_the_sense_ports(tmp_path):
+    from longleaf.measure import cmfb
+    # i6code31 has the lowest margin of the loop bench's loads at tt
+    name = "i6code31"
+    split = cmfb.split_sense(NETLIST.read_text())
+    loop = loop_case(name)
+    # the kit's tt section loads the same model files as the signoff header, so only vdd is added here
+    supply = ".param vdd=3.3\n"
+    # the bench's own deck on that load
+    text, cases = cmfb.deck(loop, split)
+    assert cases == [name]
+    output = ngspice(tmp_path, "cmfb", supply + text.split("\n", 1)[1].removesuffix(".end\n"))
+    margin = cmfb.margins(output, cases)[name]
+    crossing = float(re.search(rf"^ugf_{name}\s+=\s+([-+0-9.eE]+)", output, re.M)[1])
+    # the same load with the sense ports held at the outputs' operating point through 1 GH and driven through 1 F
+    body = re.sub(rf"^(Xd_{name} .*) ota$", r"\1 sp sn ota_cm", loop.split("\n.control", 1)[0], flags=re.M)
+    data = tmp_path / "broken.txt"
+    ngspice(tmp_path, "cmfb_broken", supply + body + "\n" + split + f"""
+Lp ap_{name} sp 1e9
+Ln an_{name} sn 1e9
+Vs s 0 dc 0 ac 1
+Cp s sp 1
+Cn s sn 1
+.control
+ac dec 20 1e6 3e9
+let t = -(v(ap_{name}) + v(an_{name}))/(v(sp) + v(sn))
+wrdata {data} t
+.endc
+""")
+    points = [(float(frequency), complex(float(real), float(imaginary)))
+              for frequency, real, imaginary in (line.split() for line in data.read_text().splitlines())]
+    # last fall through unity, as the bench measures it
+    falls = [index for index in range(1, len(points)) if abs(points[index - 1][1]) >= 1 > abs(points[index][1])]
+    assert falls, "the broken loop never falls through unity"
+    (low, before), (high, after) = points[falls[-1] - 1], points[falls[-1]]
+    fraction = math.log(abs(before)) / math.log(abs(before) / abs(after))
+    unity = low * (high / low) ** fraction
+    turned = 180 + math.degrees(cmath.phase(before) + fraction * cmath.phase(after / before))
+    broken = (turned + 180) % 360 - 180
+    assert (broken, unity) == (pytest.approx(margin, abs=2), pytest.approx(crossing, rel=0.05))
+
+
 def header(section="tt", mismatch=0, seed=1):
     """Model lines as signoff writes them for a corner of typical passives, with mismatch on or off."""
     import os
