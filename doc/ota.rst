@@ -146,7 +146,22 @@ The OTA must start from every state that a supply ramp can leave. A start-up pat
 
 A testbench ramps vdd from zero state at every corner, without rshunt, and requires every filter output to settle at vcm. It is a binding row of the project's own configuration.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-startup_removed (tests/faults/startup_removed.patch) takes MK1 to MK6 out of the schematic, out of params/ota.toml and out of the floorplan, so that the extracted netlist loses them too. The plan expected it to fail at ss_cold, and it was run before any prediction of this design was written here. It passes the ramp at every corner after extraction, at the same figures as the design with the path, from 10.5 mV at ff_cold to 24.3 mV at ss_hot. The CMFB's diode M11 carries no current while the sensed common mode is below vcm, so the first-stage loads are off during the ramp. Nothing then pulls the first-stage outputs up, and the second stage turns on as soon as vdd passes its threshold. The fault therefore stands in signoff/pending as ota:faults:startup_removed. The start-up path is kept, because a state with the loads on and the pairs off would latch.
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each is a [[fault]] of signoff/ota.toml. The predictions below were written before the faults were run.
+
+======================== ================================================ ==================== ================
+Fault                    Change, in schematic and layout alike            Must fail            Predicted
+======================== ================================================ ==================== ================
+guard_ring               the input pair's ring loses its tap and contacts ``make check-guard``   caught
+second_stage_half_margin M7 and M8 halved to 50 um in 5 fingers           phase_margin_floor   not caught
+miller_tenth_margin      C1, C1U, C2 and C2U cut to 3.6 by 3.52 um        phase_margin_floor   caught at ff_hot
+startup_removed          MK1 to MK6 removed                               startup              not caught
+======================== ================================================ ==================== ================
+
+guard_ring keeps the ring's met1, which carries vss across the pair. The pair's body still reaches vss through the tap strips under its rows and through the substrate, so the faulty layout passes DRC and LVS (signoff run --only drc,lvs on a patched copy at commit 0fff731). LVS therefore holds a ring's connection, not its presence. The guard-ring rule (``make check-guard``, longleaf.rules.guard_ring) finds the input pair by its devices, two nfets or two pfets of one size on a common source that holds no tap, each gate on a labelled net of its own. It then asks for a closed ring of tap of the pair's body type whose hole holds both sides and, besides them, only devices whose gates are tied to a tapped net (the dummies). It judges the flattened shapes, so a flattened copy gets the same answer. It is predicted to print "no guard ring around the input pair" for ota and to pass every pair primitive.
+
+The two margin faults were predicted in two ways. The synthesis module's half circuit (doc/lpf6_synthesis.rst, Faults) gives a least margin of 63.4 degrees with the sinks halved and 18.1 degrees with a tenth of the Miller capacitor, against 70.2 for the design. The second prediction starts from this OTA's measured figures. doc/fault_margins.py takes gm and gds of M1, M5 and M7 from the operating point of the loop bench's load i6code31 at ff_hot on the schematic, where the margin is least (88.5 degrees at 113 MHz). A three-node model of the two stages (the first-stage output, the node between RZ and the Miller capacitor, and the output) is fitted to those two figures by its feedback factor and load capacitance. The fit needs a feedback factor of 1.05, so the model is a lumped stand-in for the integrator and not its network. With the sinks halved, gds of M5 and M7 halves and gm of M5 follows the current to a power between 0.5 and 1, and the margin falls to between 61 and 76 degrees (72.5 at 0.6, which a gm/Id of 6 suggests). With a tenth of the Miller capacitor it falls to 20 degrees at about 300 MHz. second_stage_half_margin is therefore predicted to stay above 45 degrees at every corner, a listed miss, and miller_tenth_margin to fail at ff_hot, where the design's own margin is least. Cutting each plate to 3.6 by 3.52 um leaves a tenth of the area but more than a tenth of the edge, so the faulty capacitor is slightly above a tenth.
+
+startup_removed takes MK1 to MK6 out of the schematic, out of params/ota.toml and out of the floorplan, so that the extracted netlist loses them too. The plan expected it to fail at ss_cold, and it was run before any prediction of this design was written here. It passes the ramp at every corner after extraction, at the same figures as the design with the path, from 10.5 mV at ff_cold to 24.3 mV at ss_hot. The CMFB's diode M11 carries no current while the sensed common mode is below vcm, so the first-stage loads are off during the ramp. Nothing then pulls the first-stage outputs up, and the second stage turns on as soon as vdd passes its threshold. The fault therefore stands in signoff/pending as ota:faults:startup_removed. The start-up path is kept, because a state with the loads on and the pairs off would latch.
