@@ -97,7 +97,7 @@ The 1.55 um bank misses the DNL stretch row of 0.5 LSB at tt and ff. Each bit's 
 
 Pairs and mirrors are built from one two-finger unit, a transistor cell of `longleaf.cells.mos` with its drain between two sources, abutted in rows. Every pad of a unit rises in met1 to the top of a channel of met2 tracks above its row and meets its own track with a via1. Each stub therefore crosses every track of its channel, so the two sides of a pair see the same contacts, crossings and metal lengths and differ only in the track that each via lands on. The source buses of a row are joined by one met1 bar. A dummy unit ends each row, with gate, drain and source tied to its body strip.
 
-A pair puts side a and side b in one row as a b b a a b b a for the interdigitated pattern. The common-centroid pattern uses two rows, a b a b over b a b a, whose tracks are joined through met3, side a at the left end and side b at the right. Both patterns give the two sides one centroid when each side has an even number of units, so both take fingers in a multiple of 4. An odd count n of units a side leaves the sides at least 1/n of a pitch apart, along the row or across the two rows, so fingers 2, 6 and 10 are refused with the nearest counts that work. The pair sits in a guard ring of `longleaf.cells.ring`, a p-tap ring for nfets and an n-well ring for pfets, at 0.4 um from the rows. The body strips of the rows run out to the ring's metal, and the box of an n-well ring is filled with n-well. The ring is the port b, so signoff's lvs holds the ring with the devices that it guards.
+A pair puts side a and side b in one row as a b b a a b b a for the interdigitated pattern. The common-centroid pattern uses two rows, a b a b over b a b a, whose tracks are joined through met3, side a at the left end and side b at the right. Both patterns give the two sides one centroid when each side has an even number of units, so both take fingers in a multiple of 4. An odd count n of units a side leaves the sides at least 1/n of a pitch apart, along the row or across the two rows, so fingers 2, 6 and 10 are refused with the nearest counts that work. The pair sits in a guard ring of `longleaf.cells.ring`, a p-tap ring for nfets and an n-well ring for pfets, at 0.4 um from the rows. The body strips of the rows run out to the ring's metal, and the box of an n-well ring is filled with n-well. The ring is the port b. signoff's lvs holds the ring's connection to b but not its presence, because without the ring the body still reaches b through the body strips of the rows and the substrate. `make check-guard` holds its presence.
 
 | Port | Pair | Mirror |
 |---|---|---|
@@ -155,7 +155,7 @@ The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH 
 
 `make` stops with an error that names the parameter file when the file is missing or is not valid TOML, when a section is not a list of entries, or when an entry holds an unknown or missing key or a size that its generator refuses. The error names the entry and the key, as in "unknown key 'colour'".
 
-`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make synth` runs the synthesis module on params/lpf6_prototype.toml and writes params/lpf6.toml and doc/lpf6_synthesis.rst, both committed. `make long` runs what CI leaves out: 60 mismatch samples of the OTA and its shortest benches at the crossings (doc/crossings.rst). `bash .ci/run` is the whole CI run.
+`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make check-guard` runs the guard-ring rule on every built OTA and pair, and `make check-guard GDS=file` on any one layout. `make synth` runs the synthesis module on params/lpf6_prototype.toml and writes params/lpf6.toml and doc/lpf6_synthesis.rst, both committed. `make long` runs what CI leaves out: 60 mismatch samples of the OTA and its shortest benches at the crossings (doc/crossings.rst). `bash .ci/run` is the whole CI run.
 
 ## Synthesis
 
@@ -183,7 +183,8 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | LVS of the primitives against netlist.py and of the OTA against its schematic, Magic extraction with Netgen | signoff lvs |
 | parasitic extraction, on which every OTA bench runs at the five corners | signoff pex and spec |
 | committed views equal the built ones | signoff rebuilt |
-| each guard ring is one net on its taps, labelled b | `make check-rings`, in place of signoff lvs, which refuses an analog schematic that holds no device; inside a pair the ring is held by signoff lvs |
+| each guard ring is one net on its taps, labelled b | `make check-rings` (`longleaf.rules.ring_net`), in place of signoff lvs, which refuses an analog schematic that holds no device |
+| a closed tap ring of the body type around each input pair, holding nothing else but dummies | `make check-guard` (`longleaf.rules.guard_ring`), because signoff lvs passes an OTA whose pair has lost its ring |
 | the two sides of each pair on one centroid, finger counts | `make test`, through `longleaf.measure.centroid` |
 | same bytes from the same parameters, size report against the bounding box, bad parameters refused | `make test` |
 | the OTA's capacitors and resistors mirrored about the centre line, a new size drawn without new code, the channel's spacing and track order | `make test` |
