@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15 to 17 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
+This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15 to 17 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Row 18 comes from a review of the plan's claim about the guard ring of the input pair, made once the OTA was drawn. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,8 @@ This table takes the findings of the design review of the architecture into the 
      - medium
      - The supply bench starts the OTA's inner nodes near the operating point at tt, as the mc bench does. The ramp bench, a binding row, starts from zero state at every corner and crossing.
      - ``make long`` at 52a68c7, 0.645 mA at ff_cold_high on the schematic, and the ramp bench there at 10.7 mV on the schematic and 10.5 mV after extraction (doc/crossings.rst).
+   * - 18
+     - With the ring around the OTA's input pair removed, the pair's body still reaches vss through the body strips of its rows and through the substrate, so DRC and LVS pass on the faulty layout, and the plan's claim that LVS holds the ring was false. A check that runs only on the unpatched build never sees the patch.
+     - medium
+     - LVS is said to hold a ring's connection, not its presence (README, Sign-off, and the ota manual, Planted faults). The guard-ring rule, ``make check-guard`` (longleaf.rules.guard_ring), holds its presence, and the guard_ring fault runs it on the patched copy through its entry's command.
+     - The guard_ring fault in signoff run signoff/ota.toml at d105aa9, which printed "no guard ring around the input pair" for ota, signoff run --only drc,lvs on the patched copy at 0fff731, which passed both, and the rule's hand-made cases in tests/test_guard_ring.py with a gap of one contact, a ring of the wrong type, a ring that encloses one side only, no ring and a ring shared with another device.

@@ -83,7 +83,7 @@ mc     benches/ota_mc.sp               offset_mv and cm_error_mv of one mismatch
 
 The common-mode loop closes inside the OTA, between its outputs and its sense resistors, so no probe at the ports can break it. The cmfb bench therefore reads the netlist that signoff simulates, moves everything that joins an output to the sense network onto a new port, and puts Tian's probe between each output and its sense port, injected in common mode, on the loads of the loop bench. It follows each string from an output through joints that hold nothing but two segments to the one node that both strings reach. The first segment of each string moves, and so does every capacitor from the output to a joint or to that node, the feed-forward capacitor and the extracted coupling alike, so that the probe breaks the whole loop. A net split into pieces (outp, outp__1) or joined by parasitic resistors counts as one net, and a string that cannot be traced stops the bench with an error that names what is missing (tests/cases/cmfb/extracted.spice). Each margin is taken into one turn, because the unwrapped phase can start a whole turn away.
 
-The probe's loop gain at 20 MHz was compared in tests/test_ota.py with the OTA's open-loop gain on the same load times the network's feedback factor, each simulated apart. At commit edd47c1 the two were 6.25 at -82.2 degrees and 6.39 at -81.8 degrees. The common-mode probe is compared there in the same way with the loop broken at the sense ports, which are held at the outputs' operating point through 1 GH and driven together through 1 F, on the schematic at tt. The two were 0.787 at -114.6 degrees and 0.788 at -114.6 degrees.
+The probe's loop gain at 20 MHz was compared in tests/test_ota.py with the OTA's open-loop gain on the same load times the network's feedback factor, each simulated apart. At commit edd47c1 the two were 6.25 at -82.2 degrees and 6.39 at -81.8 degrees. The common-mode probe is compared there in the same way with the loop broken at the sense ports, which are held at the outputs' operating point through 1 GH and driven together through 1 F, on the schematic at tt. The two were 0.787 at -114.6 degrees and 0.788 at -114.6 degrees. The margin itself is compared on the load i6code31, whose margin is least at tt, with the loop broken the same way and swept from 1 MHz to 3 GHz. The cmfb bench's deck gave 68.89 degrees at 16.34 MHz and the broken loop 68.86 degrees at 16.34 MHz on the schematic at commit 0fff731.
 
 Layout
 ------
@@ -163,5 +163,17 @@ startup_removed          MK1 to MK6 removed                               startu
 guard_ring keeps the ring's met1, which carries vss across the pair. The pair's body still reaches vss through the tap strips under its rows and through the substrate, so the faulty layout passes DRC and LVS (signoff run --only drc,lvs on a patched copy at commit 0fff731). LVS therefore holds a ring's connection, not its presence. The guard-ring rule (``make check-guard``, longleaf.rules.guard_ring) finds the input pair by its devices, two nfets or two pfets of one size on a common source that holds no tap, each gate on a labelled net of its own. It then asks for a closed ring of tap of the pair's body type whose hole holds both sides and, besides them, only devices whose gates are tied to a tapped net (the dummies). It judges the flattened shapes, so a flattened copy gets the same answer. It is predicted to print "no guard ring around the input pair" for ota and to pass every pair primitive.
 
 The two margin faults were predicted in two ways. The synthesis module's half circuit (doc/lpf6_synthesis.rst, Faults) gives a least margin of 63.4 degrees with the sinks halved and 18.1 degrees with a tenth of the Miller capacitor, against 70.2 for the design. The second prediction starts from this OTA's measured figures. doc/fault_margins.py takes gm and gds of M1, M5 and M7 from the operating point of the loop bench's load i6code31 at ff_hot on the schematic, where the margin is least (88.5 degrees at 113 MHz). A three-node model of the two stages (the first-stage output, the node between RZ and the Miller capacitor, and the output) is fitted to those two figures by its feedback factor and load capacitance. The fit needs a feedback factor of 1.05, so the model is a lumped stand-in for the integrator and not its network. With the sinks halved, gds of M5 and M7 halves and gm of M5 follows the current to a power between 0.5 and 1, and the margin falls to between 61 and 76 degrees (72.5 at 0.6, which a gm/Id of 6 suggests). With a tenth of the Miller capacitor it falls to 20 degrees at about 300 MHz. second_stage_half_margin is therefore predicted to stay above 45 degrees at every corner, a listed miss, and miller_tenth_margin to fail at ff_hot, where the design's own margin is least. Cutting each plate to 3.6 by 3.52 um leaves a tenth of the area but more than a tenth of the edge, so the faulty capacitor is slightly above a tenth.
+
+signoff run signoff/ota.toml at commit d105aa9 ran the faults on their extracted netlists at the five corners. The figures are the least margin over the four loads at each corner, in degrees.
+
+======================== ====== ======= ====== ======= ====== =======================================
+Fault                    tt     ss_cold ss_hot ff_cold ff_hot Result
+======================== ====== ======= ====== ======= ====== =======================================
+none (the design)        95.3   102.6   99.5   89.1    86.5
+second_stage_half_margin 84.4   92.6    89.1   77.9    75.8   not caught, 96 MHz at ff_hot
+miller_tenth_margin      21.2   24.0    24.5   18.6    19.5   caught at every corner, 304 MHz at ff_hot
+======================== ====== ======= ====== ======= ====== =======================================
+
+Both margin faults landed near the prediction from the measured figures, 75.8 against 72.5 degrees and 19.5 against 20 degrees at ff_hot. The halved second stage keeps a margin 31 degrees above the floor, so second_stage_half_margin stands in signoff/pending as ota:faults:second_stage_half_margin. ``make check-guard`` on the guard_ring copy printed "FAIL ota: no guard ring around the input pair on gates inp/inn, no p-tap ring encloses it" and passed every pair primitive.
 
 startup_removed takes MK1 to MK6 out of the schematic, out of params/ota.toml and out of the floorplan, so that the extracted netlist loses them too. The plan expected it to fail at ss_cold, and it was run before any prediction of this design was written here. It passes the ramp at every corner after extraction, at the same figures as the design with the path, from 10.5 mV at ff_cold to 24.3 mV at ss_hot. The CMFB's diode M11 carries no current while the sensed common mode is below vcm, so the first-stage loads are off during the ramp. Nothing then pulls the first-stage outputs up, and the second stage turns on as soon as vdd passes its threshold. The fault therefore stands in signoff/pending as ota:faults:startup_removed. The start-up path is kept, because a state with the loads on and the pairs off would latch.
