@@ -160,7 +160,7 @@ miller_tenth_margin      C1, C1U, C2 and C2U cut to 3.6 by 3.52 um        phase_
 startup_removed          MK1 to MK6 removed                               startup              not caught
 ======================== ================================================ ==================== ================
 
-guard_ring keeps the ring's met1, which carries vss across the pair. The pair's body still reaches vss through the tap strips under its rows and through the substrate, so the faulty layout passes DRC and LVS (signoff run --only drc,lvs on a patched copy at commit 0fff731). LVS therefore holds a ring's connection, not its presence. The guard-ring rule (``make check-guard``, longleaf.rules.guard_ring) finds the input pair by its devices, two nfets or two pfets of one size on a common source that holds no tap, each gate on a labelled net of its own. It then asks for a closed ring of tap of the pair's body type whose hole holds both sides and, besides them, only devices whose gates are tied to a tapped net (the dummies). It judges the flattened shapes, so a flattened copy gets the same answer. It is predicted to print "no guard ring around the input pair" for ota and to pass every pair primitive.
+guard_ring keeps the ring's met1, which carries vss across the pair. The pair's body still reaches vss through the tap strips under its rows and through the substrate, so the faulty layout passes DRC and LVS (signoff run --only drc,lvs on a patched copy at commit 0fff731). Its extraction holds the same devices and nets, and 26 of the 204 wiring capacitances move by at most 1.0 %. LVS therefore holds a ring's connection, not its presence. The guard-ring rule (``make check-guard``, longleaf.rules.guard_ring) finds the input pair by its devices, two nfets or two pfets of one size on a common source that holds no tap, each gate on a labelled net of its own. It then asks for a closed ring of tap of the pair's body type whose hole holds both sides and, besides them, only devices whose gates are tied to a tapped net (the dummies). It judges the flattened shapes, so a flattened copy gets the same answer. It is predicted to print "no guard ring around the input pair" for ota and to pass every pair primitive.
 
 The two margin faults were predicted in two ways. The synthesis module's half circuit (doc/lpf6_synthesis.rst, Faults) gives a least margin of 63.4 degrees with the sinks halved and 18.1 degrees with a tenth of the Miller capacitor, against 70.2 for the design. The second prediction starts from this OTA's measured figures. doc/fault_margins.py takes gm and gds of M1, M5 and M7 from the operating point of the loop bench's load i6code31 at ff_hot on the schematic, where the margin is least (88.5 degrees at 113 MHz). A three-node model of the two stages (the first-stage output, the node between RZ and the Miller capacitor, and the output) is fitted to those two figures by its feedback factor and load capacitance. The fit needs a feedback factor of 1.05, so the model is a lumped stand-in for the integrator and not its network. With the sinks halved, gds of M5 and M7 halves and gm of M5 follows the current to a power between 0.5 and 1, and the margin falls to between 61 and 76 degrees (72.5 at 0.6, which a gm/Id of 6 suggests). With a tenth of the Miller capacitor it falls to 20 degrees at about 300 MHz. second_stage_half_margin is therefore predicted to stay above 45 degrees at every corner, a listed miss, and miller_tenth_margin to fail at ff_hot, where the design's own margin is least. Cutting each plate to 3.6 by 3.52 um leaves a tenth of the area but more than a tenth of the edge, so the faulty capacitor is slightly above a tenth.
 

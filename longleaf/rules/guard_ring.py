@@ -178,10 +178,10 @@ def judge_pair(layers, first, second):
             return None
         crowded.append(strangers)
     if crowded:
-        gates = sorted({side.label or 'unlabelled nets' for side in crowded[0]})
+        gates = sorted({side.label or "unlabelled nets" for side in crowded[0]})
         return f"its {body} ring also holds the devices on gates {', '.join(gates)}"
     if enclosing:
-        return f"its ring is {enclosing[0][0]}, and an {first.kind} pair needs {body}"
+        return f"its ring is {enclosing[0][0]}, where the {first.kind} pair needs {body}"
     for polygon in layers.taps[body].each():
         for hole in _holes(polygon):
             if _inside(first.shapes, hole) or _inside(second.shapes, hole):
