@@ -54,6 +54,7 @@ def test_closed_ring_of_the_body_type_passes(tmp_path, case):
 @pytest.mark.parametrize("case, fault", [
     ("gap", "its p-tap ring is open"),
     ("wrong_type", "its ring is n-tap, where the nfet pair needs p-tap"),
+    ("wrong_type_pfet", "its ring is p-tap, where the pfet pair needs n-tap"),
     ("one_side", "its p-tap ring encloses one side only"),
     ("no_ring", "no p-tap ring encloses it"),
     ("shared_ring", "its p-tap ring also holds the devices on gates bias"),
