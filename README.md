@@ -183,6 +183,7 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | LVS of the primitives against netlist.py and of the OTA against its schematic, Magic extraction with Netgen | signoff lvs |
 | parasitic extraction, on which every OTA bench runs at the five corners | signoff pex and spec |
 | committed views equal the built ones | signoff rebuilt |
+| each planted fault of tests/faults/ caught, or listed in signoff/pending (the ota manual, Planted faults) | signoff faults |
 | each guard ring is one net on its taps, labelled b | `make check-rings` (`longleaf.rules.ring_net`), in place of signoff lvs, which refuses an analog schematic that holds no device |
 | a closed tap ring of the body type around each input pair, holding nothing else but dummies | `make check-guard` (`longleaf.rules.guard_ring`), because signoff lvs passes an OTA whose pair has lost its ring |
 | the two sides of each pair on one centroid, finger counts | `make test`, through `longleaf.measure.centroid` |
