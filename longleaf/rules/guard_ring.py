@@ -34,10 +34,6 @@ class Layers:
     tapped: set
 
 
-def _region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
-
-
 def extract(layout, top):
     """Devices grouped into sides, the tap of each type and the nets that hold tap."""
     top.flatten(True)
@@ -62,20 +58,19 @@ def extract(layout, top):
     via4_plate = derived(drawn["via4"] & drawn["capm2"], "via4_plate")
 
     # devices
-    terminals = {}
+    ends = {}
     for kind, region in diffusion.items():
         gate = derived(region & poly, f"gate_{kind}")
-        ends = derived(region - poly, f"ends_{kind}")
-        extractor.extract_devices(db.DeviceExtractorMOS3Transistor(kind), {"SD": ends, "G": gate, "P": poly})
-        terminals[kind] = ends
+        ends[kind] = derived(region - poly, f"ends_{kind}")
+        extractor.extract_devices(db.DeviceExtractorMOS3Transistor(kind), {"SD": ends[kind], "G": gate, "P": poly})
 
     # connections
-    conductors = [poly, *terminals.values(), *taps.values(), via3, via3_plate, via4, via4_plate,
+    conductors = [poly, *ends.values(), *taps.values(), via3, via3_plate, via4, via4_plate,
                   drawn["capm"], drawn["capm2"], drawn["licon"], drawn["mcon"], drawn["via1"], drawn["via2"]]
     conductors += [drawn[name] for name in METALS]
     for region in conductors:
         extractor.connect(region)
-    for region in (poly, *terminals.values(), *taps.values()):
+    for region in (poly, *ends.values(), *taps.values()):
         extractor.connect(region, drawn["licon"])
     for lower, upper in CUTS:
         extractor.connect(drawn[lower], drawn[upper])
