@@ -124,7 +124,7 @@ def pairs(layers):
         if first.kind != second.kind or len(first.ends) != 2 or len(second.ends) != 2:
             continue
         common = first.ends & second.ends
-        if len(common) != 1 or first.ends == second.ends:
+        if len(common) != 1:
             continue
         source = next(iter(common))
         gates = {first.gate, second.gate}
