@@ -6,8 +6,12 @@ import klayout.db as db
 import pytest
 
 from conftest import PRIMITIVES, ROOT
-from longleaf import build, draw
-from longleaf.cells import mos, ring
+from longleaf import build, draw, tech
+from longleaf.cells import common, mos, onehot, ring
+from longleaf.tech import rule
+
+# spacing of each implant and well, which two copies abutted side by side must keep across the seam
+SEAM_SPACING = {"nsdm": "nsd.2", "psdm": "nsd.2", "nwell": "nwell.8", "hvi": "hvi.2a", "hvntm": "hvntm.2"}
 
 
 def gds_bytes(tmp_path, item, generator, name):
@@ -85,3 +89,56 @@ def test_committed_views_name_their_generator():
         if path.is_file():
             first = path.read_text().splitlines()[0]
             assert first.startswith(("* made by longleaf.", "# made by longleaf.", "* made by xschem ")), path
+
+
+def seam_gaps(cell):
+    """Implant and well gaps under their spacing where a copy of the cell abuts its right side."""
+    layout = cell.layout()
+    outline = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["boundary"]))).bbox()
+    found = []
+    for name, spacing in SEAM_SPACING.items():
+        boxes = [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(draw.layer(layout, name))).merged().each()]
+        rights = [(outline.right - box.right, box) for box in boxes if outline.right - box.right < rule(spacing)]
+        lefts = [(box.left - outline.left, box) for box in boxes if box.left - outline.left < rule(spacing)]
+        for right_gap, right in rights:
+            for left_gap, left in lefts:
+                if right.bottom < left.top and left.bottom < right.top and 0 < right_gap + left_gap < rule(spacing):
+                    found.append(f"{cell.name}: {name} {right_gap + left_gap} nm apart across the seam at y "
+                                 f"{max(right.bottom, left.bottom)} to {min(right.top, left.top)}")
+    return found
+
+
+def hand_drawn(left_gap, right_gap):
+    layout = draw.new_layout()
+    cell = layout.create_cell("hand")
+    draw.rect(cell, "psdm", left_gap, 0, 4000 - right_gap, 1000)
+    draw.boundary(cell, 4000, 1000)
+    return layout, cell
+
+
+@pytest.mark.parametrize("first, second, short", [(320, 0, True), (0, 0, False), (380, 0, False), (190, 190, False),
+                                                  (190, 185, True)])
+def test_seam_of_a_hand_drawn_shape(first, second, short):
+    for left_gap, right_gap in ((first, second), (second, first)):
+        layout, cell = hand_drawn(left_gap, right_gap)
+        assert bool(seam_gaps(cell)) == short, (left_gap, right_gap)
+
+
+def test_seam_of_shapes_at_other_heights():
+    layout, cell = hand_drawn(0, 320)
+    draw.rect(cell, "psdm", 0, 2000, 4000, 3000)
+    assert len(seam_gaps(cell)) == 1
+
+
+def test_implants_and_wells_keep_their_spacing_across_the_seam(built):
+    out, names = built
+    found = []
+    for name in names:
+        layout, top = draw.read_gds(out / "gds" / f"{name}.gds")
+        found += seam_gaps(top)
+    # the switch row wider than the string, drawn alone and abutted
+    layout = draw.new_layout()
+    cell = onehot.draw(layout, onehot.OneHot(0.35, 2.65, 8, (4, 5, 6), 1, 2))
+    doubled = common.pair(layout, cell, common.ports(cell), build.SHARED)
+    found += seam_gaps(cell) + seam_gaps(doubled)
+    assert not found, "\n".join(found)

@@ -71,6 +71,9 @@ def sketch(onehot):
     row_right = row_left + len(taps) * width
     outer_left = min(left, row_left)
     outer_right = max(right, row_right)
+    # layers that reach the string's side reach the boundary too, where the switches are wider
+    shapes.rects = [(layer, outer_left if x0 == left else x0, y0, outer_right if x1 == right else x1, y1)
+                    for layer, x0, y0, x1, y1 in shapes.rects]
     for index, tap in enumerate(taps):
         shift_x = row_left + index * width
         for layer, x0, y0, x1, y1 in switch.rects:
