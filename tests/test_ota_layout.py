@@ -1,4 +1,6 @@
 import copy
+import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -109,3 +111,37 @@ def test_a_garbled_or_missing_parameter_file_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(ValueError, match=message):
         ota.build(path, tmp_path / "out")
+
+
+def faulty(tmp_path, old, new):
+    text = (ROOT / "params" / "ota.toml").read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "ota.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, table, message", [
+    ("[layout]\n", '[layout]\ncolour = "red"\n', "[layout]", "unknown key 'colour'"),
+    ("[device.MT]\n", "[device.MT]\nwidth = 3\n", "[device.MT]", "unknown key 'width'"),
+    ('[device.M1]\nkind = "nfet"\nw = 20\n', '[device.M1]\nkind = "nfet"\nw = "forty"\n', "[device.M1]",
+     "w = 'forty' is not a length in um"),
+    ('nets = ["z1", "outp"]\n', "", "[device.C1]", "missing key 'nets'"),
+    ('[device.C1U]\nkind = "cap2"\n', '[device.C1U]\nkind = "capacitor"\n', "[device.C1U]", "kind = 'capacitor'"),
+    ("[ports]\n", '[colours]\nfill = "red"\n\n[ports]\n', "", "unknown table 'colours'"),
+], ids=["colour", "width", "forty", "nets", "kind", "table"])
+def test_a_parameter_file_with_a_fault_is_refused_with_its_table_and_key(tmp_path, old, new, table, message):
+    path = faulty(tmp_path, old, new)
+    with pytest.raises(ValueError) as refused:
+        ota.build(path, tmp_path / "out")
+    assert str(refused.value).startswith(f"{path}: {table}")
+    assert message in str(refused.value)
+    assert not (tmp_path / "out").exists()
+
+
+def test_the_command_refuses_an_unknown_key(tmp_path):
+    path = faulty(tmp_path, "[layout]\n", '[layout]\ncolour = "red"\n')
+    result = subprocess.run([sys.executable, "-m", "longleaf.blocks.ota", str(path), "--out", str(tmp_path / "out")],
+                            capture_output=True, text=True, cwd=ROOT, timeout=120)
+    assert result.returncode != 0
+    assert f"{path}: [layout]: unknown key 'colour'" in result.stderr

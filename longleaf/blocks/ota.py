@@ -35,6 +35,18 @@ NULLING = {"RZ1": "RDZ1", "RZ2": "RDZ2"}
 # track ends that carry the ports, at the left or right edge of the channel
 PORT_SIDES = {"inp": "left", "outp": "left", "bias": "left", "vcm": "right", "inn": "right", "outn": "right"}
 
+# keys each device kind takes, the optional ones second, and its number of nets
+KINDS = {
+    "nfet": ({"kind", "w", "l", "nf", "nets"}, set(), 4),
+    "pfet": ({"kind", "w", "l", "nf", "nets"}, set(), 4),
+    "res": ({"kind", "w", "l", "nets"}, {"segments", "count"}, 3),
+    "cap": ({"kind", "w", "l", "nets"}, set(), 2),
+    "cap2": ({"kind", "w", "l", "nets"}, set(), 2),
+}
+# least counts of the layout's dummies, as pair and resarray take them
+DUMMIES = {"pair_dummies": 1, "resistor_dummies": 0}
+DIRECTIONS = ("in", "out", "inout")
+
 
 @dataclasses.dataclass
 class Item:
@@ -490,10 +502,88 @@ def draw_ota(layout, params):
     return shapes.cell(layout, NAME, box)
 
 
+def _keys(entry, required, optional=frozenset(), noun="key"):
+    for problem, names in (("unknown", sorted(set(entry) - required - optional)),
+                           ("missing", sorted(required - set(entry)))):
+        if names:
+            plural = "s" if len(names) > 1 else ""
+            raise ValueError(f"{problem} {noun}{plural} " + ", ".join(repr(name) for name in names))
+
+
+def _one_of(entry, key, choices):
+    value = entry[key]
+    if not isinstance(value, str) or value not in choices:
+        raise ValueError(f"{key} = {value!r} is not one of {', '.join(choices)}")
+
+
+def _whole(entry, key, least):
+    value = entry[key]
+    if not isinstance(value, int) or isinstance(value, bool) or value < least:
+        raise ValueError(f"{key} = {value!r} is not a whole number of at least {least}")
+
+
+def _device_entry(entry):
+    if "kind" not in entry:
+        raise ValueError("missing key 'kind'")
+    _one_of(entry, "kind", KINDS)
+    required, optional, count = KINDS[entry["kind"]]
+    _keys(entry, required, optional)
+    for key in ("w", "l"):
+        try:
+            if um(entry[key]) <= 0:
+                raise ValueError(f"{entry[key]!r} is not a positive length in um")
+        except ValueError as error:
+            raise ValueError(f"{key} = {error}") from None
+    for key in ("nf", "segments", "count"):
+        if key in entry:
+            _whole(entry, key, 1)
+    nets = entry["nets"]
+    if not isinstance(nets, list) or len(nets) != count or not all(isinstance(net, str) for net in nets):
+        raise ValueError(f"nets = {nets!r} is not a list of {count} names")
+
+
+def _layout(entry):
+    _keys(entry, set(), {"input_pair", *DUMMIES})
+    if "input_pair" in entry:
+        _one_of(entry, "input_pair", pair.PATTERNS)
+    for key, least in DUMMIES.items():
+        if key in entry:
+            _whole(entry, key, least)
+
+
+def _ports(entry):
+    for name in entry:
+        _one_of(entry, name, DIRECTIONS)
+
+
+def _check(path, table, entry, check):
+    if not isinstance(entry, dict):
+        raise ValueError(f"{path}: [{table}] is not a table")
+    try:
+        check(entry)
+    except ValueError as error:
+        raise ValueError(f"{path}: [{table}]: {error}") from None
+
+
+def read(path):
+    """The OTA's parameters, checked before anything is drawn; a fault is refused with its file, table and key."""
+    params = load(path)
+    try:
+        _keys(params, {"ports", "device", "layout"}, noun="table")
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    _check(path, "ports", params["ports"], _ports)
+    _check(path, "layout", params["layout"], _layout)
+    _check(path, "device", params["device"], lambda entry: None)
+    for name, entry in params["device"].items():
+        _check(path, f"device.{name}", entry, _device_entry)
+    return params
+
+
 def build(path, out):
     """Write the GDS and size report; returns the GDS's path."""
     out = pathlib.Path(out)
-    params = load(path)
+    params = read(path)
     layout = draw.new_layout()
     cell = draw_ota(layout, params)
     for folder in ("gds", "reports"):

@@ -153,7 +153,7 @@ The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH 
 | `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports, the OTA's layout build/gds/ota.gds and its size report from params/ota.toml, and its netlist build/spice/ota.spice from xschem/ota.sch |
 | `make test` | the unit tests |
 
-`make` stops with an error that names the parameter file when the file is missing or is not valid TOML, when a section is not a list of entries, or when an entry holds an unknown or missing key or a size that its generator refuses. The error names the entry and the key, as in "unknown key 'colour'".
+`make` stops with an error that names the parameter file when the file is missing or is not valid TOML, when a section is not a list of entries, or when an entry holds an unknown or missing key or a size that its generator refuses. The error names the entry and the key, as in "unknown key 'colour'". It stops in the same way on params/ota.toml when a table other than ports, device and layout is present or one is missing, or when [layout] or a device holds an unknown or missing key, an unknown kind or a value of the wrong type, as in "params/ota.toml: [device.MT]: unknown key 'width'".
 
 `make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make check-guard` runs the guard-ring rule on every built OTA and pair, and `make check-guard GDS=file` on any one layout. `make synth` runs the synthesis module on params/lpf6_prototype.toml and writes params/lpf6.toml and doc/lpf6_synthesis.rst, both committed. `make long` runs what CI leaves out: 60 mismatch samples of the OTA and its shortest benches at the crossings (doc/crossings.rst). `bash .ci/run` is the whole CI run.
 
