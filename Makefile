@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find longleaf -name '*.py') pyproject.toml
 PRIMITIVES := params/primitives.toml
 
-.PHONY: all views test check-rings check-guard signoff synth long clean
+.PHONY: all views test check-rings check-guard signoff synth check-synth long clean
 
 BENCHES := $(patsubst xschem/ota_%_tb.sch,build/benches/ota_%.sp,$(wildcard xschem/ota_*_tb.sch))
 
@@ -49,7 +49,17 @@ test: $(PYTHON)
 
 # one BLAS thread, so that a second run writes the same bytes
 synth: $(PYTHON)
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m longleaf.synth params/lpf6_prototype.toml --out params/lpf6.toml --doc doc/lpf6_synthesis.rst
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m longleaf.synth params/lpf6_prototype.toml --values params/lpf6_unrounded.toml \
+	    --out params/lpf6.toml --doc doc/lpf6_synthesis.rst
+
+# the synthesis again against its committed values, and the committed files rendered from those
+check-synth: $(PYTHON)
+	mkdir -p build/synth
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m longleaf.synth params/lpf6_prototype.toml --values build/synth/lpf6_unrounded.toml
+	$(PYTHON) -m longleaf.synth.values compare params/lpf6_unrounded.toml build/synth/lpf6_unrounded.toml
+	$(PYTHON) -m longleaf.synth.values render params/lpf6_unrounded.toml --out build/synth/lpf6.toml --doc build/synth/lpf6_synthesis.rst
+	cmp build/synth/lpf6.toml params/lpf6.toml
+	cmp build/synth/lpf6_synthesis.rst doc/lpf6_synthesis.rst
 
 check-rings: all
 	$(PYTHON) -m longleaf.rules.ring_net build/gds/ring_*.gds

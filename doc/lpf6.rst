@@ -6,7 +6,7 @@ lpf6 is the fully differential 6th-order Butterworth active-RC low-pass filter w
 Synthesis
 ---------
 
-``make synth`` runs ``python -m longleaf.synth`` on the prototype spec in params/lpf6_prototype.toml and writes params/lpf6.toml and the tables below (doc/lpf6_synthesis.rst). Both files are generated. The synth stage of CI runs the command again and fails if either file changes, so the tables hold for the commit that holds them. The corners are those of signoff/lpf6.limits.toml, and the crossings are listed in the prototype spec.
+``make synth`` runs ``python -m longleaf.synth`` on the prototype spec in params/lpf6_prototype.toml. It writes the unrounded values to params/lpf6_unrounded.toml and renders params/lpf6.toml and the tables below (doc/lpf6_synthesis.rst) from them. All three files are generated. The synth stage of CI computes the values again and compares them with the committed ones (README, Sign-off), so the tables hold for the commit that holds them. The corners are those of signoff/lpf6.limits.toml, and the crossings are listed in the prototype spec.
 
 The six integrators are a leapfrog simulation of the doubly terminated Butterworth ladder, whose element values are computed exactly with sympy. Integrator k integrates the difference of its two neighbours' outputs through unit resistors, and the first and last also integrate their own output, which stands for the terminations. The input leg is two unit resistors in parallel, because the doubly terminated ladder halves the signal and the passband gain is 0 dB. Every leg is a one-hot resistor of four res_xhigh_po segments, and the 4 MHz mode takes the tap after three, so the capacitors are shared by both modes.
 

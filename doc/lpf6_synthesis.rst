@@ -1,4 +1,4 @@
-.. made by longleaf.synth from params/lpf6_prototype.toml; make synth writes it again
+.. made by longleaf.synth from params/lpf6_prototype.toml through params/lpf6_unrounded.toml; make synth writes it again
 
 Integrators
 ~~~~~~~~~~~

@@ -419,6 +419,8 @@ class Prediction:
     faulty: float
     caught: bool
     note: str
+    # figures that the note names by {field}, kept unrounded until the note is written
+    figures: tuple = ()
 
 
 def least_margin(loads):
@@ -460,7 +462,8 @@ def predict(design, loads):
     found.append(Prediction("msb_via_corner", f"corner_{four.name}", corner.name, good.error_pct, broken.error_pct,
                             abs(broken.error_pct) > 4.0,
                             f"corner error in % at the best code, {good.code} whole and {broken.code} with the MSB of "
-                            f"bank 3 open, where peaking is {good.peaking_db:.2f} and {broken.peaking_db:.2f} dB"))
+                            "bank 3 open, where peaking is {whole_peaking_db:.2f} and {open_peaking_db:.2f} dB",
+                            (("whole_peaking_db", good.peaking_db), ("open_peaking_db", broken.peaking_db))))
     return found
 
 

@@ -155,7 +155,7 @@ The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH 
 
 `make` stops with an error that names the parameter file when the file is missing or is not valid TOML, when a section is not a list of entries, or when an entry holds an unknown or missing key or a size that its generator refuses. The error names the entry and the key, as in "unknown key 'colour'". It stops in the same way on params/ota.toml when a table other than ports, device and layout is present or one is missing, or when [layout] or a device holds an unknown or missing key, an unknown kind or a value of the wrong type, as in "params/ota.toml: [device.MT]: unknown key 'width'".
 
-`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make check-guard` runs the guard-ring rule on every built OTA and pair, and `make check-guard GDS=file` on any one layout. `make synth` runs the synthesis module on params/lpf6_prototype.toml and writes params/lpf6.toml and doc/lpf6_synthesis.rst, both committed. `make long` runs what CI leaves out: 60 mismatch samples of the OTA and its shortest benches at the crossings (doc/crossings.rst). `bash .ci/run` is the whole CI run.
+`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make check-guard` runs the guard-ring rule on every built OTA and pair, and `make check-guard GDS=file` on any one layout. `make synth` runs the synthesis module on params/lpf6_prototype.toml, writes its unrounded values to params/lpf6_unrounded.toml and renders params/lpf6.toml and doc/lpf6_synthesis.rst from them, all three committed. `make check-synth` is the synth stage of CI. `make long` runs what CI leaves out: 60 mismatch samples of the OTA and its shortest benches at the crossings (doc/crossings.rst). `bash .ci/run` is the whole CI run.
 
 ## Synthesis
 
@@ -169,6 +169,9 @@ The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH 
 | `longleaf.synth.kit` | the kit's MIM area term and edge growth and its res_xhigh_po model at each corner, read from the kit's parameter files |
 | `longleaf.synth.bank` | bank sizing with extracted wiring, and `python -m longleaf.synth.bank` to measure that wiring from the bank bench's sweeps |
 | `longleaf.synth.design` | predistortion, bank placement, the best code at each corner, OTA loads, fault predictions and the area estimate |
+| `longleaf.synth.values` | the unrounded values, their comparison, and params/lpf6.toml and the manual's tables rendered from them |
+
+`make check-synth` runs the synthesis again into build/synth/lpf6_unrounded.toml and compares it with the committed params/lpf6_unrounded.toml (`python -m longleaf.synth.values compare`). Codes, counts, cell names, leg lists, flags, unit sizes, switch widths, the resistor's segment width and length and the modes' corners must be equal exactly, and every other number within 1e-6 relative, because the last bits of a computed figure follow the host's floating-point kernels. It then renders params/lpf6.toml and doc/lpf6_synthesis.rst from the committed values (`python -m longleaf.synth.values render`) and compares them with the committed files byte for byte. The printed figures are therefore rounded once, from committed numbers, and a figure on a rounding edge prints alike on every host.
 
 The bank's wiring comes from its extracted sweeps, because the model's units alone miss it. ngspice does not apply the temperature terms of the res_xhigh_po body, so the R factors are computed both with them and as ngspice runs them, and the banks cover both.
 
@@ -189,7 +192,7 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | the two sides of each pair on one centroid, finger counts | `make test`, through `longleaf.measure.centroid` |
 | same bytes from the same parameters, size report against the bounding box, bad parameters refused | `make test` |
 | the OTA's capacitors and resistors mirrored about the centre line, a new size drawn without new code, the channel's spacing and track order | `make test` |
-| the synthesis output equals the committed params/lpf6.toml and doc/lpf6_synthesis.rst | the synth stage of .ci/run |
+| the synthesis's values equal the committed params/lpf6_unrounded.toml, and the committed params/lpf6.toml and doc/lpf6_synthesis.rst are rendered from them | `make check-synth`, the synth stage of .ci/run |
 
 ## Layout of the repository
 
