@@ -213,7 +213,9 @@ def predistort(spec, unit, outputs, device):
     for start in (numpy.zeros(spec.order), None):
         if start is None:
             start = solutions[0][::-1]
-        found = scipy.optimize.least_squares(residual, start, xtol=1e-14, ftol=1e-14)
+        # central differences and a tight gradient bound, because forward differences stopped the fit about 1e-6
+        # short of its minimum, where the host's BLAS kernels moved it past the synthesis comparison's tolerance
+        found = scipy.optimize.least_squares(residual, start, jac="3-point", xtol=1e-14, ftol=1e-14, gtol=1e-14)
         if not found.success:
             raise ValueError(f"predistortion did not converge: {found.message}")
         solutions.append(found.x)
