@@ -6,6 +6,7 @@ import numpy
 import pytest
 
 from conftest import ROOT
+from longleaf import build
 from longleaf.synth import values
 
 COMMITTED = ROOT / "params" / "lpf6_unrounded.toml"
@@ -13,7 +14,7 @@ COMMITTED = ROOT / "params" / "lpf6_unrounded.toml"
 
 @pytest.fixture(scope="module")
 def committed():
-    return values.read(COMMITTED)
+    return build.load(COMMITTED)
 
 
 def moved(data, factor):
@@ -83,7 +84,7 @@ def test_a_missing_or_garbled_file_fails(tmp_path, text, message):
     if text is not None:
         path.write_text(text)
     with pytest.raises(ValueError, match=message):
-        values.read(path)
+        build.load(path)
     result = subprocess.run([sys.executable, "-m", "longleaf.synth.values", "compare", str(COMMITTED), str(path)],
                             capture_output=True, text=True, cwd=ROOT, timeout=60)
     assert result.returncode != 0 and message in result.stderr
@@ -108,7 +109,7 @@ def test_a_written_file_reads_back_to_the_same_bits(tmp_path, committed):
             "name": 'a "quoted" name', "list": [0.1, numpy.float64(0.2)], "entry": [{"value": 2 / 3}]}
     path = tmp_path / "values.toml"
     path.write_text(values.dumps(data, "nowhere"))
-    assert values.read(path) == data
+    assert build.load(path) == data
     assert "np." not in path.read_text()
 
 

@@ -3,9 +3,9 @@ import json
 import math
 import pathlib
 import sys
-import tomllib
 import types
 
+from longleaf import build
 from longleaf.synth import design, ladder, leapfrog, qerror
 
 # a continuous value may move this much between hosts, because its last bits follow the floating-point kernels
@@ -122,15 +122,6 @@ def _tables(table, path):
 def dumps(values, prototype):
     head = [f"# made by longleaf.synth from {prototype}, unrounded; make synth writes it again", ""]
     return "\n".join(head + _tables(values, "")) + "\n"
-
-
-def read(path):
-    try:
-        return tomllib.loads(pathlib.Path(path).read_text())
-    except OSError as error:
-        raise ValueError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
 
 
 def compare(committed, fresh, path=""):
@@ -323,7 +314,7 @@ def worst_corner(results):
 
 def render(path, out, doc=None):
     """params/lpf6.toml and the manual's tables from a committed values file."""
-    values = read(path)
+    values = build.load(path)
     try:
         source = f"{values['prototype']} through {path}"
         text = toml(values, source)
@@ -351,7 +342,7 @@ def main():
         if arguments.command == "render":
             render(arguments.values, arguments.out, arguments.doc)
             return
-        found = compare(read(arguments.committed), read(arguments.fresh))
+        found = compare(build.load(arguments.committed), build.load(arguments.fresh))
     except ValueError as error:
         sys.exit(f"error: {error}")
     if found:
