@@ -107,16 +107,19 @@ def _scalar(value):
 
 
 def _tables(table, path):
-    lines = [f"{key} = {_scalar(value)}" for key, value in table.items()
-             if not isinstance(value, dict) and not (isinstance(value, list) and value and isinstance(value[0], dict))]
+    lines = [f"{key} = {_scalar(value)}" for key, value in table.items() if not isinstance(value, dict) and not _array(value)]
     for key, value in table.items():
-        name = f"{path}.{key}" if path else key
         if isinstance(value, dict):
-            lines += ["", f"[{name}]"] + _tables(value, name)
-        elif isinstance(value, list) and value and isinstance(value[0], dict):
+            lines += ["", f"[{_join(path, key)}]"] + _tables(value, _join(path, key))
+        elif _array(value):
             for item in value:
-                lines += ["", f"[[{name}]]"] + _tables(item, name)
+                lines += ["", f"[[{_join(path, key)}]]"] + _tables(item, _join(path, key))
     return lines
+
+
+def _array(value):
+    """A list of tables, written as [[name]] entries."""
+    return isinstance(value, list) and bool(value) and isinstance(value[0], dict)
 
 
 def dumps(values, prototype):
