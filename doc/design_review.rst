@@ -106,4 +106,4 @@ This table takes the findings of the design review of the architecture into the 
      - The synthesis stage of CI compared params/lpf6.toml as printed, and a figure on a rounding edge of its last printed digit follows the host's floating-point kernels. On a host with AVX-512, integrator 3's target_ff came out 1663.75 against the committed 1663.74, and CI failed. Behind it, the predistortion fit stopped about 1e-6 short of its minimum, so that OpenBLAS's Prescott kernels moved the factors by up to 1.6e-6 relative on one host. The synthesis also reads committed bank wiring, which a changed bank can leave stale while the comparison passes.
      - low
      - The synthesis writes its unrounded values to params/lpf6_unrounded.toml, which is committed. ``make check-synth`` computes them again, compares every discrete entry exactly and every continuous value within 1e-6 relative (longleaf.synth.values), and renders params/lpf6.toml and doc/lpf6_synthesis.rst from the committed values, which must equal the committed files byte for byte. The fit takes central differences and a gradient bound of 1e-14, after which the Prescott kernels move no value by more than 4.3e-9 relative, and target_ff of integrator 3 prints 1663.75. The wiring comparison after signoff comes with the bank issue.
-     - tests/test_synth_values.py, where a value moved by 1e-9 relative passes, 79.97 kOhm moved to 80.77 fails, a unit side moved from 1.37 to 1.375 um fails, and a missing and a garbled file fail, and the synth stage of CI. The wiring part is still open.
+     - tests/test_synth_values.py, where a value moved by 1e-9 relative passes, 79.96 kOhm moved to 80.76 fails, a unit side moved from 1.365 to 1.37 um fails, and a missing and a garbled file fail, and the synth stage of CI. The wiring part is still open.

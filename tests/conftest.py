@@ -7,6 +7,7 @@ import subprocess
 import pytest
 
 from longleaf import build
+from longleaf.synth.kit import section_cards
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PRIMITIVES = ROOT / "params" / "primitives.toml"
@@ -29,22 +30,6 @@ def ngspice(folder, name, body, section="tt", models="combined"):
     deck.write_text(f"{name}\n" + "".join(line + "\n" for line in section_cards(library, section)) + f"{body}.end\n")
     result = subprocess.run([program, "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=300)
     return result.stdout + result.stderr
-
-
-def section_cards(library, section):
-    """The cards of a library section, with whole paths, and the sections that it calls written out."""
-    # include the section's own files, because ngspice behind a .lib line takes 3 to 12 s a deck on the kit's libraries
-    text = library.read_text()
-    found = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    assert found, f"no section {section} in {library}"
-    for line in found[1].splitlines():
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            yield from section_cards(library.parent / words[1], words[2])
-        elif line.startswith(".include "):
-            yield f".include {library.parent / words[1]}"
-        elif line.startswith("."):
-            yield line
 
 
 def printed(output, name):

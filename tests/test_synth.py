@@ -11,7 +11,7 @@ import sympy
 
 from conftest import ROOT
 from longleaf.cells import capbank
-from longleaf.synth import bank, design, kit, ladder, leapfrog, qerror
+from longleaf.synth import bank, design, kit, ladder, leapfrog, qerror, switch
 
 PROTOTYPE = ROOT / "params" / "lpf6_prototype.toml"
 FIXTURES = ROOT / "tests" / "fixtures" / "bank_tt"
@@ -207,8 +207,36 @@ def test_bank_sizing_refuses_a_bank_past_its_span(spec):
 
 def test_segment_length_makes_the_unit_resistor(spec):
     length = design.segment_length(spec)
-    assert length == pytest.approx(2.755, abs=0.01)
-    assert design.segment_ohms(spec, length, spec.typical) * 4 == pytest.approx(80e3, rel=0.002)
+    assert length == pytest.approx(2.695, abs=0.01)
+    # four segments and the switch at their tap, 6984.67 Ohm um over 4 um
+    assert design.switch_ohms(spec, spec.typical) == pytest.approx(1746.2, abs=0.1)
+    assert design.segment_ohms(spec, length, spec.typical) * 4 + 1746.2 == pytest.approx(80e3, rel=0.002)
+    assert design.leg_ohms(spec, length, spec.typical, spec.modes[1]) == pytest.approx(
+        design.segment_ohms(spec, length, spec.typical) * 3 + 1746.2, rel=1e-4)
+
+
+def test_switch_on_resistance_is_the_committed_one(tmp_path, spec):
+    measured = switch.measure(spec.typical, spec.switch_w / spec.switch_nf)
+    assert measured == pytest.approx(spec.switch_ohm_um(spec.typical), rel=1e-5)
+
+
+def test_switch_table_must_cover_every_corner(tmp_path):
+    with pytest.raises(ValueError, match="no \\[\\[switch\\]\\] on resistance for corner ff_cold_high"):
+        design.read(variant(tmp_path, 'corner = "ff_cold_high"', 'corner = "nowhere"'))
+    with pytest.raises(ValueError, match="not above 0"):
+        design.read(variant(tmp_path, "ohm_um = 6984.67", "ohm_um = -6984.67"))
+
+
+def test_bank_behind_a_small_switch_is_its_capacitance(spec):
+    device = spec.device(spec.typical)
+    plain = leapfrog.filter_network(leapfrog.integrators(6, 3e6, 80e3), [device] * 6)[0]
+    elements = [((capacitor * 0.4, capacitor * 0.6, 1e-3), legs) for capacitor, legs in leapfrog.integrators(6, 3e6, 80e3)]
+    banked = leapfrog.filter_network(elements, [device] * 6)[0]
+    assert abs(banked.gain(3e6) - plain.gain(3e6)) < 1e-6
+    # 10 kOhm in series with every switched part delays the output
+    elements = [((capacitor * 0.4, capacitor * 0.6, 10e3), legs) for capacitor, legs in leapfrog.integrators(6, 3e6, 80e3)]
+    slow = leapfrog.filter_network(elements, [device] * 6)[0]
+    assert abs(slow.gain(3e6) - plain.gain(3e6)) > 1e-4
 
 
 def test_best_code_is_the_nearest_in_both_orders():
@@ -244,7 +272,7 @@ def test_span_that_cannot_cover_the_corners(spec):
     targets = [capacitor for capacitor, _ in leapfrog.integrators(6, 3e6, unit)]
 
     def unit_of(corner, treatment):
-        return design.segment_ohms(wide, 2.755, corner, treatment) * 4
+        return design.segment_ohms(wide, 2.695, corner, treatment) * 4 + design.switch_ohms(wide, corner)
 
     with pytest.raises(ValueError, match="span cannot cover the corners"):
         design.place(wide, targets, unit_of)
@@ -271,11 +299,10 @@ def test_predistortion_puts_the_poles_back(spec):
     unit = 80e3
     outputs = [200e-15] * 6
     device = spec.device(spec.typical)
-    ideal, factors = design.predistort(three, unit, outputs, device)
+    ideal, factors = design.predistort(three, lambda mode: unit, outputs, device)
     wanted = design.dominant(leapfrog.ideal_response(6, 3e6), 6)
-    plain = design.dominant(design.network(three, ideal, outputs, unit, three.modes[0], [device] * 6), 6)
-    fixed = design.dominant(design.network(three, [c * f for c, f in zip(ideal, factors)], outputs, unit,
-                                           three.modes[0], [device] * 6), 6)
+    plain = design.dominant(design.network(three, ideal, outputs, unit, [device] * 6), 6)
+    fixed = design.dominant(design.network(three, [c * f for c, f in zip(ideal, factors)], outputs, unit, [device] * 6), 6)
     scale = 2 * math.pi * 3e6
     assert numpy.max(numpy.abs(plain - wanted)) / scale > 0.01
     assert numpy.max(numpy.abs(fixed - wanted)) / scale < 1e-6

@@ -41,21 +41,21 @@ def test_a_value_just_past_the_tolerance_fails(committed, factor, passes):
     assert (values.compare(fresh, committed) == []) == passes
 
 
-def test_the_unit_resistor_moved_to_80_77_kohm_fails(committed):
-    assert round(committed["unit_kohm"], 2) == 79.97
+def test_the_unit_resistor_moved_to_80_76_kohm_fails(committed):
+    assert round(committed["unit_kohm"], 2) == 79.96
     fresh = copy.deepcopy(committed)
-    fresh["unit_kohm"] *= 80.77 / 79.97
+    fresh["unit_kohm"] *= 80.76 / 79.96
     (found,) = values.compare(committed, fresh)
-    assert found.startswith("unit_kohm: 79.9696")
+    assert found.startswith("unit_kohm: 79.9558")
 
 
-def test_a_unit_side_moved_to_1_375_fails(committed):
-    assert committed["integrator"][0]["size"] == 1.37
+def test_a_unit_side_moved_to_1_37_fails(committed):
+    assert committed["integrator"][0]["size"] == 1.365
     fresh = copy.deepcopy(committed)
-    fresh["integrator"][0]["size"] = 1.375
-    assert values.compare(committed, fresh) == ["integrator[0].size: 1.37 committed, 1.375 fresh"]
+    fresh["integrator"][0]["size"] = 1.37
+    assert values.compare(committed, fresh) == ["integrator[0].size: 1.365 committed, 1.37 fresh"]
     # a unit side is discrete, so even the last bit counts
-    fresh["integrator"][0]["size"] = 1.37 * (1 + 1e-15)
+    fresh["integrator"][0]["size"] = 1.365 * (1 + 1e-15)
     assert len(values.compare(committed, fresh)) == 1
 
 

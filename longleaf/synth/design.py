@@ -43,6 +43,9 @@ class Spec:
     ota: dict
     ft: dict
     wiring: tuple
+    switch_w: float = 4.0
+    switch_nf: int = 2
+    switch: tuple = ()
     kit: str = tech.KIT
 
     @property
@@ -55,6 +58,12 @@ class Spec:
 
     def ratio(self, mode):
         return mode.segments / self.reference.segments
+
+    def switch_ohm_um(self, corner):
+        found = dict(self.switch)
+        if corner.name not in found:
+            raise ValueError(f"no switch on resistance is given for corner {corner.name}")
+        return found[corner.name]
 
     def device(self, corner, **changes):
         ota = self.ota
@@ -119,15 +128,31 @@ def read(path):
     ft = ota.pop("ft_mhz")
     wiring = tuple(banks.Wiring(entry["size"], entry["switch_w"], entry["fixed_ff"] * 1e-15, entry["step_ff"] * 1e-15,
                                 entry["output_ff"] * 1e-15) for entry in _table(data, "bank", path))
+    switch = tuple((entry["corner"], float(entry["ohm_um"])) for entry in _table(data, "switch", path))
+    for corner in corners + crossings:
+        if corner.name not in dict(switch):
+            raise ValueError(f"{path}: no [[switch]] on resistance for corner {corner.name}")
+    for name, ohm_um in switch:
+        if not ohm_um > 0:
+            raise ValueError(f"{path}: switch on resistance {ohm_um} Ohm um at {name} is not above 0")
+    if not resistor.get("switch_w", 0) > 0 or resistor.get("switch_nf", 0) < 1:
+        raise ValueError(f"{path}: the resistor needs a switch_w above 0 and a switch_nf of at least 1")
     return Spec(str(path), order, float(data["supply"]), data["load_pf"] * 1e-12, modes, trim["bits"], trim["fixed"],
                 float(trim["headroom"]), resistor["unit_kohm"] * 1e3, resistor["width"],
                 tuple(value * 1e3 for value in data.get("study", {}).get("unit_kohm", [])), tuple(corners),
-                tuple(crossings), ota, ft, wiring, kit_name)
+                tuple(crossings), ota, ft, wiring, float(resistor["switch_w"]), resistor["switch_nf"], switch, kit_name)
+
+
+def switch_ohms(spec, corner):
+    """On resistance of the one-hot switch that closes a leg."""
+    return spec.switch_ohm_um(corner) / spec.switch_w
 
 
 def segment_length(spec, grid=0.005):
-    """Body length of one segment, so that the reference mode's segments make the unit resistor at tt."""
-    target = spec.unit / spec.reference.segments
+    """Body length of one segment, so that the reference mode's segments and its switch make the unit resistor at tt."""
+    target = (spec.unit - switch_ohms(spec, spec.typical)) / spec.reference.segments
+    if not target > 0:
+        raise ValueError(f"the switch alone is {switch_ohms(spec, spec.typical):.0f} Ohm, above the unit resistor")
     corner = spec.typical
 
     def error(length):
@@ -142,9 +167,14 @@ def segment_ohms(spec, length, corner, treatment="model"):
                           body_temperature=treatment == "model", kit=spec.kit)
 
 
+def leg_ohms(spec, length, corner, mode, treatment="model"):
+    """A one-hot resistor in a mode at a corner: its closed segments and the switch at their tap."""
+    return segment_ohms(spec, length, corner, treatment) * mode.segments + switch_ohms(spec, corner)
+
+
 def unit_ohms(spec, length, corner, treatment="model"):
-    """The reference mode's unit resistor of segments of one length at a corner."""
-    return segment_ohms(spec, length, corner, treatment) * spec.reference.segments
+    """The reference mode's unit resistor at a corner."""
+    return leg_ohms(spec, length, corner, spec.reference, treatment)
 
 
 @dataclasses.dataclass
@@ -166,10 +196,16 @@ class Design:
     def unit(self, corner=None, treatment="model"):
         return unit_ohms(self.spec, self.length, corner or self.spec.typical, treatment)
 
+    def leg(self, corner, mode, treatment="model"):
+        return leg_ohms(self.spec, self.length, corner, mode, treatment)
 
-def network(spec, capacitors, outputs, unit, mode, devices):
-    """The filter's half circuit for capacitors and output loads of each integrator."""
-    elements = leapfrog.integrators(spec.order, spec.reference.corner, unit, spec.ratio(mode))
+
+def network(spec, capacitors, outputs, leg, devices):
+    """The filter's half circuit for capacitors and output loads of each integrator, every unit leg of leg ohms.
+
+    A capacitor is farads, or a bank's (fixed, switched, ohms) with its switches' resistance in series with the switched part.
+    """
+    elements = leapfrog.integrators(spec.order, spec.reference.corner, leg)
     elements = [(capacitor, legs) for capacitor, (_, legs) in zip(capacitors, elements)]
     loads = list(outputs)
     loads[-1] += spec.load
@@ -188,13 +224,13 @@ def dominant(response, count):
     return numpy.array(sorted(poles, key=lambda pole: pole.imag))
 
 
-def predistort(spec, unit, outputs, device):
+def predistort(spec, leg_of, outputs, device):
     """Factors on the ideal capacitors that move the filter's poles at tt back onto the Butterworth ones.
 
     The poles of every mode are matched together in the least-squares sense, in units of each
     mode's corner.
     """
-    ideal = [capacitor for capacitor, _ in leapfrog.integrators(spec.order, spec.reference.corner, unit)]
+    ideal = [capacitor for capacitor, _ in leapfrog.integrators(spec.order, spec.reference.corner, leg_of(spec.reference))]
     devices = [device] * spec.order
     wanted = [dominant(leapfrog.ideal_response(spec.order, mode.corner), spec.order) for mode in spec.modes]
 
@@ -202,7 +238,7 @@ def predistort(spec, unit, outputs, device):
         capacitors = [c * math.exp(x) for c, x in zip(ideal, logs)]
         errors = []
         for mode, target in zip(spec.modes, wanted):
-            found = dominant(network(spec, capacitors, outputs, unit, mode, devices), spec.order)
+            found = dominant(network(spec, capacitors, outputs, leg_of(mode), devices), spec.order)
             difference = (found - target) / (2 * math.pi * mode.corner)
             errors += list(difference.real) + list(difference.imag)
         return errors
@@ -287,10 +323,11 @@ def synthesize(spec, evaluate=True):
     unit = design.unit()
     unit_of = design.unit
     device = spec.device(spec.typical)
+    leg_of = functools.partial(design.leg, spec.typical)
     ideal = [capacitor for capacitor, _ in leapfrog.integrators(spec.order, spec.reference.corner, unit)]
     bank_list = [banks.size_for(c * 1.2, 10, spec.wiring, spec.fixed, spec.bits, 0.0, kit_name=spec.kit) for c in ideal]
     for _ in range(2):
-        ideal, factors = predistort(spec, unit, outputs_of(spec, bank_list), device)
+        ideal, factors = predistort(spec, leg_of, outputs_of(spec, bank_list), device)
         targets = [c * f for c, f in zip(ideal, factors)]
         code, bank_list, needed = place(spec, targets, unit_of)
     design.ideal, design.factors, design.targets = ideal, factors, targets
@@ -302,11 +339,16 @@ def synthesize(spec, evaluate=True):
 
 
 def capacitors(design, code, corner, broken=None):
-    values = [bank.farads(code, corner.passives, design.spec.kit) for bank in design.banks]
-    if broken is not None and code >= 2 ** (design.spec.bits - 1):
+    """Each bank at a code as (fixed, switched, ohms), its on switches in series with the switched part."""
+    spec = design.spec
+    values = []
+    for index, bank in enumerate(design.banks):
         # an open MSB takes its units and their wire out of the bank
-        bank = design.banks[broken]
-        values[broken] = bank.farads(code - 2 ** (design.spec.bits - 1), corner.passives, design.spec.kit)
+        own = code - 2 ** (spec.bits - 1) if index == broken and code >= 2 ** (spec.bits - 1) else code
+        fixed = bank.farads(0, corner.passives, spec.kit)
+        switched = bank.farads(own, corner.passives, spec.kit) - fixed
+        ohms = spec.switch_ohm_um(corner) / (bank.switch_w * own) if own else 0.0
+        values.append((fixed, switched, ohms))
     return values
 
 
@@ -330,12 +372,12 @@ def best_code(errors):
 def evaluate_corner(design, corner, treatment, mode, device=None, broken=None):
     """Best code by the corner alone, then the figures there, as the trim picker will judge them."""
     spec = design.spec
-    unit = design.unit(corner, treatment)
+    leg = design.leg(corner, mode, treatment)
     devices = [device or spec.device(corner)] * spec.order
     outputs = outputs_of(spec, design.banks)
 
     def response(code):
-        return network(spec, capacitors(design, code, corner, broken), outputs, unit, mode, devices)
+        return network(spec, capacitors(design, code, corner, broken), outputs, leg, devices)
 
     best = best_code([leapfrog.corner_of(response(code), mode.corner) / mode.corner - 1 for code in range(spec.top + 1)])
     chosen = response(best)
@@ -373,7 +415,7 @@ class Load:
 
 def load_of(design, k, corner, mode, code, device=None):
     spec = design.spec
-    leg = design.unit(corner, "simulated") * spec.ratio(mode)
+    leg = design.leg(corner, mode, "simulated")
     inputs, outputs, feedback = legs_of(spec, k)
     bank = design.banks[k]
     capacitor = bank.farads(code, corner.passives, spec.kit)
@@ -484,7 +526,7 @@ class Estimate:
 
 def one_hot(spec, length):
     return onehot.OneHot(spec.width, length, spec.reference.segments,
-                         tuple(sorted(mode.segments for mode in spec.modes)), 4, 2, kit=spec.kit)
+                         tuple(sorted(mode.segments for mode in spec.modes)), spec.switch_w, spec.switch_nf, kit=spec.kit)
 
 
 def drawn_area(item, generator):
@@ -534,7 +576,7 @@ def q_errors(design, device, mode):
     spec = design.spec
     corner = spec.typical
     response = network(spec, capacitors(design, design.code, corner), outputs_of(spec, design.banks),
-                       design.unit(corner), mode, [device] * spec.order)
+                       design.leg(corner, mode), [device] * spec.order)
     poles = dominant(response, spec.order)
     found = sorted(abs(pole) / (-2 * pole.real) for pole in poles if pole.imag > 0)
     wanted = sorted(float(q) for q in ladder.pole_qs(spec.order))

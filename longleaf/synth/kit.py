@@ -101,3 +101,29 @@ def xhigh_ohms(width, length, passives, temp, bias=0.0, body_temperature=True, k
     offset, scale, slope, plateau, centre = SUBSTRATE
     substrate = (offset + scale * math.tanh(slope * (min(-2 * bias, plateau) + centre))) / (offset + scale * math.tanh(slope * centre))
     return body * substrate + 2 * head
+
+
+def section_cards(library, section):
+    """The cards of a library section, with whole paths, and the sections that it calls written out."""
+    # include the section's own files, because ngspice behind a .lib line takes 3 to 12 s a deck on the kit's libraries
+    library = pathlib.Path(library)
+    text = library.read_text()
+    found = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not found:
+        raise ValueError(f"no section {section} in {library}")
+    for line in found[1].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from section_cards(library.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {library.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def library(kit=tech.KIT):
+    tech.check_kit(kit)
+    path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"missing the kit's model library at {path}")
+    return path

@@ -248,7 +248,15 @@ def filter_network(elements, devices, loads=(), wiring=()):
     for k, device in enumerate(devices):
         outputs.append(ota(network, f"ota{k}", device, f"in{k}"))
     for k, (capacitor, legs) in enumerate(elements):
-        network.capacitor(f"in{k}", outputs[k], capacitor)
+        if isinstance(capacitor, tuple):
+            # a bank: the fixed part, and the switched part behind its on switches
+            fixed, switched, ohms = capacitor
+            network.capacitor(f"in{k}", outputs[k], fixed)
+            if switched:
+                network.resistor(f"in{k}", f"plate{k}", ohms)
+                network.capacitor(f"plate{k}", outputs[k], switched)
+        else:
+            network.capacitor(f"in{k}", outputs[k], capacitor)
         for source, ohms, straight in legs:
             if source < 0:
                 network.input(f"in{k}", ohms, crossed=not straight)

@@ -20,7 +20,10 @@ def collect(result, source):
     values = {"prototype": str(source), "order": spec.order, "unit_kohm": result.unit() / 1e3, "tt_code": result.code,
               "corners": [corner.name for corner in spec.corners], "crossings": [corner.name for corner in spec.crossings]}
     values["resistor"] = {"w": spec.width, "l": result.length, "segments": spec.reference.segments,
-                          "taps": sorted(mode.segments for mode in spec.modes)}
+                          "taps": sorted(mode.segments for mode in spec.modes), "switch_w": spec.switch_w,
+                          "switch_nf": spec.switch_nf,
+                          "switch_kohm": {corner.name: design.switch_ohms(spec, corner) / 1e3
+                                          for corner in spec.corners + spec.crossings}}
     values["mode"] = [{"name": mode.name, "corner_mhz": mode.corner / 1e6, "segments": mode.segments} for mode in spec.modes]
 
     # integrators
@@ -180,7 +183,8 @@ def toml(values, source):
     resistor = values["resistor"]
     lines += ["# one-hot resistor of every leg, the reference mode on its last tap", "[resistor]",
               f"w = {resistor['w']}", f"l = {resistor['l']}", f"segments = {resistor['segments']}",
-              f"taps = [{', '.join(str(tap) for tap in resistor['taps'])}]", ""]
+              f"taps = [{', '.join(str(tap) for tap in resistor['taps'])}]", f"switch_w = {resistor['switch_w']:g}",
+              f"switch_nf = {resistor['switch_nf']}", ""]
     for mode in values["mode"]:
         lines += ["[[mode]]", f'name = "{mode["name"]}"', f"corner_mhz = {mode['corner_mhz']:g}",
                   f"segments = {mode['segments']}", ""]
