@@ -1,13 +1,15 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find longleaf -name '*.py') pyproject.toml
-PRIMITIVES := params/primitives.toml
+PRIMITIVES := params/primitives.toml params/lpf6.toml params/lpf6_top.toml
 
 .PHONY: all views test check-rings check-guard signoff synth check-synth long clean
 
 BENCHES := $(patsubst xschem/ota_%_tb.sch,build/benches/ota_%.sp,$(wildcard xschem/ota_*_tb.sch))
 
-all: build/primitives.done build/spice/ota.spice build/gds/ota.gds $(BENCHES)
+FILTER := params/lpf6.toml params/lpf6_top.toml
+
+all: build/primitives.done build/spice/ota.spice build/gds/ota.gds $(BENCHES) build/spice/lpf6.spice
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -30,6 +32,18 @@ build/spice/ota.spice: xschem/ota.sch xschem/ota.sym xschem/xschemrc build/primi
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc -o ../build/xschem ota.sch
 	(echo "* made by xschem -n -s -q -x from xschem/ota.sch"; \
 	 sed 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' build/xschem/ota.spice) > $@
+
+# the filter's schematic and its primitives' symbols, from the synthesis and the top level's sizes
+xschem/lpf6.sch: $(FILTER) longleaf/blocks/lpf6.py longleaf/views/symbol.py longleaf/build.py $(PYTHON)
+	$(PYTHON) -m longleaf.blocks.lpf6 $(FILTER) --out xschem
+
+# the filter from its schematic, with the subcircuits of the primitives that it places
+build/spice/lpf6.spice: xschem/lpf6.sch xschem/ota.sym xschem/ota.sch xschem/xschemrc build/primitives.done
+	mkdir -p build/xschem build/spice
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc -o ../build/xschem lpf6.sch
+	(echo "* made by xschem -n -s -q -x from xschem/lpf6.sch, with the primitives' subcircuits from longleaf.netlist"; \
+	 sed 's#^\*\* \(sch\|sym\)_path: .*/xschem/#** \1_path: xschem/#' build/xschem/lpf6.spice; \
+	 for cell in $$($(PYTHON) -m longleaf.blocks.lpf6 $(FILTER) --cells); do sed 1d build/spice/$$cell.spice; done) > $@
 
 # testbenches from their schematics, as plain decks whose first line names the schematic
 build/benches/ota_%.sp: xschem/ota_%_tb.sch xschem/ota.sym xschem/ota.sch xschem/xschemrc xschem/benchrc

@@ -33,6 +33,8 @@ def load(path):
 def read(path):
     """Every cell that a parameter file lists, checked before anything is drawn."""
     data = load(path)
+    if "integrator" in data:
+        return filter_cells(path, data)
     unknown = sorted(set(data) - set(GENERATORS))
     if unknown:
         raise ValueError(f"{path}: unknown sections {unknown}")
@@ -51,6 +53,26 @@ def read(path):
     if len(set(names)) != len(names):
         raise ValueError(f"{path}: a cell is listed twice")
     return cells
+
+
+def filter_cells(path, data):
+    """The one-hot resistor and the banks of a filter's synthesis file, each once."""
+    cells = {}
+    try:
+        resistor = data["resistor"]
+        item = onehot.OneHot(resistor["w"], resistor["l"], resistor["segments"], tuple(resistor["taps"]),
+                             resistor["switch_w"], resistor["switch_nf"])
+        cells[item.name] = ("onehot", item)
+        for entry in data["integrator"]:
+            item = capbank.CapBank(entry["size"], entry["bits"], entry["fixed"], entry["stack"], entry["switch_w"])
+            if item.name != entry["bank"]:
+                raise ValueError(f"integrator {entry['index']} names bank {entry['bank']}, but its sizes make {item.name}")
+            cells[item.name] = ("capbank", item)
+    except KeyError as error:
+        raise ValueError(f"{path}: no {error.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    return list(cells.values())
 
 
 def _check_keys(kind, entry):

@@ -1,0 +1,4 @@
+* made by longleaf.netlist from params/lpf6_top.toml
+.subckt nfet5_w1_l0p5_nf1_m1 d g s b
+XM0 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
+.ends
