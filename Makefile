@@ -90,6 +90,7 @@ endif
 signoff: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/ota.toml
+	signoff run signoff/lpf6.toml
 
 # outside CI: 60 mismatch samples, the loop at 500 points a decade, and the shortest benches at every crossing of the OTA
 CROSSINGS := ff_hot_3v0_low ff_hot_3v0_high ss_cold_low ss_hot_low ff_cold_high
