@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15 to 17 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Row 18 comes from a review of the plan's claim about the guard ring of the input pair, made once the OTA was drawn. Row 22 comes from the fourth review, of the bank arrangement and the synthesis comparison, and its wiring part follows with the bank. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
+This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15, 17 and 19 come from the third review, of the filter's top level, and are covered by the filter's schematic and the filter's banks. Row 18 comes from a review of the plan's claim about the guard ring of the input pair, made once the OTA was drawn. Row 22 comes from the fourth review, of the bank arrangement and the synthesis comparison, and its wiring part follows with the bank. Rows 23 to 25 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
 
 .. list-table::
    :header-rows: 1
@@ -83,27 +83,42 @@ This table takes the findings of the design review of the architecture into the 
      - The loop and cmfb benches build their loads from kit devices of the chosen sizes, so that the cap and res corner of each process corner applies.
      - benches/ota_loop.sp builds the loads of integrators 3 and 6 from kit MIM units and res_xhigh_po legs of the sizes in params/lpf6.toml (tests/test_ota.py holds the numbers equal), and phase_margin_floor and phase_margin are met on the schematic at every corner in signoff run signoff/ota.toml at edd47c1. The cmfb bench (longleaf.measure.cmfb) uses the same loads.
    * - 15
-     - Drawn, the OTA's sense node carries about 12 fF of wiring, which with the two 228 kOhm sense strings in parallel puts a pole near 115 MHz into the common-mode loop. The loop's margin falls to 40.8 to 47.2 degrees after extraction, from 48.5 to 56.3 degrees on the schematic.
+     - The OTA's supply row is measured with an ideal 10 uA bias. In the filter each OTA's bias passes an nfet and a pfet mirror whose drains sit about 1 V from their diodes at 3.6 V. At L 1 um a copy delivers 11.6 to 11.8 uA at ff, and six OTAs would draw 4.69 mA, over the 4.5 mA row.
      - medium
-     - Feed-forward capacitors CF1 and CF2, cap_mim_m3_1 of 3 by 3 um, bridge the sense strings, so that the sense node follows the outputs at high frequency. They are drawn over the sense string and cost no area.
-     - The cmfb bench, 61.0 to 73.0 degrees after extraction at every corner in signoff run signoff/ota.toml at 307dbb8 (Results of the ota manual), and the comparison of its probe with the loop broken at the sense ports in tests/test_ota.py.
-   * - 16
-     - The sense strings are drawn as segments of L 5 um, and the res_xhigh_po body falls with the square of the voltage across it over L squared. In one mismatch sample of 30 the mc bench's operating point settled on a sense node near 316 V, which read as an offset of 2 V.
-     - medium
-     - The mc bench starts the OTA's inner nodes (sense, tail, cm, x1n and x1p) near the operating point at tt.
-     - signoff sim signoff/ota.toml mc --schematic at 52a68c7, whose 30 offsets lie from -7.0 to 8.3 mV, and the mc rows after extraction in signoff run signoff/ota.toml at 52a68c7.
+     - The bias mirrors are 4 um long (params/lpf6_top.toml). At ff_cold and 3.6 V each nfet copy carries 10.11 uA and each pfet copy gives 10.25 uA to its OTA. The filter's supply bench feeds iref from vdd and measures the whole chain.
+     - Row supply_current of lpf6 on the schematic in signoff run signoff/lpf6.toml at e242193, 4.037 to 4.056 mA at the five corners in both modes (Figures on the schematic in the lpf6 manual). The row after extraction comes with the filter's layout.
    * - 17
-     - At the crossing ff_cold_high the supply bench's operating point on the schematic settled with both first-stage outputs at 0.33 V and drew 15.4 mA, so ``make long`` failed supply_current there. The extracted netlist settled at 0.648 mA. Whether that state holds in a transient was not settled.
+     - alterparam takes effect only after reset, and in plain ngspice a reset draws the mismatch parameters again, so a trim search by alterparam would meet a new sample at every code.
      - medium
-     - The supply bench starts the OTA's inner nodes near the operating point at tt, as the mc bench does. The ramp bench, a binding row, starts from zero state at every corner and crossing.
-     - ``make long`` at 52a68c7, 0.645 mA at ff_cold_high on the schematic, and the ramp bench there at 10.7 mV on the schematic and 10.5 mV after extraction (doc/crossings.rst).
+     - The trim bench steps the code by ``alter`` on the DC sources of the trim inputs, which needs no reset, so every code of a search is solved on one sample.
+     - The trim bench in signoff run signoff/lpf6.toml at e242193. Its ten mismatch samples at tt each pick code 13 in the 4 MHz mode, with corner errors from -1.69 % to 0.89 %. A search takes 14 AC solutions in one start, 11.9 s at tt and 16.4 s at ff_hot on one core.
    * - 18
      - With the ring around the OTA's input pair removed, the pair's body still reaches vss through the body strips of its rows and through the substrate, so DRC and LVS pass on the faulty layout, and the plan's claim that LVS holds the ring was false. A check that runs only on the unpatched build never sees the patch.
      - medium
      - LVS is said to hold a ring's connection, not its presence (README, Sign-off, and the ota manual, Planted faults). The guard-ring rule, ``make check-guard`` (longleaf.rules.guard_ring), holds its presence, and the guard_ring fault runs it on the patched copy through its entry's command.
      - The guard_ring fault in signoff run signoff/ota.toml at d105aa9, which printed "no guard ring around the input pair" for ota, signoff run --only drc,lvs on the patched copy at 0fff731, which passed both, and the rule's hand-made cases in tests/test_guard_ring.py with a gap of one contact, a ring of the wrong type, a ring that encloses one side only, no ring and a ring shared with another device.
+   * - 19
+     - With a fixed part of 15 units, C(31)/C(0) is 3.07 before parasitics, so about half a unit is left for the off switches and wiring at code 0.
+     - low
+     - The fixed part stays at 15 units. Every bank that the filter uses is built from params/lpf6.toml, signed off as a primitive and measured by the bank bench at every corner, so bank_span holds on each of them at the low cap corner.
+     - Row bank_span in signoff run signoff/primitives.toml at e242193. The six filter banks span 3.0019 (1.365 um, integrator 1) to 3.0472 at ff_cold and ff_hot, the cap-low corners, so the smallest bank keeps 0.06 % of margin.
    * - 22
      - The synthesis stage of CI compared params/lpf6.toml as printed, and a figure on a rounding edge of its last printed digit follows the host's floating-point kernels. On a host with AVX-512, integrator 3's target_ff came out 1663.75 against the committed 1663.74, and CI failed. Behind it, the predistortion fit stopped about 1e-6 short of its minimum, so that OpenBLAS's Prescott kernels moved the factors by up to 1.6e-6 relative on one host. The synthesis also reads committed bank wiring, which a changed bank can leave stale while the comparison passes.
      - low
      - The synthesis writes its unrounded values to params/lpf6_unrounded.toml, which is committed. ``make check-synth`` computes them again, compares every discrete entry exactly and every continuous value within 1e-6 relative (longleaf.synth.values), and renders params/lpf6.toml and doc/lpf6_synthesis.rst from the committed values, which must equal the committed files byte for byte. The fit takes central differences and a gradient bound of 1e-14, after which the Prescott kernels move no value by more than 4.3e-9 relative, and target_ff of integrator 3 prints 1663.75. The wiring comparison after signoff comes with the bank issue.
      - tests/test_synth_values.py, where a value moved by 1e-9 relative passes, 79.96 kOhm moved to 80.76 fails, a unit side moved from 1.365 to 1.37 um fails, and a missing and a garbled file fail, and the synth stage of CI. The wiring part is still open.
+   * - 23
+     - Drawn, the OTA's sense node carries about 12 fF of wiring, which with the two 228 kOhm sense strings in parallel puts a pole near 115 MHz into the common-mode loop. The loop's margin falls to 40.8 to 47.2 degrees after extraction, from 48.5 to 56.3 degrees on the schematic.
+     - medium
+     - Feed-forward capacitors CF1 and CF2, cap_mim_m3_1 of 3 by 3 um, bridge the sense strings, so that the sense node follows the outputs at high frequency. They are drawn over the sense string and cost no area.
+     - The cmfb bench, 61.0 to 73.0 degrees after extraction at every corner in signoff run signoff/ota.toml at 307dbb8 (Results of the ota manual), and the comparison of its probe with the loop broken at the sense ports in tests/test_ota.py.
+   * - 24
+     - The sense strings are drawn as segments of L 5 um, and the res_xhigh_po body falls with the square of the voltage across it over L squared. In one mismatch sample of 30 the mc bench's operating point settled on a sense node near 316 V, which read as an offset of 2 V.
+     - medium
+     - The mc bench starts the OTA's inner nodes (sense, tail, cm, x1n and x1p) near the operating point at tt.
+     - signoff sim signoff/ota.toml mc --schematic at 52a68c7, whose 30 offsets lie from -7.0 to 8.3 mV, and the mc rows after extraction in signoff run signoff/ota.toml at 52a68c7.
+   * - 25
+     - At the crossing ff_cold_high the supply bench's operating point on the schematic settled with both first-stage outputs at 0.33 V and drew 15.4 mA, so ``make long`` failed supply_current there. The extracted netlist settled at 0.648 mA. Whether that state holds in a transient was not settled.
+     - medium
+     - The supply bench starts the OTA's inner nodes near the operating point at tt, as the mc bench does. The ramp bench, a binding row, starts from zero state at every corner and crossing.
+     - ``make long`` at 52a68c7, 0.645 mA at ff_cold_high on the schematic, and the ramp bench there at 10.7 mV on the schematic and 10.5 mV after extraction (doc/crossings.rst).

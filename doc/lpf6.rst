@@ -1,7 +1,150 @@
 lpf6
 ====
 
-lpf6 is the fully differential 6th-order Butterworth active-RC low-pass filter with 3 MHz and 4 MHz modes and a 5-bit capacitor trim. It is not drawn yet. Its rows are those of signoff/lpf6.limits.toml, and its values come from the synthesis module.
+lpf6 is the fully differential 6th-order Butterworth active-RC low-pass filter with 3 MHz and 4 MHz modes and a 5-bit capacitor trim. It is designed on its schematic and not laid out yet. Its rows are those of signoff/lpf6.limits.toml, and its values come from the synthesis module.
+
+Top level
+---------
+
+The schematic xschem/lpf6.sch is written by ``python -m longleaf.blocks.lpf6`` from params/lpf6.toml and params/lpf6_top.toml. Each integrator is one OTA with a bank from each output back to its inverting input, which is the summing node of that half. Every leg is a one-hot resistor from a source to a summing node, and a leg of weight two is two resistors in parallel. A leg crossed in the synthesis comes from the other half. The sixth OTA drives the outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - inp, inn
+     - input
+     - differential input, common mode at vcm
+   * - outp, outn
+     - output
+     - the sixth OTA's outputs, loaded with 0.5 pF each in the benches
+   * - vcm
+     - input
+     - common-mode reference, to the OTAs' gates only
+   * - iref
+     - input
+     - 10 uA into the bias diode
+   * - trim0 to trim4
+     - input
+     - trim code, high turns a bit on in all twelve banks
+   * - mode
+     - input
+     - low for 3 MHz, high for 4 MHz
+   * - vdd, vss
+     - supply
+     - 3.0 V to 3.6 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cell
+     - Design
+   * - bias
+     - mirror_nfet5_w2_l4_r1_1_1_1_1_1_1_d1, six of mirror_pfet5_w4_l4_r1_1_d1
+     - iref enters the diode of the nfet mirror, whose six copies each feed the diode of one OTA's own pfet mirror. That mirror's copy is the OTA's 10 uA bias. Both mirrors are 4 um long, so a copy barely moves with its drain, whose voltage differs from its diode's by about 1 V
+   * - trim drivers
+     - nfet_g5v0d10v5 1/0.5 um, pfet_g5v0d10v5 2/0.5 um
+     - five inverters make trimb0 to trimb4, and both rails run to every bank
+   * - mode driver
+     - the same devices
+     - one inverter makes modeb. The 3 MHz mode closes tap 4 of every leg with modeb, the 4 MHz mode tap 3 with mode
+   * - one-hot switches
+     - onehot_w0p35_l2p695_n4_t3_4_s4_nf2
+     - a 4 um nfet in two fingers at each tap, on the summing node at vcm, with 1.7 kOhm at tt in series with every leg
+   * - banks
+     - the six cells of params/lpf6.toml
+     - on switches at the summing node, off switches shorting each off bit to its own output
+
+The bias copies were probed in the supply bench's deck at ff_cold and 3.6 V, the corner of the highest drain voltages. Each nfet copy carries 10.11 uA and each pfet copy gives 10.25 uA to its OTA (commit 0251a07). The supply row counts the whole chain, iref included.
+
+Benches
+-------
+
+The trim bench (benches/lpf6_trim.sp) finds the best code of each mode in one ngspice start. It solves codes 0 and 31 first, then halves the codes between the last two whose -3 dB corners lie on either side of the target, which takes 7 AC solutions for each mode. The code is set by ``alter`` on the DC sources of the trim inputs, so no reset draws a new mismatch sample. Each solution is a sweep of 100 points a decade from 100 kHz to 20 MHz. The corner is the first fall 3.01 dB below the gain at 100 kHz, the peaking is the sweep's largest gain above that gain, and the attenuation is taken at twice the target. The deck writes each solution to trim.txt, and ``python -m longleaf.measure.trim`` picks the code whose corner is nearest the target among neighbouring codes whose corners lie on either side of it. A target outside the sweep, or one that no neighbouring pair brackets, is an error. The deck sets an rshunt of 1e12 Ohm, for layout faults that leave a node open.
+
+The supply bench (benches/lpf6_supply.sp) solves the operating point in each mode and prints the current from vdd, into which iref is fed.
+
+Both decks start every OTA's nodes near their operating point. Without that, each operating point took about 4 s of gmin stepping, and at ss_cold the 4 MHz mode landed in a state with the OTAs latched, where the corner was near 130 kHz. With the nodesets no solution needs gmin stepping.
+
+One start of the trim bench on one core takes 5.0 s at tt to set up and solve its first operating point, and each of its 14 AC solutions about 0.5 s at tt and 0.8 s at the ff corners (11.9 s for the start at tt, 16.4 s at ff_hot). The fifteen starts of the five corners and ten mismatch samples take 34 s on four cores.
+
+Figures on the schematic
+------------------------
+
+``signoff run signoff/lpf6.toml`` at commit e242193, on the schematic at the five locked corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 3 MHz
+     - Corner error 3 MHz
+     - Peaking 3 MHz
+     - Attenuation 6 MHz
+     - Code 4 MHz
+     - Corner error 4 MHz
+     - Peaking 4 MHz
+     - Attenuation 8 MHz
+     - Supply 3 MHz / 4 MHz
+   * - tt
+     - 13
+     - -0.50 %
+     - 0.00 dB
+     - 34.91 dB
+     - 13
+     - -0.12 %
+     - 0.05 dB
+     - 35.89 dB
+     - 4.053 / 4.053 mA
+   * - ss_cold
+     - 6
+     - -2.40 %
+     - 0.00 dB
+     - 37.05 dB
+     - 6
+     - -2.42 %
+     - 0.08 dB
+     - 38.32 dB
+     - 4.056 / 4.056 mA
+   * - ss_hot
+     - 6
+     - -1.92 %
+     - 0.07 dB
+     - 37.77 dB
+     - 6
+     - -2.02 %
+     - 0.27 dB
+     - 39.34 dB
+     - 4.049 / 4.049 mA
+   * - ff_cold
+     - 24
+     - -0.81 %
+     - 0.00 dB
+     - 33.41 dB
+     - 24
+     - -0.33 %
+     - 0.00 dB
+     - 34.10 dB
+     - 4.037 / 4.037 mA
+   * - ff_hot
+     - 24
+     - -0.53 %
+     - 0.00 dB
+     - 33.94 dB
+     - 24
+     - -0.04 %
+     - 0.04 dB
+     - 34.86 dB
+     - 4.044 / 4.044 mA
+
+The limits are 4 % on the corner error, 1 dB on peaking, 33 dB of attenuation and 4.5 mA of supply current. The attenuation at 6 MHz in the 3 MHz mode at ff_cold is the narrowest margin, 0.41 dB, and it falls as the best code's corner error rises, so extraction will test it first.
+
+In ten mismatch samples at tt the best 4 MHz code is 13 in every sample, the corner error lies between -1.69 % and 0.89 % and the peaking between 0.01 and 0.14 dB. The best 3 MHz code is 12 or 13, and its attenuation at 6 MHz falls to 33.08 dB in one sample, which no row judges.
+
+The synthesis model, with the resistor as ngspice runs it, predicts code 11 at tt in both modes, with corner errors of -1.33 % and -1.03 % and peaking of 0.00 and 0.01 dB. The bench picks code 13 in both modes. The model adds the bank wiring extracted from the built banks (about 1.2 units at code 0 for the 3.7 um bank, and more with each code), which the schematic's banks do not hold, so the schematic needs about two codes more for the same capacitance. The model's OTA is the prototype's start value, not the drawn OTA.
 
 Synthesis
 ---------
@@ -22,7 +165,7 @@ The heaviest load of each OTA is its integrator alone: its own bank from output 
 
 Each planted fault is predicted with the same model before it is planted, on the simulated resistor. The halved second-stage current takes gm2 down by a factor of root 2 and the second stage's gain up by the same factor. The tenth of the Miller capacitor keeps gm1, so ft rises tenfold. The open MSB via of the third integrator's bank takes its 16 units and their wire out of the bank, and the corner is judged at the best code of the faulty filter. With the start-value OTA only the Miller cut is predicted to fail its margin row. The others are predicted to pass and are expected to become listed misses once planted, and the open MSB is predicted to move the corner by less than the row's width, because the picker finds a code at which the other banks make up for the missing units. These predictions are rerun when the OTA's measured figures replace its start values.
 
-The model leaves out the series resistance of the bank switches and of the one-hot switches, the resistors' mismatch, and the bank's DNL. A 4 um one-hot switch is about 3 kOhm at ss, 0 C and 3.0 V (the 1 um figure of the capacitor bank section of the README, scaled), 5 % of a 4 MHz leg, so the one-hot switches must be sized with the filter or be added to the model. Banks under 1.55 um have not been built and extracted, so their wiring is the 1.55 um bank's.
+The one-hot switch's on resistance is measured at every corner and crossing by ``python -m longleaf.synth.switch`` on the kit and kept in the prototype spec. It is 6.98 kOhm um at tt, 12.8 kOhm um at ss_hot and 4.53 kOhm um at ff_cold, so the 4 um switch adds 1.75, 3.19 and 1.13 kOhm to its leg. The segment length is chosen so that four segments and the switch make the unit resistor at tt. The 4 MHz leg is then three segments and the same switch, 0.7 % over three quarters of the unit, and the predistortion fits both modes together. Each bank's on switches are in series with its switched part, at the same figure over the bank's total switch width. The model leaves out the resistors' mismatch and the bank's DNL. Banks under 1.55 um have not been built and extracted, so their wiring is the 1.55 um bank's.
 
 Unit resistor
 ~~~~~~~~~~~~~

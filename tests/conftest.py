@@ -10,13 +10,14 @@ from longleaf import build
 from longleaf.synth.kit import section_cards
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PRIMITIVES = ROOT / "params" / "primitives.toml"
+# the parameter files that make builds, in its order
+PRIMITIVES = [ROOT / "params" / name for name in ("primitives.toml", "lpf6.toml", "lpf6_top.toml")]
 
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    names = build.build(PRIMITIVES, out)
+    names = [name for path in PRIMITIVES for name in build.build(path, out)]
     return out, names
 
 

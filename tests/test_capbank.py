@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, ngspice, printed
-from longleaf import draw, netlist, tech
+from longleaf import build, draw, netlist, tech
 from longleaf.cells import capbank
 from longleaf.measure import bank as measure
 
@@ -64,7 +64,8 @@ def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("bench")
     deck = (ROOT / "benches" / "bank.sp").read_text().splitlines()
     body = "\n".join(line for line in deck[1:] if line.strip().lower() != ".end")
-    cells = netlist.capbank(SMALL) + netlist.capbank(LARGE)
+    filter_banks = [item for section, item in build.read(ROOT / "params" / "lpf6.toml") if section == "capbank"]
+    cells = "".join(netlist.capbank(bank) for bank in [SMALL, LARGE, *filter_banks])
     output = ngspice(folder, "bench", f"{cells}.param vdd=3.3\n{body}\n")
     assert "error" not in output.lower(), output[-3000:]
     return folder
@@ -84,7 +85,7 @@ def test_off_bits_shorted(bench):
 
 
 def test_bench_figures_on_the_schematic(bench):
-    for name in ("small", "large"):
+    for name in ("small", "large", "i1", "i2", "i3", "i4", "i5", "i6"):
         figures = measure.linearity(measure.read(bench / f"bank_{name}.txt"))
         assert figures["span_ratio"] == pytest.approx(46 / 15, rel=1e-3)
         assert figures["dnl_lsb"] < 0.01

@@ -31,7 +31,7 @@ def test_same_parameters_same_bytes_in_one_process(tmp_path):
 
 def test_same_parameters_same_bytes_in_two_processes(tmp_path, built):
     out, names = built
-    subprocess.run([sys.executable, "-m", "longleaf.build", str(PRIMITIVES), "--out", str(tmp_path)],
+    subprocess.run([sys.executable, "-m", "longleaf.build", *map(str, PRIMITIVES), "--out", str(tmp_path)],
                    check=True, cwd=ROOT, capture_output=True)
     for name in names:
         for folder, suffix in (("gds", "gds"), ("spice", "spice"), ("reports", "toml")):
@@ -82,6 +82,11 @@ def test_signoff_lists_every_built_cell(built):
     _, names = built
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     assert sorted(config["library"]["cells"]) == sorted(names)
+
+
+def test_make_builds_the_tested_parameter_files():
+    (line,) = [line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("PRIMITIVES :=")]
+    assert line.split(":=")[1].split() == [str(path.relative_to(ROOT)) for path in PRIMITIVES]
 
 
 def test_committed_views_name_their_generator():

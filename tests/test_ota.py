@@ -96,7 +96,7 @@ def test_loop_loads_come_from_the_synthesis(name, ota, code):
     assert case(name) == (load["units"], load["size"], load["wiring_ff"], load["output_ff"])
 
 
-def integrator(inp="ip", inn="in", units=46, size=3.705, wire="202.7f", plate="284.3f"):
+def integrator(inp="ip", inn="in", units=46, size=3.7, wire="202.4f", plate="284.0f"):
     """Bank 3 at code 31 from outputs op and on back to inn and inp, with its legs of four segments to vcm."""
     lines = []
     for side, into in (("p", inn), ("n", inp)):
@@ -106,7 +106,7 @@ def integrator(inp="ip", inn="in", units=46, size=3.705, wire="202.7f", plate="2
                   f"Cw{side} {into} {out} {wire}", f"Co{side} {out} 0 {plate}"]
         for index, node in enumerate((into, into, out, out)):
             chain = [node] + [f"r{side}{index}_{step}" for step in range(1, 4)] + ["vcm"]
-            lines += [f"XR{side}{index}_{step} {chain[step]} {chain[step + 1]} 0 sky130_fd_pr__res_xhigh_po_0p35 L=2.755"
+            lines += [f"XR{side}{index}_{step} {chain[step]} {chain[step + 1]} 0 sky130_fd_pr__res_xhigh_po_0p35 L=2.695"
                       for step in range(4)]
     return "\n".join(lines) + "\n"
 

@@ -38,7 +38,7 @@ C {devices/capa.sym} 1960 -300 0 0 {name=Cop_i6code31 value=655.3f m=1}
 C {devices/lab_pin.sym} 1960 -330 0 0 {name=l23 lab=op_i6code31}
 C {devices/lab_pin.sym} 1960 -270 0 0 {name=l24 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2180 -300 0 0 {name=Fp0_i6code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 2180 -330 0 0 {name=l25 lab=op_i6code31}
 C {devices/lab_pin.sym} 2180 -270 0 0 {name=l26 lab=XFp0_i6code31_j1}
 C {devices/lab_pin.sym} 2160 -300 0 0 {name=l27 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -560 0 0 {name=Fp0_i6code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 200 -590 0 0 {name=l28 lab=XFp0_i6code31_j1}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l29 lab=XFp0_i6code31_j2}
 C {devices/lab_pin.sym} 180 -560 0 0 {name=l30 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 -560 0 0 {name=Fp0_i6code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 420 -590 0 0 {name=l31 lab=XFp0_i6code31_j2}
 C {devices/lab_pin.sym} 420 -530 0 0 {name=l32 lab=XFp0_i6code31_j3}
 C {devices/lab_pin.sym} 400 -560 0 0 {name=l33 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 640 -560 0 0 {name=Fp0_i6code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -85,7 +85,7 @@ C {devices/capa.sym} 1740 -560 0 0 {name=Con_i6code31 value=655.3f m=1}
 C {devices/lab_pin.sym} 1740 -590 0 0 {name=l45 lab=on_i6code31}
 C {devices/lab_pin.sym} 1740 -530 0 0 {name=l46 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -560 0 0 {name=Fn0_i6code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1960 -590 0 0 {name=l47 lab=on_i6code31}
 C {devices/lab_pin.sym} 1960 -530 0 0 {name=l48 lab=XFn0_i6code31_j1}
 C {devices/lab_pin.sym} 1940 -560 0 0 {name=l49 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2180 -560 0 0 {name=Fn0_i6code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 2180 -590 0 0 {name=l50 lab=XFn0_i6code31_j1}
 C {devices/lab_pin.sym} 2180 -530 0 0 {name=l51 lab=XFn0_i6code31_j2}
 C {devices/lab_pin.sym} 2160 -560 0 0 {name=l52 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -820 0 0 {name=Fn0_i6code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 200 -850 0 0 {name=l53 lab=XFn0_i6code31_j2}
 C {devices/lab_pin.sym} 200 -790 0 0 {name=l54 lab=XFn0_i6code31_j3}
 C {devices/lab_pin.sym} 180 -820 0 0 {name=l55 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 -820 0 0 {name=Fn0_i6code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}

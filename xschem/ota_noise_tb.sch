@@ -42,20 +42,20 @@ C {devices/lab_pin.sym} 1960 -270 0 0 {name=l26 lab=ip_i3code31}
 C {devices/capa.sym} 2180 -300 0 0 {name=Cn_i3code31 value=1 m=1}
 C {devices/lab_pin.sym} 2180 -330 0 0 {name=l27 lab=dn}
 C {devices/lab_pin.sym} 2180 -270 0 0 {name=l28 lab=in_i3code31}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -560 0 0 {name=Cp_i3code31 model=cap_mim_m3_1 W=3.705 L=3.705 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -560 0 0 {name=Cp_i3code31 model=cap_mim_m3_1 W=3.7 L=3.7 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -590 0 0 {name=l29 lab=qn_i3code31}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l30 lab=op_i3code31}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 420 -560 0 0 {name=Ep_i3code31 model=cap_mim_m3_2 W=3.705 L=3.705 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 420 -560 0 0 {name=Ep_i3code31 model=cap_mim_m3_2 W=3.7 L=3.7 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -590 0 0 {name=l31 lab=op_i3code31}
 C {devices/lab_pin.sym} 420 -530 0 0 {name=l32 lab=qn_i3code31}
-C {devices/capa.sym} 640 -560 0 0 {name=Cwp_i3code31 value=202.7f m=1}
+C {devices/capa.sym} 640 -560 0 0 {name=Cwp_i3code31 value=202.4f m=1}
 C {devices/lab_pin.sym} 640 -590 0 0 {name=l33 lab=qn_i3code31}
 C {devices/lab_pin.sym} 640 -530 0 0 {name=l34 lab=op_i3code31}
-C {devices/capa.sym} 860 -560 0 0 {name=Cop_i3code31 value=284.3f m=1}
+C {devices/capa.sym} 860 -560 0 0 {name=Cop_i3code31 value=284.0f m=1}
 C {devices/lab_pin.sym} 860 -590 0 0 {name=l35 lab=op_i3code31}
 C {devices/lab_pin.sym} 860 -530 0 0 {name=l36 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 -560 0 0 {name=Ip0_i3code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1080 -590 0 0 {name=l37 lab=qn_i3code31}
 C {devices/lab_pin.sym} 1080 -530 0 0 {name=l38 lab=XIp0_i3code31_j1}
 C {devices/lab_pin.sym} 1060 -560 0 0 {name=l39 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -560 0 0 {name=Ip0_i3code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1300 -590 0 0 {name=l40 lab=XIp0_i3code31_j1}
 C {devices/lab_pin.sym} 1300 -530 0 0 {name=l41 lab=XIp0_i3code31_j2}
 C {devices/lab_pin.sym} 1280 -560 0 0 {name=l42 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1520 -560 0 0 {name=Ip0_i3code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 1520 -590 0 0 {name=l43 lab=XIp0_i3code31_j2}
 C {devices/lab_pin.sym} 1520 -530 0 0 {name=l44 lab=XIp0_i3code31_j3}
 C {devices/lab_pin.sym} 1500 -560 0 0 {name=l45 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1740 -560 0 0 {name=Ip0_i3code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1740 -590 0 0 {name=l46 lab=XIp0_i3code31_j3}
 C {devices/lab_pin.sym} 1740 -530 0 0 {name=l47 lab=vcm}
 C {devices/lab_pin.sym} 1720 -560 0 0 {name=l48 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -560 0 0 {name=Ip1_i3code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 1960 -590 0 0 {name=l49 lab=qn_i3code31}
 C {devices/lab_pin.sym} 1960 -530 0 0 {name=l50 lab=XIp1_i3code31_j1}
 C {devices/lab_pin.sym} 1940 -560 0 0 {name=l51 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2180 -560 0 0 {name=Ip1_i3code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 2180 -590 0 0 {name=l52 lab=XIp1_i3code31_j1}
 C {devices/lab_pin.sym} 2180 -530 0 0 {name=l53 lab=XIp1_i3code31_j2}
 C {devices/lab_pin.sym} 2160 -560 0 0 {name=l54 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -820 0 0 {name=Ip1_i3code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 200 -850 0 0 {name=l55 lab=XIp1_i3code31_j2}
 C {devices/lab_pin.sym} 200 -790 0 0 {name=l56 lab=XIp1_i3code31_j3}
 C {devices/lab_pin.sym} 180 -820 0 0 {name=l57 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 -820 0 0 {name=Ip1_i3code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 420 -850 0 0 {name=l58 lab=XIp1_i3code31_j3}
 C {devices/lab_pin.sym} 420 -790 0 0 {name=l59 lab=vcm}
 C {devices/lab_pin.sym} 400 -820 0 0 {name=l60 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 640 -820 0 0 {name=Op0_i3code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 640 -850 0 0 {name=l61 lab=op_i3code31}
 C {devices/lab_pin.sym} 640 -790 0 0 {name=l62 lab=XOp0_i3code31_j1}
 C {devices/lab_pin.sym} 620 -820 0 0 {name=l63 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 860 -820 0 0 {name=Op0_i3code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 860 -850 0 0 {name=l64 lab=XOp0_i3code31_j1}
 C {devices/lab_pin.sym} 860 -790 0 0 {name=l65 lab=XOp0_i3code31_j2}
 C {devices/lab_pin.sym} 840 -820 0 0 {name=l66 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 -820 0 0 {name=Op0_i3code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1080 -850 0 0 {name=l67 lab=XOp0_i3code31_j2}
 C {devices/lab_pin.sym} 1080 -790 0 0 {name=l68 lab=XOp0_i3code31_j3}
 C {devices/lab_pin.sym} 1060 -820 0 0 {name=l69 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -820 0 0 {name=Op0_i3code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1300 -850 0 0 {name=l70 lab=XOp0_i3code31_j3}
 C {devices/lab_pin.sym} 1300 -790 0 0 {name=l71 lab=vcm}
 C {devices/lab_pin.sym} 1280 -820 0 0 {name=l72 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1520 -820 0 0 {name=Op1_i3code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 1520 -850 0 0 {name=l73 lab=op_i3code31}
 C {devices/lab_pin.sym} 1520 -790 0 0 {name=l74 lab=XOp1_i3code31_j1}
 C {devices/lab_pin.sym} 1500 -820 0 0 {name=l75 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1740 -820 0 0 {name=Op1_i3code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 1740 -850 0 0 {name=l76 lab=XOp1_i3code31_j1}
 C {devices/lab_pin.sym} 1740 -790 0 0 {name=l77 lab=XOp1_i3code31_j2}
 C {devices/lab_pin.sym} 1720 -820 0 0 {name=l78 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -820 0 0 {name=Op1_i3code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -175,27 +175,27 @@ C {devices/lab_pin.sym} 1960 -850 0 0 {name=l79 lab=XOp1_i3code31_j2}
 C {devices/lab_pin.sym} 1960 -790 0 0 {name=l80 lab=XOp1_i3code31_j3}
 C {devices/lab_pin.sym} 1940 -820 0 0 {name=l81 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2180 -820 0 0 {name=Op1_i3code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2180 -850 0 0 {name=l82 lab=XOp1_i3code31_j3}
 C {devices/lab_pin.sym} 2180 -790 0 0 {name=l83 lab=vcm}
 C {devices/lab_pin.sym} 2160 -820 0 0 {name=l84 lab=0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1080 0 0 {name=Cn_i3code31 model=cap_mim_m3_1 W=3.705 L=3.705 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1080 0 0 {name=Cn_i3code31 model=cap_mim_m3_1 W=3.7 L=3.7 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -1110 0 0 {name=l85 lab=qp_i3code31}
 C {devices/lab_pin.sym} 200 -1050 0 0 {name=l86 lab=on_i3code31}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 420 -1080 0 0 {name=En_i3code31 model=cap_mim_m3_2 W=3.705 L=3.705 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 420 -1080 0 0 {name=En_i3code31 model=cap_mim_m3_2 W=3.7 L=3.7 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -1110 0 0 {name=l87 lab=on_i3code31}
 C {devices/lab_pin.sym} 420 -1050 0 0 {name=l88 lab=qp_i3code31}
-C {devices/capa.sym} 640 -1080 0 0 {name=Cwn_i3code31 value=202.7f m=1}
+C {devices/capa.sym} 640 -1080 0 0 {name=Cwn_i3code31 value=202.4f m=1}
 C {devices/lab_pin.sym} 640 -1110 0 0 {name=l89 lab=qp_i3code31}
 C {devices/lab_pin.sym} 640 -1050 0 0 {name=l90 lab=on_i3code31}
-C {devices/capa.sym} 860 -1080 0 0 {name=Con_i3code31 value=284.3f m=1}
+C {devices/capa.sym} 860 -1080 0 0 {name=Con_i3code31 value=284.0f m=1}
 C {devices/lab_pin.sym} 860 -1110 0 0 {name=l91 lab=on_i3code31}
 C {devices/lab_pin.sym} 860 -1050 0 0 {name=l92 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 -1080 0 0 {name=In0_i3code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 1080 -1110 0 0 {name=l93 lab=qp_i3code31}
 C {devices/lab_pin.sym} 1080 -1050 0 0 {name=l94 lab=XIn0_i3code31_j1}
 C {devices/lab_pin.sym} 1060 -1080 0 0 {name=l95 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -1080 0 0 {name=In0_i3code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 1300 -1110 0 0 {name=l96 lab=XIn0_i3code31_j1}
 C {devices/lab_pin.sym} 1300 -1050 0 0 {name=l97 lab=XIn0_i3code31_j2}
 C {devices/lab_pin.sym} 1280 -1080 0 0 {name=l98 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1520 -1080 0 0 {name=In0_i3code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 1520 -1110 0 0 {name=l99 lab=XIn0_i3code31_j2}
 C {devices/lab_pin.sym} 1520 -1050 0 0 {name=l100 lab=XIn0_i3code31_j3}
 C {devices/lab_pin.sym} 1500 -1080 0 0 {name=l101 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1740 -1080 0 0 {name=In0_i3code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 1740 -1110 0 0 {name=l102 lab=XIn0_i3code31_j3}
 C {devices/lab_pin.sym} 1740 -1050 0 0 {name=l103 lab=vcm}
 C {devices/lab_pin.sym} 1720 -1080 0 0 {name=l104 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -1080 0 0 {name=In1_i3code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 1960 -1110 0 0 {name=l105 lab=qp_i3code31}
 C {devices/lab_pin.sym} 1960 -1050 0 0 {name=l106 lab=XIn1_i3code31_j1}
 C {devices/lab_pin.sym} 1940 -1080 0 0 {name=l107 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2180 -1080 0 0 {name=In1_i3code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 2180 -1110 0 0 {name=l108 lab=XIn1_i3code31_j1}
 C {devices/lab_pin.sym} 2180 -1050 0 0 {name=l109 lab=XIn1_i3code31_j2}
 C {devices/lab_pin.sym} 2160 -1080 0 0 {name=l110 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -1340 0 0 {name=In1_i3code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 200 -1370 0 0 {name=l111 lab=XIn1_i3code31_j2}
 C {devices/lab_pin.sym} 200 -1310 0 0 {name=l112 lab=XIn1_i3code31_j3}
 C {devices/lab_pin.sym} 180 -1340 0 0 {name=l113 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 -1340 0 0 {name=In1_i3code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 420 -1370 0 0 {name=l114 lab=XIn1_i3code31_j3}
 C {devices/lab_pin.sym} 420 -1310 0 0 {name=l115 lab=vcm}
 C {devices/lab_pin.sym} 400 -1340 0 0 {name=l116 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 640 -1340 0 0 {name=On0_i3code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 640 -1370 0 0 {name=l117 lab=on_i3code31}
 C {devices/lab_pin.sym} 640 -1310 0 0 {name=l118 lab=XOn0_i3code31_j1}
 C {devices/lab_pin.sym} 620 -1340 0 0 {name=l119 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 860 -1340 0 0 {name=On0_i3code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 860 -1370 0 0 {name=l120 lab=XOn0_i3code31_j1}
 C {devices/lab_pin.sym} 860 -1310 0 0 {name=l121 lab=XOn0_i3code31_j2}
 C {devices/lab_pin.sym} 840 -1340 0 0 {name=l122 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 -1340 0 0 {name=On0_i3code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 1080 -1370 0 0 {name=l123 lab=XOn0_i3code31_j2}
 C {devices/lab_pin.sym} 1080 -1310 0 0 {name=l124 lab=XOn0_i3code31_j3}
 C {devices/lab_pin.sym} 1060 -1340 0 0 {name=l125 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -1340 0 0 {name=On0_i3code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 1300 -1370 0 0 {name=l126 lab=XOn0_i3code31_j3}
 C {devices/lab_pin.sym} 1300 -1310 0 0 {name=l127 lab=vcm}
 C {devices/lab_pin.sym} 1280 -1340 0 0 {name=l128 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1520 -1340 0 0 {name=On1_i3code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 1520 -1370 0 0 {name=l129 lab=on_i3code31}
 C {devices/lab_pin.sym} 1520 -1310 0 0 {name=l130 lab=XOn1_i3code31_j1}
 C {devices/lab_pin.sym} 1500 -1340 0 0 {name=l131 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1740 -1340 0 0 {name=On1_i3code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -307,7 +307,7 @@ C {devices/lab_pin.sym} 1740 -1370 0 0 {name=l132 lab=XOn1_i3code31_j1}
 C {devices/lab_pin.sym} 1740 -1310 0 0 {name=l133 lab=XOn1_i3code31_j2}
 C {devices/lab_pin.sym} 1720 -1340 0 0 {name=l134 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -1340 0 0 {name=On1_i3code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 1960 -1370 0 0 {name=l135 lab=XOn1_i3code31_j2}
 C {devices/lab_pin.sym} 1960 -1310 0 0 {name=l136 lab=XOn1_i3code31_j3}
 C {devices/lab_pin.sym} 1940 -1340 0 0 {name=l137 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2180 -1340 0 0 {name=On1_i3code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}

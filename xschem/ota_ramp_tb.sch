@@ -40,7 +40,7 @@ C {devices/capa.sym} 1960 -300 0 0 {name=Cop_i6code31 value=655.3f m=1}
 C {devices/lab_pin.sym} 1960 -330 0 0 {name=l25 lab=op_i6code31}
 C {devices/lab_pin.sym} 1960 -270 0 0 {name=l26 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2180 -300 0 0 {name=Fp0_i6code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 2180 -330 0 0 {name=l27 lab=op_i6code31}
 C {devices/lab_pin.sym} 2180 -270 0 0 {name=l28 lab=XFp0_i6code31_j1}
 C {devices/lab_pin.sym} 2160 -300 0 0 {name=l29 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -560 0 0 {name=Fp0_i6code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 200 -590 0 0 {name=l30 lab=XFp0_i6code31_j1}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l31 lab=XFp0_i6code31_j2}
 C {devices/lab_pin.sym} 180 -560 0 0 {name=l32 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 -560 0 0 {name=Fp0_i6code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 420 -590 0 0 {name=l33 lab=XFp0_i6code31_j2}
 C {devices/lab_pin.sym} 420 -530 0 0 {name=l34 lab=XFp0_i6code31_j3}
 C {devices/lab_pin.sym} 400 -560 0 0 {name=l35 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 640 -560 0 0 {name=Fp0_i6code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -87,7 +87,7 @@ C {devices/capa.sym} 1740 -560 0 0 {name=Con_i6code31 value=655.3f m=1}
 C {devices/lab_pin.sym} 1740 -590 0 0 {name=l47 lab=on_i6code31}
 C {devices/lab_pin.sym} 1740 -530 0 0 {name=l48 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -560 0 0 {name=Fn0_i6code31_0
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 1960 -590 0 0 {name=l49 lab=on_i6code31}
 C {devices/lab_pin.sym} 1960 -530 0 0 {name=l50 lab=XFn0_i6code31_j1}
 C {devices/lab_pin.sym} 1940 -560 0 0 {name=l51 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2180 -560 0 0 {name=Fn0_i6code31_1
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 2180 -590 0 0 {name=l52 lab=XFn0_i6code31_j1}
 C {devices/lab_pin.sym} 2180 -530 0 0 {name=l53 lab=XFn0_i6code31_j2}
 C {devices/lab_pin.sym} 2160 -560 0 0 {name=l54 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -820 0 0 {name=Fn0_i6code31_2
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 200 -850 0 0 {name=l55 lab=XFn0_i6code31_j2}
 C {devices/lab_pin.sym} 200 -790 0 0 {name=l56 lab=XFn0_i6code31_j3}
 C {devices/lab_pin.sym} 180 -820 0 0 {name=l57 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 -820 0 0 {name=Fn0_i6code31_3
-L=2.755
+L=2.695
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}

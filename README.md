@@ -144,13 +144,19 @@ The OTA is drawn in xschem on the kit's symbols (xschem/ota.sch, its symbol xsch
 
 The testbenches are drawn in xschem as xschem/ota_*_tb.sch, and `make` netlists them into benches/ the same way, with xschem/benchrc, which writes a plain deck instead of a subcircuit. `make views` copies them there. The cmfb bench is `python -m longleaf.measure.cmfb`, which follows each sense string from its output through joints that hold nothing else, so that it finds the resistors in the extracted netlist too, where a net may be split into pieces. doc/ota.rst describes the design and the layout and gives the figures on both netlists.
 
+## Filter
+
+The filter's schematic xschem/lpf6.sch is written by `python -m longleaf.blocks.lpf6 params/lpf6.toml params/lpf6_top.toml`, from the synthesis's sizes and from the top level's bias mirrors and driver devices. It places six OTAs on xschem/ota.sym, the twelve banks and 28 one-hot resistors of the synthesis, one nfet mirror and six pfet mirrors, and the trim and mode inverters on the kit's symbols. `longleaf.views.symbol` writes a symbol for each primitive that it places, and the schematic and each symbol name their generator in their first line. `make` builds those primitives with the others, rewrites the schematic when its sources change and netlists it into build/spice/lpf6.spice, to which it appends the primitives' subcircuits. doc/lpf6.rst describes the design and gives its figures.
+
+The trim bench benches/lpf6_trim.sp searches the best code of each mode in one ngspice start. The post script `python -m longleaf.measure.trim` picks, among neighbouring codes whose corners lie either side of the target, the code nearest it, and refuses a target outside the sweep.
+
 ## Set-up
 
 The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH with the sky130A PDK in `$PDK_ROOT`. Two commands set up everything on a fresh machine.
 
 | Command | Result |
 |---|---|
-| `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports, the OTA's layout build/gds/ota.gds and its size report from params/ota.toml, and its netlist build/spice/ota.spice from xschem/ota.sch |
+| `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports, the OTA's layout build/gds/ota.gds and its size report from params/ota.toml, its netlist build/spice/ota.spice from xschem/ota.sch, the filter's primitives from params/lpf6.toml and params/lpf6_top.toml, and the filter's netlist build/spice/lpf6.spice from xschem/lpf6.sch |
 | `make test` | the unit tests |
 
 `make` stops with an error that names the parameter file when the file is missing or is not valid TOML, when a section is not a list of entries, or when an entry holds an unknown or missing key or a size that its generator refuses. The error names the entry and the key, as in "unknown key 'colour'". It stops in the same way on params/ota.toml when a table other than ports, device and layout is present or one is missing, or when [layout] or a device holds an unknown or missing key, an unknown kind or a value of the wrong type, as in "params/ota.toml: [device.MT]: unknown key 'width'".
@@ -167,6 +173,7 @@ The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH 
 | `longleaf.synth.leapfrog` | the integrators of the leapfrog, the differential half circuit with two-stage OTAs, its response, corner, peaking, attenuation and loop margin |
 | `longleaf.synth.qerror` | Eq. 1 of "A multi-standard active-RC filter with accurate tuning system" (section 2.1) and the Q error of a two-integrator loop in the model |
 | `longleaf.synth.kit` | the kit's MIM area term and edge growth and its res_xhigh_po model at each corner, read from the kit's parameter files |
+| `longleaf.synth.switch` | the on resistance of the one-hot switch at every corner and crossing, measured with ngspice on the kit and written as the prototype's [[switch]] tables |
 | `longleaf.synth.bank` | bank sizing with extracted wiring, and `python -m longleaf.synth.bank` to measure that wiring from the bank bench's sweeps |
 | `longleaf.synth.design` | predistortion, bank placement, the best code at each corner, OTA loads, fault predictions and the area estimate |
 | `longleaf.synth.values` | the unrounded values, their comparison, and params/lpf6.toml and the manual's tables rendered from them |
@@ -177,7 +184,7 @@ The bank's wiring comes from its extracted sweeps, because the model's units alo
 
 ## Sign-off
 
-The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml` whole on what `make` has just built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. The limits files in signoff/ are copies of the locked specification and are never edited here.
+The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/lpf6.toml` whole on what `make` has just built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. The limits files in signoff/ are copies of the locked specification and are never edited here.
 
 | Check | What holds it |
 |---|---|
@@ -185,6 +192,7 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | span of the capacitor banks at every corner, with DNL and INL as stretch rows | signoff spec, bank bench |
 | LVS of the primitives against netlist.py and of the OTA against its schematic, Magic extraction with Netgen | signoff lvs |
 | parasitic extraction, on which every OTA bench runs at the five corners | signoff pex and spec |
+| the filter's rows on its schematic at the five corners and, for the mismatch rows, ten samples at tt, until it is laid out | signoff spec, trim and supply benches |
 | committed views equal the built ones | signoff rebuilt |
 | each planted fault of tests/faults/ caught, or listed in signoff/pending (the ota manual, Planted faults) | signoff faults |
 | each guard ring is one net on its taps, labelled b | `make check-rings` (`longleaf.rules.ring_net`), in place of signoff lvs, which refuses an analog schematic that holds no device |
@@ -192,6 +200,8 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | the two sides of each pair on one centroid, finger counts | `make test`, through `longleaf.measure.centroid` |
 | same bytes from the same parameters, size report against the bounding box, bad parameters refused | `make test` |
 | the OTA's capacitors and resistors mirrored about the centre line, a new size drawn without new code, the channel's spacing and track order | `make test` |
+| the trim picker's choice, with unequal candidates in both orders, ends of the sweep, and a target outside it refused | `make test`, tests/test_trim.py |
+| the filter's schematic and symbols are the generator's, and its banks and legs are the synthesis's sizes | `make test`, tests/test_lpf6.py |
 | the synthesis's values equal the committed params/lpf6_unrounded.toml, and the committed params/lpf6.toml and doc/lpf6_synthesis.rst are rendered from them | `make check-synth`, the synth stage of .ci/run |
 
 ## Layout of the repository
