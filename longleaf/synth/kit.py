@@ -50,9 +50,13 @@ def corners(table):
     return found
 
 
-def folder(kit=tech.KIT):
+def _kit_path(kit, relative):
     tech.check_kit(kit)
-    path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.tech/combined/continuous"
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / relative
+
+
+def folder(kit=tech.KIT):
+    path = _kit_path(kit, "libs.tech/combined/continuous")
     if not path.is_dir():
         raise FileNotFoundError(f"missing the kit's continuous models at {path}")
     return path
@@ -122,8 +126,7 @@ def section_cards(library, section):
 
 
 def library(kit=tech.KIT):
-    tech.check_kit(kit)
-    path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.tech/combined/sky130.lib.spice"
+    path = _kit_path(kit, "libs.tech/combined/sky130.lib.spice")
     if not path.is_file():
         raise FileNotFoundError(f"missing the kit's model library at {path}")
     return path
