@@ -10,7 +10,8 @@ from conftest import ROOT, ngspice, printed
 
 PARAMS = tomllib.loads((ROOT / "params" / "ota.toml").read_text())
 NETLIST = ROOT / "views" / "spice" / "ota.spice"
-LOADS = tomllib.loads((ROOT / "params" / "lpf6.toml").read_text())["load"]
+FILTER = tomllib.loads((ROOT / "params" / "lpf6.toml").read_text())
+LOADS = FILTER["load"]
 SIZE = re.compile(r"\b([WL]|nf)=([0-9.]+)")
 
 
@@ -96,8 +97,19 @@ def test_loop_loads_come_from_the_synthesis(name, ota, code):
     assert case(name) == (load["units"], load["size"], load["wiring_ff"], load["output_ff"])
 
 
-def integrator(inp="ip", inn="in", units=46, size=3.7, wire="202.4f", plate="284.0f"):
+def test_bench_legs_come_from_the_synthesis():
+    for name in ("loop", "loop_fine", "mc", "noise", "psrr", "ramp", "supply"):
+        deck = (ROOT / "benches" / f"ota_{name}.sp").read_text()
+        # the load legs, not the OTA's own sense strings
+        lengths = set(re.findall(r"^X[FIO][pn]\d+_\S+ .* sky130_fd_pr__res_xhigh_po_0p35 L=([0-9.]+)", deck, re.M))
+        assert lengths == {str(FILTER["resistor"]["l"])}, name
+
+
+def integrator(inp="ip", inn="in"):
     """Bank 3 at code 31 from outputs op and on back to inn and inp, with its legs of four segments to vcm."""
+    load = next(item for item in LOADS if item["ota"] == 3 and item["code"] == 31 and item["corner"] == "tt")
+    units, size, segment = load["units"], load["size"], FILTER["resistor"]["l"]
+    wire, plate = f"{load['wiring_ff']}f", f"{load['output_ff']}f"
     lines = []
     for side, into in (("p", inn), ("n", inp)):
         out = f"o{side}"
@@ -106,7 +118,7 @@ def integrator(inp="ip", inn="in", units=46, size=3.7, wire="202.4f", plate="284
                   f"Cw{side} {into} {out} {wire}", f"Co{side} {out} 0 {plate}"]
         for index, node in enumerate((into, into, out, out)):
             chain = [node] + [f"r{side}{index}_{step}" for step in range(1, 4)] + ["vcm"]
-            lines += [f"XR{side}{index}_{step} {chain[step]} {chain[step + 1]} 0 sky130_fd_pr__res_xhigh_po_0p35 L=2.695"
+            lines += [f"XR{side}{index}_{step} {chain[step]} {chain[step + 1]} 0 sky130_fd_pr__res_xhigh_po_0p35 L={segment}"
                       for step in range(4)]
     return "\n".join(lines) + "\n"
 
