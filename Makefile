@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find longleaf -name '*.py') pyproject.toml
 PRIMITIVES := params/primitives.toml params/lpf6.toml params/lpf6_top.toml
 
-.PHONY: all views test check-rings check-guard signoff synth check-synth long clean
+.PHONY: all views test check-rings check-guard check-tf signoff synth check-synth long clean
 
 BENCHES := $(patsubst xschem/ota_%_tb.sch,build/benches/ota_%.sp,$(wildcard xschem/ota_*_tb.sch))
 
@@ -74,6 +74,13 @@ check-synth: $(PYTHON)
 	$(PYTHON) -m longleaf.synth.values render params/lpf6_unrounded.toml --out build/synth/lpf6.toml --doc build/synth/lpf6_synthesis.rst
 	cmp build/synth/lpf6.toml params/lpf6.toml
 	cmp build/synth/lpf6_synthesis.rst doc/lpf6_synthesis.rst
+
+# the filter's netlist as a transfer function against the trim bench of the last signoff run of lpf6, at tt;
+# the bounds are twice the first comparison's largest differences (doc/lpf6.rst, Transfer-function check)
+check-tf: $(PYTHON)
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m longleaf.measure.tf build/spice/lpf6.spice --run build/signoff/lpf6 \
+	    --ota-figures build/signoff/ota/spec/values.csv --limits signoff/lpf6.limits.toml \
+	    --target 3m=3e6 --target 4m=4e6 --high 4m --corner-bound 1 --peaking-bound 0.1 --gain-bound 0.1
 
 check-rings: all
 	$(PYTHON) -m longleaf.rules.ring_net build/gds/ring_*.gds

@@ -80,7 +80,7 @@ foreach mode 3 4
     let level = bit * $supply
     alter vtrim4 dc = $&level
 
-    * the -3 dB corner and the stopband below the gain at the lowest frequency
+    * the -3 dB corner and the stopband below the gain at the lowest frequency, which is the passband gain
     ac dec 100 1e5 2e7
     let gain = db(v(outp) - v(outn))
     let reference = gain[0]
@@ -89,7 +89,7 @@ foreach mode 3 4
     meas ac stopband find gain at=$&stop
     let peaking = vecmax(gain) - reference
     let attenuation = reference - stopband
-    echo {$mode}m $&code $&corner $&peaking $&attenuation >> trim.txt
+    echo {$mode}m $&code $&corner $&peaking $&attenuation $&reference >> trim.txt
     let above = corner >= target
     set above = "$&above"
     setplot const

@@ -64,15 +64,16 @@ def test_bad_sweep_refused(name, message):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("3m 11 nan 0.012 35.6", "not finite"),
-    ("3m 11 2.95e6 0.012 inf", "not finite"),
-    ("3m 11 0 0.012 35.6", "not above 0"),
-    ("3m -1 2.95e6 0.012 35.6", "outside 0 to 31"),
-    ("3m 11 2.95e6 0.012 35.6 1", "cannot read"),
+    ("3m 11 nan 0.012 35.6 0.02", "not finite"),
+    ("3m 11 2.95e6 0.012 inf 0.02", "not finite"),
+    ("3m 11 2.95e6 0.012 35.6 -inf", "not finite"),
+    ("3m 11 0 0.012 35.6 0.02", "not above 0"),
+    ("3m -1 2.95e6 0.012 35.6 0.02", "outside 0 to 31"),
+    ("3m 11 2.95e6 0.012 35.6 0.02 1", "cannot read"),
 ])
 def test_bad_value_refused(tmp_path, line, message):
     path = tmp_path / "sweep.txt"
-    path.write_text(f"3m 10 3.02e6 0.015 36.1\n{line}\n")
+    path.write_text(f"3m 10 3.02e6 0.015 36.1 0.02\n{line}\n")
     with pytest.raises(ValueError, match=f"sweep.txt:2: .*{message}"):
         trim.read(path)
 
@@ -90,7 +91,7 @@ def test_mode_without_rows_refused():
 def test_figures_by_hand():
     rows = trim.read(CASES / "hand.txt")
     result = trim.figures(trim.pick(rows, "3m", 3e6), "3m", 3e6)
-    assert list(result) == ["fc_error_3m_pct", "peaking_3m_db", "atten_6m_db", "code_3m"]
+    assert list(result) == ["fc_error_3m_pct", "peaking_3m_db", "atten_6m_db", "gain_3m_db", "code_3m"]
     assert f"{result['fc_error_3m_pct']:.6g}" == "2"
     assert result["code_3m"] == 11
     assert trim.figures(trim.pick(rows, "4m", 4e6), "4m", 4e6)["atten_8m_db"] == 35.5
@@ -103,10 +104,12 @@ def test_command_prints_figures_and_fails_on_bad_input(capsys, monkeypatch):
         "fc_error_3m_pct = 2",
         "peaking_3m_db = 0.012",
         "atten_6m_db = 36.1",
+        "gain_3m_db = 0.02",
         "code_3m = 11",
         "fc_error_4m_pct = 0.5",
         "peaking_4m_db = 0.018",
         "atten_8m_db = 35.5",
+        "gain_4m_db = 0.02",
         "code_4m = 11",
     ]
     result = subprocess.run([sys.executable, "-m", "longleaf.measure.trim", str(CASES / "garbled.txt"),

@@ -13,10 +13,11 @@ class Row(NamedTuple):
     corner: float
     peaking: float
     attenuation: float
+    gain: float
 
 
 def read(path, bits=BITS):
-    """Rows of lines 'mode code fc_hz peaking_db atten_db' that the trim deck appends, in file order."""
+    """Rows of lines 'mode code fc_hz peaking_db atten_db gain_db' that the trim deck appends, in file order."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no trim sweep of the filter")
@@ -25,14 +26,14 @@ def read(path, bits=BITS):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 5:
-            raise ValueError(f"{path}:{number}: cannot read {line!r}; want mode, code, fc, peaking and attenuation")
+        if len(fields) != 6:
+            raise ValueError(f"{path}:{number}: cannot read {line!r}; want mode, code, fc, peaking, attenuation and gain")
         try:
             code = int(fields[1])
-            corner, peaking, attenuation = (float(field) for field in fields[2:])
+            corner, peaking, attenuation, gain = (float(field) for field in fields[2:])
         except ValueError:
             raise ValueError(f"{path}:{number}: cannot read {line!r}") from None
-        if not all(math.isfinite(value) for value in (corner, peaking, attenuation)):
+        if not all(math.isfinite(value) for value in (corner, peaking, attenuation, gain)):
             raise ValueError(f"{path}:{number}: a value is not finite in {line!r}")
         if not 0 <= code < 2**bits:
             raise ValueError(f"{path}:{number}: code {code} is outside 0 to {2**bits - 1}")
@@ -41,7 +42,7 @@ def read(path, bits=BITS):
         if (fields[0], code) in seen:
             raise ValueError(f"{path}:{number}: mode {fields[0]} code {code} appears twice")
         seen.add((fields[0], code))
-        rows.append(Row(fields[0], code, corner, peaking, attenuation))
+        rows.append(Row(fields[0], code, corner, peaking, attenuation, gain))
     return rows
 
 
@@ -78,12 +79,13 @@ def pick(rows, mode, target):
 
 
 def figures(row, mode, target):
-    """Printed figures of the chosen row, in order: corner error, peaking, attenuation and code."""
+    """Printed figures of the chosen row, in order: corner error, peaking, attenuation, passband gain and code."""
     twice = round(2 * target / 1e6)
     return {
         f"fc_error_{mode}_pct": 100 * (row.corner / target - 1),
         f"peaking_{mode}_db": row.peaking,
         f"atten_{twice}m_db": row.attenuation,
+        f"gain_{mode}_db": row.gain,
         f"code_{mode}": row.code,
     }
 
@@ -104,7 +106,7 @@ def parse_target(text):
 
 def main():
     parser = argparse.ArgumentParser(description="trim code of each mode nearest its target corner")
-    parser.add_argument("sweep", help="lines 'mode code fc_hz peaking_db atten_db' from the trim deck")
+    parser.add_argument("sweep", help="lines 'mode code fc_hz peaking_db atten_db gain_db' from the trim deck")
     parser.add_argument("--target", action="append", required=True, help="mode=hertz, such as 3m=3e6")
     parser.add_argument("--bits", type=int, default=BITS)
     arguments = parser.parse_args()

@@ -15,24 +15,27 @@ from longleaf.synth import kit
 STEP = 0.01
 
 
-def deck(corner, finger, kit_name=tech.KIT):
-    """One nfet_g5v0d10v5 finger on, gate at vdd, both ends near vdd/2 and its body at vss."""
+def deck(corner, finger, kit_name=tech.KIT, kind="nfet", length=onehot.SWITCH_LENGTH):
+    """One g5v0d10v5 finger on, both ends near vdd/2: an nfet with gate at vdd and body at vss, a pfet the other way."""
+    if kind not in ("nfet", "pfet"):
+        raise ValueError(f"a switch is an nfet or a pfet, not {kind!r}")
     cards = "\n".join(kit.section_cards(kit.library(kit_name), corner.process))
     middle = corner.vdd / 2
+    gate, body = (corner.vdd, 0.0) if kind == "nfet" else (0.0, corner.vdd)
     return (f"switch on resistance at {corner.name}\n{cards}\n.option temp={corner.temp!r}\n"
-            f"vg g 0 {corner.vdd!r}\nvs s 0 {middle!r}\nvd d 0 {middle + STEP!r}\n"
-            f"xm d g s 0 sky130_fd_pr__nfet_g5v0d10v5 W={finger!r} L={onehot.SWITCH_LENGTH!r}\n"
+            f"vg g 0 {gate!r}\nvb b 0 {body!r}\nvs s 0 {middle!r}\nvd d 0 {middle + STEP!r}\n"
+            f"xm d g s b sky130_fd_pr__{kind}_g5v0d10v5 W={finger!r} L={length!r}\n"
             f".control\nop\nlet ohms = {STEP!r} / -i(vd)\nprint ohms\n.endc\n.end\n")
 
 
-def measure(corner, finger, kit_name=tech.KIT):
+def measure(corner, finger, kit_name=tech.KIT, kind="nfet", length=onehot.SWITCH_LENGTH):
     """Ohms times um of width of the switch at a corner."""
     program = shutil.which("ngspice")
     if not program:
         raise FileNotFoundError("ngspice is not on PATH")
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "switch.sp"
-        path.write_text(deck(corner, finger, kit_name))
+        path.write_text(deck(corner, finger, kit_name, kind, length))
         result = subprocess.run([program, "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=120)
     found = re.findall(r"^ohms = ([-+0-9.eE]+)$", result.stdout, re.M)
     if result.returncode or len(found) != 1:
