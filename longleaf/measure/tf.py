@@ -234,9 +234,13 @@ def switch_ohms(corner, kind, finger, length, kit_name):
 
 
 class Circuit:
-    """Nodal equations (G + sC) x = -(Gs + sCs) u of the signal path at one code and mode."""
+    """Nodal equations (G + sC) x = -(Gs + sCs) u of the signal path at one code and mode.
 
-    def __init__(self, flat, setting, ota, code, high):
+    scales multiplies the value of each resistor or capacitor that it names, for mismatch draws.
+    """
+
+    def __init__(self, flat, setting, ota, code, high, scales=None):
+        scales = scales or {}
         top_fixed = {setting.supply: True, setting.ground: False, setting.mode_net: bool(high)}
         for bit, net in enumerate(setting.code_nets):
             top_fixed[net] = bool(code >> bit & 1)
@@ -303,12 +307,12 @@ class Circuit:
                 _, width, length, count = value
                 value = kit.xhigh_ohms(width, length, corner.passives, corner.temp, corner.vdd / 2,
                                        body_temperature=False, kit=setting.kit) / count
-            stamp(self.g, self.gs, a, b, SCALE / value)
+            stamp(self.g, self.gs, a, b, SCALE / (value * scales.get(name, 1.0)))
         for a, b, value, name in flat.capacitors:
             if isinstance(value, tuple):
                 _, width, length, count = value
                 value = area * (width + growth) * (length + growth) * count
-            stamp(self.c, self.cs, a, b, SCALE * value)
+            stamp(self.c, self.cs, a, b, SCALE * value * scales.get(name, 1.0))
         for kind, drain, gate, source, width, fingers, count, length, name in flat.switches:
             if gate in known and known[gate] == (kind == "nfet") and (drain in index or source in index):
                 finger = width / fingers
