@@ -316,3 +316,11 @@ def test_fitting_keeps_the_highest_low_in_both_orders():
     # just past the ceiling and just under code 0
     assert design.fitting([(3.5, 30.01, 12), lower], 30.0) is lower
     assert design.fitting([(-0.01, 20.0, 4)], 30.0) is None
+
+
+def test_pfet_switch_is_weaker_and_other_kinds_refused(spec):
+    nfet = switch.measure(spec.typical, 1.0)
+    pfet = switch.measure(spec.typical, 1.0, kind="pfet")
+    assert 1.5 * nfet < pfet < 20 * nfet
+    with pytest.raises(ValueError, match="not 'nokit'"):
+        switch.deck(spec.typical, 1.0, kind="nokit")

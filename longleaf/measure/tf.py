@@ -375,7 +375,10 @@ class Figures:
 
 def figures(circuit, stop):
     """Corner, peaking, attenuation at stop and passband gain as the trim bench takes them."""
-    gain = 20 * numpy.log10(numpy.abs(circuit.response(GRID)))
+    magnitude = numpy.abs(circuit.response(GRID))
+    if not numpy.all(magnitude > 0):
+        raise ValueError("the transfer function vanishes inside 100 kHz to 20 MHz")
+    gain = 20 * numpy.log10(magnitude)
     reference = gain[0]
     level = reference - THREE_DB
     below = numpy.nonzero(gain < level)[0]
