@@ -278,3 +278,23 @@ def test_output_without_a_differential_signal_refused(setting):
     text = (CASES / "biquad.spice").read_text().replace("rinn inp sn1 50k", "rinn inn sn1 50k")
     with pytest.raises(ValueError, match="vanishes"):
         tf.figures(tf.Circuit(flat_of(text, "biquad"), setting, IDEAL, 0, False), 4e6)
+
+
+def test_factor_of_two_in_any_leg_or_bank_misses(setting, sweep):
+    flat = flat_of(NETLIST.read_text())
+    limits = tf.Bounds(*bounds())
+    legs = sorted({name.split(".")[0] for *_, name in flat.resistors if name.startswith("xleg")})
+    banks = sorted({name.split(".")[0] for *_, name in flat.capacitors if name.startswith("xbank")})
+    assert len(legs) == 28 and len(banks) == 12
+    cases = [(leg, 2.0, flat.resistors) for leg in legs]
+    cases += [(bank, factor, flat.capacitors) for bank in banks for factor in (2.0, 0.5)]
+    caught = []
+    for part, factor, elements in cases:
+        scales = {name: factor for *_, name in elements if name.startswith(part + ".")}
+        misses = []
+        for mode, target, high in (("3m", 3e6, False), ("4m", 4e6, True)):
+            row = trim.pick(sweep, mode, target)
+            model = tf.figures(tf.Circuit(flat, setting, OTA, row.code, high, scales), 2 * target)
+            misses += limits.misses(tf.Comparison(mode, row.code, True, row, model, target))
+        caught.append((part, factor, bool(misses)))
+    assert [case for case in caught if not case[2]] == []
