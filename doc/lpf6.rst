@@ -63,7 +63,7 @@ The bias copies were probed in the supply bench's deck at ff_cold and 3.6 V, the
 Benches
 -------
 
-The trim bench (benches/lpf6_trim.sp) finds the best code of each mode in one ngspice start. It solves codes 0 and 31 first, then halves the codes between the last two whose -3 dB corners lie on either side of the target, which takes 7 AC solutions for each mode. The code is set by ``alter`` on the DC sources of the trim inputs, so no reset draws a new mismatch sample. Each solution is a sweep of 100 points a decade from 100 kHz to 20 MHz. The corner is the first fall 3.01 dB below the gain at 100 kHz, the peaking is the sweep's largest gain above that gain, and the attenuation is taken at twice the target. The deck writes each solution to trim.txt, and ``python -m longleaf.measure.trim`` picks the code whose corner is nearest the target among neighbouring codes whose corners lie on either side of it. A target outside the sweep, or one that no neighbouring pair brackets, is an error. The deck sets an rshunt of 1e12 Ohm, for layout faults that leave a node open.
+The trim bench (benches/lpf6_trim.sp) finds the best code of each mode in one ngspice start. It solves codes 0 and 31 first, then halves the codes between the last two whose -3 dB corners lie on either side of the target, which takes 7 AC solutions for each mode. The code is set by ``alter`` on the DC sources of the trim inputs, so no reset draws a new mismatch sample. Each solution is a sweep of 100 points a decade from 100 kHz to 20 MHz. The corner is the first fall 3.01 dB below the gain at 100 kHz, the peaking is the sweep's largest gain above that gain, and the attenuation is taken at twice the target. The deck writes each solution's code, corner, peaking, attenuation and passband gain, which is the gain at 100 kHz, to trim.txt, and ``python -m longleaf.measure.trim`` picks the code whose corner is nearest the target among neighbouring codes whose corners lie on either side of it. A target outside the sweep, or one that no neighbouring pair brackets, is an error. The deck sets an rshunt of 1e12 Ohm, for layout faults that leave a node open.
 
 The supply bench (benches/lpf6_supply.sp) solves the operating point in each mode and prints the current from vdd, into which iref is fed.
 
@@ -145,6 +145,60 @@ The limits are 4 % on the corner error, 1 dB on peaking, 33 dB of attenuation an
 In ten mismatch samples at tt the best 4 MHz code is 13 in every sample, the corner error lies between -1.69 % and 0.89 % and the peaking between 0.01 and 0.14 dB. The best 3 MHz code is 12 or 13, and its attenuation at 6 MHz falls to 33.08 dB in one sample, which no row judges.
 
 The synthesis model, with the resistor as ngspice runs it, predicts code 11 at tt in both modes, with corner errors of -1.33 % and -1.03 % and peaking of 0.00 and 0.01 dB. The bench picks code 13 in both modes. The model adds the bank wiring extracted from the built banks (about 1.2 units at code 0 for the 3.7 um bank, and more with each code), which the schematic's banks do not hold, so the schematic needs about two codes more for the same capacitance. The model's OTA is the prototype's start value, not the drawn OTA.
+
+Transfer-function check
+-----------------------
+
+``make check-tf`` runs ``python -m longleaf.measure.tf`` after ``signoff run signoff/lpf6.toml``, as the check-tf stage of CI. It solves the filter's netlist as a transfer function at tt and compares it with the trim bench of the same run. The netlist is build/spice/lpf6.spice until the filter is laid out, and the check refuses a run whose report.json does not name the netlist's sha256 among its inputs.
+
+The check flattens the netlist into its resistors, capacitors, switches and OTAs. Each res_xhigh_po takes the kit's value at the corner as ngspice runs it, with its substrate at vdd/2 below it and without the body's temperature terms. Each MIM capacitor takes the kit's area capacitance on its sides grown by the kit's edge term. A plain R or C, as extraction writes the wiring, is taken as it stands. A g5v0d10v5 device is a switch whose gate level follows from vdd, vss, the trim code and the mode through the inverters. An on switch is a resistor of the on resistance that ``longleaf.synth.switch`` measures on the kit at the corner for its kind and finger width, with both ends at vdd/2, and an off switch is open. Each OTA is a single-pole differential source, (1/A0 + s/2 pi fu) x = v(inp) - v(inn) with outp and outn at x/2 and -x/2 about vcm. A0 and fu are the least dc_gain and the least unity_gain that the OTA's signoff run printed at tt (build/signoff/ota/spec/values.csv), 68.16 dB and 122.48 MHz at commit 6463678, both from the load of bank 6. Nets that no resistor, on switch or OTA joins to the inputs are AC ground, as are the supplies, the trim and mode nets and vcm. The check refuses a switch whose gate has no logic level if it touches the signal path, and a netlist that places no OTA. The filter's 196 signal nets and 18 OTA rows are solved with scipy's sparse LU at the trim bench's 231 frequencies. The corner, peaking, attenuation and passband gain are taken as the bench takes them, the corner by a root search between the two frequencies that bracket it.
+
+In each mode the check compares two codes, the best code that ``longleaf.measure.trim`` picks from the run's sweep at tt and code 31, at which every unit of every bank is in. ``signoff run signoff/lpf6.toml`` and then ``make check-tf`` at commit 6463678, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Code
+     - Corner, bench
+     - Corner, transfer function
+     - Difference
+     - Peaking, bench / transfer function
+     - Passband gain, bench / transfer function
+   * - 3 MHz
+     - 13, best
+     - 2.9849 MHz
+     - 2.9711 MHz
+     - -0.46 %
+     - 0.000 / 0.000 dB
+     - -0.035 / -0.024 dB
+   * - 3 MHz
+     - 31
+     - 1.7845 MHz
+     - 1.7804 MHz
+     - -0.23 %
+     - 0.000 / 0.000 dB
+     - -0.036 / -0.025 dB
+   * - 4 MHz
+     - 13, best
+     - 3.9951 MHz
+     - 3.9734 MHz
+     - -0.54 %
+     - 0.049 / 0.010 dB
+     - -0.039 / -0.024 dB
+   * - 4 MHz
+     - 31
+     - 2.3787 MHz
+     - 2.3728 MHz
+     - -0.24 %
+     - 0.000 / 0.000 dB
+     - -0.039 / -0.024 dB
+
+The bounds are 1 % on the corner, 0.1 dB on peaking and 0.1 dB on the passband gain, about twice the largest differences of this first comparison. The transfer function's corner lies under the bench's, most at the best code of the higher mode, and its peaking is lower there, because the single-pole OTA leaves out the drawn OTA's input capacitance, second pole and nulling zero, whose effect grows with the corner. A single-pole OTA of 110 MHz would meet the bench's corner at code 13 within 0.05 %, but the check takes the OTA's measured figure and fits nothing. At code 0 the same model lies 1.15 % under the bench in the 4 MHz mode, which is why code 0 is not compared.
+
+The bounds catch each change that the check is for. tests/test_tf.py holds that each one-hot leg with its resistor doubled, and each bank doubled and halved on one side, 52 changes, misses a bound at the best codes against a sweep of the unchanged netlist's own transfer function. In a run of the same 52 changes that printed their differences (commit 6463678, not kept), the least was bank 6 halved, which moves the 4 MHz corner by -1.48 %, and every leg moves the passband gain by more than 1 dB. The tests also plant, as netlist text, an input leg and a feedback leg doubled, the sources of two legs swapped, a leg on the wrong summing node, the two modes' taps swapped and bank 1 doubled, and each fails the command. A two-integrator loop of Q 1 is held to its hand calculation within 1e-6 relative on the corner and 1e-4 dB on gain and attenuation.
+
+The extracted filter will be flat if the extraction flattens it. The check needs each OTA as an instance of the subcircuit ota, so on a flat netlist it stops with an error until the OTA's boundary can be told apart.
 
 Synthesis
 ---------

@@ -161,7 +161,7 @@ The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH 
 
 `make` stops with an error that names the parameter file when the file is missing or is not valid TOML, when a section is not a list of entries, or when an entry holds an unknown or missing key or a size that its generator refuses. The error names the entry and the key, as in "unknown key 'colour'". It stops in the same way on params/ota.toml when a table other than ports, device and layout is present or one is missing, or when [layout] or a device holds an unknown or missing key, an unknown kind or a value of the wrong type, as in "params/ota.toml: [device.MT]: unknown key 'width'".
 
-`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make check-guard` runs the guard-ring rule on every built OTA and pair, and `make check-guard GDS=file` on any one layout. `make synth` runs the synthesis module on params/lpf6_prototype.toml, writes its unrounded values to params/lpf6_unrounded.toml and renders params/lpf6.toml and doc/lpf6_synthesis.rst from them, all three committed. `make check-synth` is the synth stage of CI. `make long` runs what CI leaves out: 60 mismatch samples of the OTA and its shortest benches at the crossings (doc/crossings.rst). `bash .ci/run` is the whole CI run.
+`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make check-guard` runs the guard-ring rule on every built OTA and pair, and `make check-guard GDS=file` on any one layout. `make synth` runs the synthesis module on params/lpf6_prototype.toml, writes its unrounded values to params/lpf6_unrounded.toml and renders params/lpf6.toml and doc/lpf6_synthesis.rst from them, all three committed. `make check-synth` is the synth stage of CI. `make check-tf` compares the filter's netlist, solved as a transfer function at tt, with the trim bench of the last `signoff run signoff/lpf6.toml`, and is the check-tf stage of CI after it (doc/lpf6.rst, Transfer-function check). `make long` runs what CI leaves out: 60 mismatch samples of the OTA and its shortest benches at the crossings (doc/crossings.rst). `bash .ci/run` is the whole CI run.
 
 ## Synthesis
 
@@ -201,6 +201,7 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | same bytes from the same parameters, size report against the bounding box, bad parameters refused | `make test` |
 | the OTA's capacitors and resistors mirrored about the centre line, a new size drawn without new code, the channel's spacing and track order | `make test` |
 | the trim picker's choice, with unequal candidates in both orders, ends of the sweep, and a target outside it refused | `make test`, tests/test_trim.py |
+| corner, peaking and passband gain of the filter's netlist at tt, from its resistors, capacitors, switches and the OTA's measured gain and unity-gain frequency, against the trim bench of the same signoff run | `make check-tf` (`longleaf.measure.tf`), tested in tests/test_tf.py against a two-integrator loop by hand and planted legs, banks and modes |
 | the filter's schematic and symbols are the generator's, and its banks and legs are the synthesis's sizes | `make test`, tests/test_lpf6.py |
 | the synthesis's values equal the committed params/lpf6_unrounded.toml, and the committed params/lpf6.toml and doc/lpf6_synthesis.rst are rendered from them | `make check-synth`, the synth stage of .ci/run |
 
