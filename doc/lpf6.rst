@@ -142,9 +142,121 @@ Figures on the schematic
 
 The limits are 4 % on the corner error, 1 dB on peaking, 33 dB of attenuation and 4.5 mA of supply current. The attenuation at 6 MHz in the 3 MHz mode at ff_cold is the narrowest margin, 0.41 dB, and it falls as the best code's corner error rises, so extraction will test it first.
 
-In ten mismatch samples at tt the best 4 MHz code is 13 in every sample, the corner error lies between -1.69 % and 0.89 % and the peaking between 0.01 and 0.14 dB. The best 3 MHz code is 12 or 13, and its attenuation at 6 MHz falls to 33.08 dB in one sample, which no row judges.
-
 The synthesis model, with the resistor as ngspice runs it, predicts code 11 at tt in both modes, with corner errors of -1.33 % and -1.03 % and peaking of 0.00 and 0.01 dB. The bench picks code 13 in both modes. The model adds the bank wiring extracted from the built banks (about 1.2 units at code 0 for the 3.7 um bank, and more with each code), which the schematic's banks do not hold, so the schematic needs about two codes more for the same capacitance. The model's OTA is the prototype's start value, not the drawn OTA.
+
+Mismatch
+~~~~~~~~
+
+The rows corner_4m_mismatch and peaking_4m_mismatch run the trim bench in ten mismatch samples at tt, each sample trimmed to its own best code in each mode. Both rows hold in every sample on the schematic, and stay in signoff/pending only because the filter has no layout. ``signoff run signoff/lpf6.toml`` at commit 6463678, with the corner at code 15 of each sample against tt's as the spread before trim:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code 3 MHz
+     - Corner error 3 MHz
+     - Peaking 3 MHz
+     - Code 15 against tt, 3 MHz
+     - Code 4 MHz
+     - Corner error 4 MHz
+     - Peaking 4 MHz
+     - Code 15 against tt, 4 MHz
+   * - 1
+     - 13
+     - -0.71 %
+     - 0.00 dB
+     - -0.20 %
+     - 13
+     - -0.25 %
+     - 0.06 dB
+     - -0.11 %
+   * - 2
+     - 13
+     - -0.76 %
+     - 0.05 dB
+     - -0.25 %
+     - 13
+     - -0.33 %
+     - 0.14 dB
+     - -0.23 %
+   * - 3
+     - 13
+     - -0.88 %
+     - 0.00 dB
+     - -0.39 %
+     - 13
+     - -0.45 %
+     - 0.09 dB
+     - -0.33 %
+   * - 4
+     - 13
+     - -1.43 %
+     - 0.00 dB
+     - -0.98 %
+     - 13
+     - -0.91 %
+     - 0.01 dB
+     - -0.83 %
+   * - 5
+     - 12
+     - +1.35 %
+     - 0.01 dB
+     - -1.96 %
+     - 13
+     - -1.64 %
+     - 0.04 dB
+     - -1.52 %
+   * - 6
+     - 13
+     - +0.56 %
+     - 0.00 dB
+     - +1.06 %
+     - 13
+     - +0.89 %
+     - 0.05 dB
+     - +1.03 %
+   * - 7
+     - 13
+     - +0.05 %
+     - 0.00 dB
+     - +0.56 %
+     - 13
+     - -0.52 %
+     - 0.09 dB
+     - -0.40 %
+   * - 8
+     - 13
+     - -0.91 %
+     - 0.00 dB
+     - -0.41 %
+     - 13
+     - -1.58 %
+     - 0.02 dB
+     - -1.50 %
+   * - 9
+     - 12
+     - +1.42 %
+     - 0.00 dB
+     - -1.95 %
+     - 13
+     - -1.69 %
+     - 0.01 dB
+     - -1.62 %
+   * - 10
+     - 13
+     - -0.17 %
+     - 0.00 dB
+     - +0.33 %
+     - 13
+     - +0.13 %
+     - 0.03 dB
+     - +0.26 %
+
+The 3 MHz mode's attenuation at 6 MHz falls to 33.08 dB in sample 9 and 33.32 dB in sample 5, the two samples trimmed to code 12 with the corner above the target, and no row judges it over mismatch.
+
+Before trim, the corner at code 15 spreads with a standard deviation of 0.99 % in the 3 MHz mode and 0.85 % in the 4 MHz mode over the ten samples. ``python -m longleaf.measure.spread`` draws the kit's mismatch onto the resistors and MIM capacitors of the transfer-function check's model (Transfer-function check), 200 draws with seed 1 at code 13 and tt at commit 0ef44fb. It gives 0.91 % and 1.02 % from the resistors and 0.01 % from the capacitors, so the resistors set the spread, and the ten samples agree with it within their own sampling error. A res_xhigh_po segment of 0.35 by 2.695 um varies by 4.7 % in the kit, a leg of four segments by about 2.4 % and one of three by about 2.7 %. The 3 MHz mode's fourth segment is not in the 4 MHz mode, so the two modes of one sample move apart, by up to 1.1 % in sample 8. The same draws give peaking up to 0.20 dB in the 4 MHz mode and 0.08 dB in the 3 MHz mode, which is the spread of the peaking row.
+
+After trim, the corner error is held within half a trim step, because the picker takes the code nearest the target. A step at code 13 is 3.9 % of the corner in both modes, and the largest error in the ten samples is 1.69 %. The MIM mismatch gives the schematic's banks almost no DNL. After extraction a step grows with the banks' DNL, which at tt is 0.17 to 0.28 LSB in the four middle banks and 0.64 and 0.69 LSB in the two end banks (bank bench, ``signoff run signoff/primitives.toml`` at commit 4eb8d67), so a trimmed error can reach half of the widest step. The OTAs' offset, 3.66 mV as a standard deviation over 30 samples in the OTA's signoff run, moves only the operating point of each summing node and output, and there the legs' value moves by under 0.001 % for 10 mV through the resistor's substrate term and the switch's on resistance by under 0.05 % of the leg, so offset does not set the spread.
 
 Transfer-function check
 -----------------------

@@ -73,6 +73,27 @@ def parameter(kind, passives, name, kit=tech.KIT):
     return float(match[1]) + float(match[2])
 
 
+@functools.cache
+def matching(name, kit=tech.KIT, path=None):
+    """One matching constant of the kit's models_global.spice, such as sw_mm_cmim, a plain number."""
+    path = pathlib.Path(path) if path else folder(kit) / "models_global.spice"
+    for line in path.read_text().splitlines():
+        line = line.split(";", 1)[0].split("$", 1)[0]
+        if line.lstrip().startswith("*"):
+            continue
+        found = re.search(rf"(?:^|[\s+]){re.escape(name)}\s*=\s*(\S*)", line, re.I)
+        if not found:
+            continue
+        try:
+            value = float(found[1])
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {found[1]!r} is not a plain number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} = {found[1]!r} is not finite")
+        return value
+    raise ValueError(f"{path} sets no {name}")
+
+
 def mim(passives, kit=tech.KIT):
     """Area capacitance in F/um2 and edge growth in um of cap_mim_m3_1 and cap_mim_m3_2."""
     return parameter("cap", passives, "sw_cap_mim_ca", kit), parameter("cap", passives, "sw_cap_mim_dw", kit) * 1e6
@@ -83,8 +104,8 @@ def unit_farads(size, stack, passives, kit=tech.KIT):
     return (2 if stack else 1) * area * (size + growth) ** 2
 
 
-def xhigh_ohms(width, length, passives, temp, bias=0.0, body_temperature=True, kit=tech.KIT):
-    """Small-signal resistance of one res_xhigh_po of the kit, r1 at bias volts above the substrate.
+def xhigh_parts(width, length, passives, temp, bias=0.0, body_temperature=True, kit=tech.KIT):
+    """Body and both heads in ohms of one res_xhigh_po of the kit, r1 at bias volts above the substrate.
 
     The kit adds sw_polycd, a length in metres, to widths in um, so it is left out (under 1e-8 um).
     ngspice drops the body's tc1 and tc2, because the body's value depends on its voltage and becomes
@@ -104,7 +125,19 @@ def xhigh_ohms(width, length, passives, temp, bias=0.0, body_temperature=True, k
     head *= 1 + HEAD_TC1 * step + HEAD_TC2 * step ** 2
     offset, scale, slope, plateau, centre = SUBSTRATE
     substrate = (offset + scale * math.tanh(slope * (min(-2 * bias, plateau) + centre))) / (offset + scale * math.tanh(slope * centre))
-    return body * substrate + 2 * head
+    return body * substrate, 2 * head
+
+
+def xhigh_ohms(width, length, passives, temp, bias=0.0, body_temperature=True, kit=tech.KIT):
+    """Small-signal resistance of one res_xhigh_po, body and heads of xhigh_parts together."""
+    body, heads = xhigh_parts(width, length, passives, temp, bias, body_temperature, kit)
+    return body + heads
+
+
+def body_share(width, length, passives, temp, bias=0.0, body_temperature=True, kit=tech.KIT):
+    """Share of the body in one res_xhigh_po, by which the body's mismatch reaches the whole."""
+    body, heads = xhigh_parts(width, length, passives, temp, bias, body_temperature, kit)
+    return body / (body + heads)
 
 
 def section_cards(library, section):

@@ -150,6 +150,8 @@ The filter's schematic xschem/lpf6.sch is written by `python -m longleaf.blocks.
 
 The trim bench benches/lpf6_trim.sp searches the best code of each mode in one ngspice start. The post script `python -m longleaf.measure.trim` picks, among neighbouring codes whose corners lie either side of the target, the code nearest it, and refuses a target outside the sweep.
 
+`python -m longleaf.measure.spread` draws the kit's mismatch onto the resistors and MIM capacitors of the transfer-function check's model and prints the spread of the corner and peaking at one code, with the resistors and the capacitors alone and together (doc/lpf6.rst, Mismatch).
+
 ## Set-up
 
 The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH with the sky130A PDK in `$PDK_ROOT`. Two commands set up everything on a fresh machine.
