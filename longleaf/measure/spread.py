@@ -2,7 +2,6 @@ import argparse
 import dataclasses
 import math
 import os
-import pathlib
 import sys
 import tomllib
 
@@ -97,12 +96,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m longleaf.measure.spread",
                                      description="spread of the filter's corner and peaking at one trim code "
                                                  "from the kit's mismatch of resistors and MIM capacitors")
-    parser.add_argument("netlist")
-    parser.add_argument("--limits", required=True, help="the limits file that holds the corner")
-    parser.add_argument("--ota-figures", required=True, help="values.csv of the OTA's signoff run")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--cell", default="lpf6")
-    parser.add_argument("--ota", default="ota")
+    tf.model_arguments(parser)
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--mode", required=True, help="mode=hertz, such as 4m=4e6, whose double is the stop frequency")
     parser.add_argument("--high", action="store_true", help="the mode net is high in this mode")
@@ -116,12 +110,7 @@ def main(arguments=None):
         for name in ("code", "seed"):
             if getattr(arguments, name) < 0:
                 raise ValueError(f"{name} {getattr(arguments, name)} is below 0")
-        netlist = pathlib.Path(arguments.netlist)
-        if not netlist.is_file():
-            raise FileNotFoundError(f"{netlist}: no netlist")
-        setting = tf.Setting(tf.corner_of(arguments.limits, arguments.corner))
-        ota = tf.ota_figures(arguments.ota_figures, arguments.corner)
-        flat = tf.flatten(tf.subcircuits(netlist.read_text()), arguments.cell, arguments.ota)
+        setting, ota, flat = tf.model(arguments)
         model = Filter(flat, setting, ota, arguments.code, arguments.high, 2 * target)
         nominal = model.figures()
         resistors, capacitors = kit_sigmas(flat, setting)

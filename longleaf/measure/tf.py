@@ -510,17 +510,32 @@ def corner_of(limits, name):
     raise ValueError(f"{limits} has no corner {name}")
 
 
+def model_arguments(parser):
+    """The netlist, corner and OTA figures that every command on the model reads."""
+    parser.add_argument("netlist")
+    parser.add_argument("--ota-figures", required=True, help="values.csv of the OTA's signoff run")
+    parser.add_argument("--limits", required=True, help="the limits file that holds the corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--cell", default="lpf6")
+    parser.add_argument("--ota", default="ota")
+
+
+def model(arguments):
+    """Setting, OTA and flattened netlist of model_arguments."""
+    netlist = pathlib.Path(arguments.netlist)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"{netlist}: no netlist")
+    setting = Setting(corner_of(arguments.limits, arguments.corner))
+    ota = ota_figures(arguments.ota_figures, arguments.corner)
+    return setting, ota, flatten(subcircuits(netlist.read_text()), arguments.cell, arguments.ota)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python -m longleaf.measure.tf",
                                      description="the filter's corner, peaking and gain from its netlist's R and C values "
                                                  "against the trim bench of the same signoff run")
-    parser.add_argument("netlist")
+    model_arguments(parser)
     parser.add_argument("--run", required=True, help="signoff's folder of the filter's run, with report.json")
-    parser.add_argument("--ota-figures", required=True, help="values.csv of the OTA's signoff run")
-    parser.add_argument("--limits", required=True, help="the limits file whose corner is compared")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--cell", default="lpf6")
-    parser.add_argument("--ota", default="ota")
     parser.add_argument("--target", action="append", required=True, help="mode=hertz, such as 3m=3e6")
     parser.add_argument("--high", action="append", default=[], help="a mode in which the mode net is high")
     parser.add_argument("--corner-bound", type=float, required=True, help="largest corner difference, %%")
@@ -535,14 +550,9 @@ def main():
         bounds = Bounds(arguments.corner_bound, arguments.peaking_bound, arguments.gain_bound)
         if not all(math.isfinite(value) and value > 0 for value in dataclasses.astuple(bounds)):
             raise ValueError("every bound must be above 0")
-        setting = Setting(corner_of(arguments.limits, arguments.corner))
+        setting, ota, flat = model(arguments)
         corner = setting.corner
-        netlist = pathlib.Path(arguments.netlist)
-        if not netlist.is_file():
-            raise FileNotFoundError(f"{netlist}: no netlist")
-        rows = run_sweep(arguments.run, netlist, arguments.corner)
-        ota = ota_figures(arguments.ota_figures, arguments.corner)
-        flat = flatten(subcircuits(netlist.read_text()), arguments.cell, arguments.ota)
+        rows = run_sweep(arguments.run, arguments.netlist, arguments.corner)
         comparisons = compare(flat, setting, ota, rows, targets, set(arguments.high))
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"error: {error}")
