@@ -147,7 +147,7 @@ The synthesis model, with the resistor as ngspice runs it, predicts code 11 at t
 Mismatch
 ~~~~~~~~
 
-The rows corner_4m_mismatch and peaking_4m_mismatch run the trim bench in ten mismatch samples at tt, each sample trimmed to its own best code in each mode. Both rows hold in every sample on the schematic, and stay in signoff/pending only because the filter has no layout. ``signoff run signoff/lpf6.toml`` at commit 6463678, with the corner at code 15 of each sample against tt's as the spread before trim:
+The rows corner_4m_mismatch and peaking_4m_mismatch run the trim bench in ten mismatch samples at tt, each sample trimmed to its own best code in each mode. Both rows hold in every sample on the schematic, and stay in signoff/pending only because the filter has no layout. ``signoff run signoff/lpf6.toml`` at commit 530347e, with the corner at code 15 of each sample against tt's as the spread before trim:
 
 .. list-table::
    :header-rows: 1
@@ -261,11 +261,11 @@ After trim, the corner error is held within half a trim step, because the picker
 Transfer-function check
 -----------------------
 
-``make check-tf`` runs ``python -m longleaf.measure.tf`` after ``signoff run signoff/lpf6.toml``, as the check-tf stage of CI. It solves the filter's netlist as a transfer function at tt and compares it with the trim bench of the same run. The netlist is build/spice/lpf6.spice until the filter is laid out, and the check refuses a run whose report.json does not name the netlist's sha256 among its inputs.
+``make check-tf`` runs ``python -m longleaf.measure.tf`` after ``signoff run signoff/lpf6.toml``, as the check-tf stage of CI. It solves the filter's netlist as a transfer function at tt and compares it with the trim bench of the same run. The netlist is build/spice/lpf6.spice until the filter is laid out, and the check refuses a run whose report.json does not name the netlist's sha256 among its inputs, unless the netlist lies in the run's folder, where signoff writes an extracted netlist.
 
-The check flattens the netlist into its resistors, capacitors, switches and OTAs. Each res_xhigh_po takes the kit's value at the corner as ngspice runs it, with its substrate at vdd/2 below it and without the body's temperature terms. Each MIM capacitor takes the kit's area capacitance on its sides grown by the kit's edge term. A plain R or C, as extraction writes the wiring, is taken as it stands. A g5v0d10v5 device is a switch whose gate level follows from vdd, vss, the trim code and the mode through the inverters. An on switch is a resistor of the on resistance that ``longleaf.synth.switch`` measures on the kit at the corner for its kind and finger width, with both ends at vdd/2, and an off switch is open. Each OTA is a single-pole differential source, (1/A0 + s/2 pi fu) x = v(inp) - v(inn) with outp and outn at x/2 and -x/2 about vcm. A0 and fu are the least dc_gain and the least unity_gain that the OTA's signoff run printed at tt (build/signoff/ota/spec/values.csv), 68.16 dB and 122.48 MHz at commit 6463678, both from the load of bank 6. Nets that no resistor, on switch or OTA joins to the inputs are AC ground, as are the supplies, the trim and mode nets and vcm. The check refuses a switch whose gate has no logic level if it touches the signal path, and a netlist that places no OTA. The filter's 196 signal nets and 18 OTA rows are solved with scipy's sparse LU at the trim bench's 231 frequencies. The corner, peaking, attenuation and passband gain are taken as the bench takes them, the corner by a root search between the two frequencies that bracket it.
+The check flattens the netlist into its resistors, capacitors, switches and OTAs. Each res_xhigh_po takes the kit's value at the corner as ngspice runs it, with its substrate at vdd/2 below it and without the body's temperature terms. Each MIM capacitor takes the kit's area capacitance on its sides grown by the kit's edge term. A plain R or C, as extraction writes the wiring, is taken as it stands. A g5v0d10v5 device is a switch whose gate level follows from vdd, vss, the trim code and the mode through the inverters. An on switch is a resistor of the on resistance that ``longleaf.synth.switch`` measures on the kit at the corner for its kind and finger width, with both ends at vdd/2, and an off switch is open. Each OTA is a single-pole differential source, (1/A0 + s/2 pi fu) x = v(inp) - v(inn) with outp and outn at x/2 and -x/2 about vcm. A0 and fu are the least dc_gain and the least unity_gain that the OTA's signoff run printed at tt (build/signoff/ota/spec/values.csv), 68.16 dB and 122.48 MHz in ``signoff run signoff/ota.toml`` at commit 530347e, both from the load of bank 6. Nets that no resistor, on switch or OTA joins to the inputs are AC ground, as are the supplies, the trim and mode nets and vcm. The check refuses a switch whose gate has no logic level if it touches the signal path, and a netlist that places no OTA. The filter's 196 signal nets and 18 OTA rows are solved with scipy's sparse LU at the trim bench's 231 frequencies. The corner, peaking, attenuation and passband gain are taken as the bench takes them, the corner by a root search between the two frequencies that bracket it.
 
-In each mode the check compares two codes, the best code that ``longleaf.measure.trim`` picks from the run's sweep at tt and code 31, at which every unit of every bank is in. ``signoff run signoff/lpf6.toml`` and then ``make check-tf`` at commit 6463678, on the schematic:
+In each mode the check compares two codes, the best code that ``longleaf.measure.trim`` picks from the run's sweep at tt and code 31, at which every unit of every bank is in. ``signoff run signoff/lpf6.toml`` and then ``make check-tf`` at commit 530347e, on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +308,7 @@ In each mode the check compares two codes, the best code that ``longleaf.measure
 
 The bounds are 1 % on the corner, 0.1 dB on peaking and 0.1 dB on the passband gain, about twice the largest differences of this first comparison. The transfer function's corner lies under the bench's, most at the best code of the higher mode, and its peaking is lower there, because the single-pole OTA leaves out the drawn OTA's input capacitance, second pole and nulling zero, whose effect grows with the corner. A single-pole OTA of 110 MHz would meet the bench's corner at code 13 within 0.05 %, but the check takes the OTA's measured figure and fits nothing. At code 0 the same model lies 1.15 % under the bench in the 4 MHz mode, which is why code 0 is not compared.
 
-The bounds catch each change that the check is for. tests/test_tf.py holds that each one-hot leg with its resistor doubled, and each bank doubled and halved on one side, 52 changes, misses a bound at the best codes against a sweep of the unchanged netlist's own transfer function. In a run of the same 52 changes that printed their differences (commit 6463678, not kept), the least was bank 6 halved, which moves the 4 MHz corner by -1.48 %, and every leg moves the passband gain by more than 1 dB. The tests also plant, as netlist text, an input leg and a feedback leg doubled, the sources of two legs swapped, a leg on the wrong summing node, the two modes' taps swapped and bank 1 doubled, and each fails the command. A two-integrator loop of Q 1 is held to its hand calculation within 1e-6 relative on the corner and 1e-4 dB on gain and attenuation.
+The bounds catch each change that the check is for. tests/test_tf.py holds that each one-hot leg with its resistor doubled, and each bank doubled and halved on one side, 52 changes, misses a bound at the best codes against a sweep of the unchanged netlist's own transfer function. In a run of the same 52 changes that printed their differences (commit 0ef44fb, not kept), the least was bank 6 halved, which moves the 4 MHz corner by -1.48 %, and every leg moves the passband gain by more than 1 dB. The tests also plant, as netlist text, an input leg and a feedback leg doubled, the sources of two legs swapped, a leg on the wrong summing node, the two modes' taps swapped and bank 1 doubled, and each fails the command. A two-integrator loop of Q 1 is held to its hand calculation within 1e-6 relative on the corner and 1e-4 dB on gain and attenuation.
 
 The extracted filter will be flat if the extraction flattens it. The check needs each OTA as an instance of the subcircuit ota, so on a flat netlist it stops with an error until the OTA's boundary can be told apart.
 

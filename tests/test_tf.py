@@ -252,6 +252,10 @@ def test_run_must_name_the_netlist(monkeypatch, tmp_path, sweep, capsys):
     folder = run_folder(tmp_path / "run", netlist, sweep)
     with pytest.raises(ValueError, match="the run did not simulate"):
         tf.run_sweep(folder, ROOT / "tests" / "cases" / "tf" / "biquad.spice", "tt")
+    extracted = folder / "netlists" / "lpf6.spice"
+    extracted.parent.mkdir()
+    extracted.write_text(NETLIST.read_text() + "* extracted\n")
+    assert tf.run_sweep(folder, extracted, "tt") == tf.run_sweep(folder, netlist, "tt")
     (folder / "report.json").write_text("{not json")
     with pytest.raises(ValueError, match="cannot read its inputs"):
         tf.run_sweep(folder, netlist, "tt")

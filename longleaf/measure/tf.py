@@ -416,7 +416,10 @@ def ota_figures(path, corner):
 
 
 def run_sweep(folder, netlist, corner):
-    """The trim sweep at a corner of the signoff run in folder, once its report names the netlist's bytes."""
+    """The trim sweep at a corner of the signoff run in folder, once its report names the netlist's bytes.
+
+    A netlist inside the folder, as signoff's extraction writes it, belongs to the run without its report naming it.
+    """
     folder = pathlib.Path(folder)
     report = folder / "report.json"
     if not report.is_file():
@@ -427,7 +430,8 @@ def run_sweep(folder, netlist, corner):
     except (json.JSONDecodeError, KeyError, TypeError):
         raise ValueError(f"{report}: cannot read its inputs") from None
     digest = hashlib.sha256(pathlib.Path(netlist).read_bytes()).hexdigest()
-    if digest not in inputs.values():
+    inside = pathlib.Path(netlist).resolve().is_relative_to(folder.resolve())
+    if not inside and digest not in inputs.values():
         raise ValueError(f"{report}: the run did not simulate {netlist}, whose sha256 is none of its inputs")
     return trim.read(folder / "spec" / "trim" / corner / "trim.txt")
 
