@@ -340,10 +340,10 @@ class Circuit:
                 self.g[branch, index[net]] = 1.0
                 self.g[branch, inside] = half
         self.outputs = [index[net] for net in setting.outputs]
+        self.sparse = scipy.sparse.csc_matrix(self.g), scipy.sparse.csc_matrix(self.c)
 
     def response(self, frequencies):
-        g = scipy.sparse.csc_matrix(self.g)
-        c = scipy.sparse.csc_matrix(self.c)
+        g, c = self.sparse
         result = []
         for frequency in numpy.atleast_1d(frequencies):
             s = 2j * math.pi * frequency
