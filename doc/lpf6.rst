@@ -254,7 +254,7 @@ The rows corner_4m_mismatch and peaking_4m_mismatch run the trim bench in ten mi
 
 The 3 MHz mode's attenuation at 6 MHz falls to 33.08 dB in sample 9 and 33.32 dB in sample 5, the two samples trimmed to code 12 with the corner above the target, and no row judges it over mismatch.
 
-Before trim, the corner at code 15 spreads with a standard deviation of 0.99 % in the 3 MHz mode and 0.85 % in the 4 MHz mode over the ten samples. ``python -m longleaf.measure.spread`` draws the kit's mismatch onto the resistors and MIM capacitors of the transfer-function check's model (Transfer-function check), 200 draws with seed 1 at code 13 and tt at commit 0ef44fb. It gives 0.91 % and 1.02 % from the resistors and 0.01 % from the capacitors, so the resistors set the spread, and the ten samples agree with it within their own sampling error. A res_xhigh_po segment of 0.35 by 2.695 um varies by 4.7 % in the kit, a leg of four segments by about 2.4 % and one of three by about 2.7 %. The 3 MHz mode's fourth segment is not in the 4 MHz mode, so the two modes of one sample move apart, by up to 1.1 % in sample 8. The same draws give peaking up to 0.20 dB in the 4 MHz mode and 0.08 dB in the 3 MHz mode, which is the spread of the peaking row.
+Before trim, the corner at code 15 spreads with a standard deviation of 0.99 % in the 3 MHz mode and 0.85 % in the 4 MHz mode over the ten samples. ``python -m longleaf.measure.spread`` draws the kit's mismatch onto the resistors and MIM capacitors of the transfer-function check's model (Transfer-function check), 200 draws with seed 1 at code 13 and tt, with the module as committed at 530347e. It gives 0.91 % and 1.02 % from the resistors and 0.01 % from the capacitors, so the resistors set the spread, and the ten samples agree with it within their own sampling error. A res_xhigh_po segment of 0.35 by 2.695 um varies by 4.7 % in the kit, a leg of four segments by about 2.4 % and one of three by about 2.7 %. The 3 MHz mode's fourth segment is not in the 4 MHz mode, so the two modes of one sample move apart, by up to 1.1 % in sample 8. The same draws give peaking up to 0.20 dB in the 4 MHz mode and 0.08 dB in the 3 MHz mode, which is the spread of the peaking row.
 
 After trim, the corner error is held within half a trim step, because the picker takes the code nearest the target. A step at code 13 is 3.9 % of the corner in both modes, and the largest error in the ten samples is 1.69 %. The MIM mismatch gives the schematic's banks almost no DNL. After extraction a step grows with the banks' DNL, which at tt is 0.17 to 0.28 LSB in the four middle banks and 0.64 and 0.69 LSB in the two end banks (bank bench, ``signoff run signoff/primitives.toml`` at commit 4eb8d67), so a trimmed error can reach half of the widest step. The OTAs' offset, 3.66 mV as a standard deviation over 30 samples in the OTA's signoff run, moves only the operating point of each summing node and output, and there the legs' value moves by under 0.001 % for 10 mV through the resistor's substrate term and the switch's on resistance by under 0.05 % of the leg, so offset does not set the spread.
 
