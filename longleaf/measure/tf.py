@@ -301,7 +301,6 @@ class Circuit:
                 elif there in drive:
                     source[index[here]] -= value * drive[there]
 
-        area, growth = kit.mim(corner.passives, setting.kit)
         for a, b, value, name in flat.resistors:
             if isinstance(value, tuple):
                 _, width, length, count = value
@@ -311,7 +310,7 @@ class Circuit:
         for a, b, value, name in flat.capacitors:
             if isinstance(value, tuple):
                 _, width, length, count = value
-                value = area * (width + growth) * (length + growth) * count
+                value = kit.mim_farads(width, length, corner.passives, setting.kit) * count
             stamp(self.c, self.cs, a, b, SCALE * value * scales.get(name, 1.0))
         for kind, drain, gate, source, width, fingers, count, length, name in flat.switches:
             if gate in known and known[gate] == (kind == "nfet") and (drain in index or source in index):

@@ -99,9 +99,14 @@ def mim(passives, kit=tech.KIT):
     return parameter("cap", passives, "sw_cap_mim_ca", kit), parameter("cap", passives, "sw_cap_mim_dw", kit) * 1e6
 
 
-def unit_farads(size, stack, passives, kit=tech.KIT):
+def mim_farads(width, length, passives, kit=tech.KIT):
+    """One cap_mim_m3_1 or cap_mim_m3_2 of the kit, its sides grown by the edge term."""
     area, growth = mim(passives, kit)
-    return (2 if stack else 1) * area * (size + growth) ** 2
+    return area * (width + growth) * (length + growth)
+
+
+def unit_farads(size, stack, passives, kit=tech.KIT):
+    return (2 if stack else 1) * mim_farads(size, size, passives, kit)
 
 
 def xhigh_parts(width, length, passives, temp, bias=0.0, body_temperature=True, kit=tech.KIT):
