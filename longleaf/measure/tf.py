@@ -145,19 +145,20 @@ def flatten(library, cell, ota):
             pins, model, parameters = split(words)
             count = parameters.get("m", 1.0) * parameters.get("mult", 1.0)
             pins = [net(pin) for pin in pins]
-            if RESISTOR.match(model):
+            resistor, transistor = RESISTOR.match(model), MOS.match(model)
+            if resistor:
                 width = parameters.get("w")
                 if width is None:
-                    if not RESISTOR.match(model)[1]:
+                    if not resistor[1]:
                         raise ValueError(f"{name}: {model} has no width")
-                    width = float(RESISTOR.match(model)[1].replace("p", "."))
+                    width = float(resistor[1].replace("p", "."))
                 flat.resistors.append((pins[0], pins[1], ("xhigh", width, size(parameters, "l", name), count), name))
             elif MIM.match(model):
                 flat.capacitors.append((pins[0], pins[1], ("mim", size(parameters, "w", name), size(parameters, "l", name), count),
                                         name))
-            elif MOS.match(model):
+            elif transistor:
                 fingers = parameters.get("nf", 1.0)
-                flat.switches.append((MOS.match(model)[1] + "fet", pins[0], pins[1], pins[2], size(parameters, "w", name),
+                flat.switches.append((transistor[1] + "fet", pins[0], pins[1], pins[2], size(parameters, "w", name),
                                       fingers, count, size(parameters, "l", name), name))
             elif model == ota:
                 ports = library[ota].ports
