@@ -471,21 +471,42 @@ def least_margin(loads):
     return min(loads, key=lambda load: (load.margin_deg, load.ota, load.corner, load.mode, load.code))
 
 
+def worst_peaking(design, device_of):
+    """The corner of most peaking in the highest mode, each at its best code, with each corner's OTA."""
+    spec = design.spec
+    four = spec.modes[-1]
+    results = [evaluate_corner(design, corner, "simulated", four, device_of(corner)) for corner in spec.corners]
+    return max(results, key=lambda result: (result.peaking_db, result.corner))
+
+
+def peaking_prediction(design, device_of, faulty_of):
+    """second_stage_half: the worst peaking of the highest mode with each corner's faulty OTA against the design's."""
+    four = design.spec.modes[-1]
+    nominal = worst_peaking(design, device_of)
+    faulty = worst_peaking(design, faulty_of)
+    return Prediction("second_stage_half", f"peaking_{four.name}", faulty.corner, nominal.peaking_db,
+                      faulty.peaking_db, faulty.peaking_db > 1.0, "worst peaking over the corners, dB")
+
+
+def stability_prediction(design, faulty_of):
+    """miller_tenth_im3: the corners whose filter, at its best code with the faulty OTA, has a pole in the right half plane."""
+    spec = design.spec
+    four = spec.modes[-1]
+    unstable = []
+    for corner in spec.corners:
+        result = evaluate_corner(design, corner, "simulated", four, faulty_of(corner))
+        if not result.stable:
+            unstable.append(corner.name)
+    return Prediction("miller_tenth_im3", "im3", ", ".join(unstable) or "none", 0.0, float(len(unstable)),
+                      bool(unstable), "corners where the filter has a pole in the right half plane at its best code")
+
+
 def predict(design, loads):
     """Figures of the planted faults beside the design's own, from the same model."""
     spec = design.spec
     found = []
     four = spec.modes[-1]
-
-    def peaking(device_of):
-        results = [evaluate_corner(design, corner, "simulated", four, device_of(corner)) for corner in spec.corners]
-        worst = max(results, key=lambda result: (result.peaking_db, result.corner))
-        return worst
-
-    nominal = peaking(spec.device)
-    faulty = peaking(lambda corner: halved(spec, corner))
-    found.append(Prediction("second_stage_half", f"peaking_{four.name}", faulty.corner, nominal.peaking_db,
-                            faulty.peaking_db, faulty.peaking_db > 1.0, "worst peaking over the corners, dB"))
+    found.append(peaking_prediction(design, spec.device, lambda corner: halved(spec, corner)))
     base = least_margin(loads)
     weak = least_margin(heaviest(design, lambda corner: halved(spec, corner)))
     found.append(Prediction("second_stage_half_margin", "phase_margin_floor", weak.corner, base.margin_deg,
@@ -493,13 +514,7 @@ def predict(design, loads):
     cut = least_margin(heaviest(design, lambda corner: tenth(spec, corner)))
     found.append(Prediction("miller_tenth_margin", "phase_margin_floor", cut.corner, base.margin_deg, cut.margin_deg,
                             cut.margin_deg < 45.0, f"least margin, OTA {cut.ota} at code {cut.code}, degrees"))
-    unstable = []
-    for corner in spec.corners:
-        result = evaluate_corner(design, corner, "simulated", four, tenth(spec, corner))
-        if not result.stable:
-            unstable.append(corner.name)
-    found.append(Prediction("miller_tenth_im3", "im3", ", ".join(unstable) or "none", 0.0, float(len(unstable)),
-                            bool(unstable), "corners where the filter has a pole in the right half plane at its best code"))
+    found.append(stability_prediction(design, lambda corner: tenth(spec, corner)))
     corner = next(item for item in spec.corners if item.name == "ff_hot")
     good = evaluate_corner(design, corner, "simulated", four)
     broken = evaluate_corner(design, corner, "simulated", four, broken=2)
