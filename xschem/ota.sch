@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 220 -570 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -600 0 0 {name=M9
 L=1
-W=4
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 420 -570 0 0 {name=l63 lab=ctail}
 C {devices/lab_pin.sym} 420 -600 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -600 0 0 {name=M10
 L=1
-W=4
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
