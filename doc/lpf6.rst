@@ -71,10 +71,33 @@ Both decks start every OTA's nodes near their operating point. Without that, eac
 
 One start of the trim bench on one core takes 5.0 s at tt to set up and solve its first operating point, and each of its 14 AC solutions about 0.5 s at tt and 0.8 s at the ff corners (11.9 s for the start at tt, 16.4 s at ff_hot). The fifteen starts of the five corners and ten mismatch samples take 34 s on four cores.
 
+Four time-domain benches judge the rows im3, startup, vcm_settle and trim_step. Each runs in one ngspice start for each corner. The decks share the nodesets (benches/lpf6_nodesets.inc), the code search (benches/lpf6_search.inc), the setting of the trim inputs from a code (benches/lpf6_code.inc) and the naming of each OTA's outputs (benches/lpf6_outputs.inc) through ``.include $ROOT/benches/...``, which signoff expands into each run's deck. The search is the trim bench's own, which now also leaves the trim inputs at the code whose corner is nearest the target, the lower on a tie.
+
+================ ================================================================ ===================================================
+Bench            Case                                                             Figure
+================ ================================================================ ===================================================
+im3              tones at 1.6 and 2.0 MHz, 0.4 Vppd each, 4 MHz mode, best code   worse third-order product against the weaker tone
+ramp             vdd from 0 to its corner value in 10 us, from zero state         worst OTA output's distance from vcm at 30 us
+vcm_step         input common mode up by 100 mV at 1 us, code 0, each mode        worst OTA output common mode's distance from its
+                                                                                  final value at 6 us
+trim_step        codes 15 to 16 at 0.5 us and back at 3 us, and 7 to 8, each mode the larger of the worst distance from vcm over
+                                                                                  100 mV and the distance 2 us after a step over 10 mV
+================ ================================================================ ===================================================
+
+The im3 deck runs the code search of the 4 MHz mode and writes its sweep and the code that it then runs. The two tones then run through a transient of 5 us with a step of 5 ns, and ``linearize`` writes the differential output on that grid. ``python -m longleaf.measure.im3`` first takes the trim picker's code from the deck's sweep and stops if the deck ran another one. It then takes one FFT over 2.5 to 5 us, one common period of both tones after 2.5 us of settling, in which the slowest pole (Q 1.93 at 4 MHz, a time constant of 154 ns) decays by more than 140 dB. Every tone and product lies on a bin, so no window is applied, and a window that holds no whole number of periods of each tone is an error. IM3 is the larger of the products at 2 f1 - f2 and 2 f2 - f1 against the weaker of the two output tones. The deck sets the same rshunt as the trim deck.
+
+The ramp deck takes vdd from 0 V to the corner's value in 10 us, and the transient starts from zero state without nodesets or rshunt, so that no shunt or starting point turns on a latched OTA. vcm comes from a divider of two 100 kOhm resistors on vdd, a 50 kOhm source, and the inputs from half of vdd. The trim inputs and mode are tied to vdd, so every bank unit is in and the legs are the 4 MHz mode's, the heaviest load on every OTA. The figure is the largest distance of the twelve OTA outputs from vcm at 30 us.
+
+The vcm_step deck feeds vcm from half of vdd through 50 kOhm and holds the code at 0. In each mode an operating point with the input common mode already 100 mV up gives each OTA's final output common mode, and a transient of 6 us with the step at 1 us gives the distance from it at 6 us. The trim_step deck sets each trim input's steps by ``alter`` on its PWL vector, and stops with an error if the inputs did not take the codes at 0.4, 2.4 and 4.4 us. Each of the four transients runs 5.5 us with a step of 5 ns, and the figure takes every OTA's output common mode against vcm. The deck also prints moved_mv, how far the steps move the common mode from where it stood before them.
+
+Three hazards of ngspice's control language shaped these decks. A ``>`` in a ``let`` redirects its output to a file, so comparisons there are written ``gt``. ``$bit[pwl]`` indexes a list variable, so the source is written ``@vtrim{$bit}[pwl]``, and the vector given to ``alter`` takes plain numbers, not unit suffixes. ``vector(n)`` holds 0 to n - 1, so a vector that collects figures starts as ``0 * vector(n)``.
+
+One start of each bench at tt, timed by ``signoff sim`` with the other corners idle: im3 17 s, ramp 21 s, vcm_step 16 s and trim_step 61 s. Their transients take 1008, 1610, 1228 and 4609 time points, about 13 ms each on the schematic. On the extracted filter a time point is expected to cost 32 to 60 ms (plan, Simulation cost), which would make the four benches about 6.5 minutes at each corner, 17 minutes for five corners on two cores, most of it in trim_step.
+
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/lpf6.toml`` at commit e242193, on the schematic at the five locked corners:
+``signoff run signoff/lpf6.toml`` at commit e242193, on the schematic at the five locked corners, before the OTA's CMFB pair was widened (Time-domain figures):
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +281,164 @@ Before trim, the corner at code 15 spreads with a standard deviation of 0.99 % i
 
 After trim, the corner error is held within half a trim step, because the picker takes the code nearest the target. A step at code 13 is 3.9 % of the corner in both modes, and the largest error in the ten samples is 1.69 %. The MIM mismatch gives the schematic's banks almost no DNL. After extraction a step grows with the banks' DNL, which at tt is 0.17 to 0.28 LSB in the four middle banks and 0.64 and 0.69 LSB in the two end banks (bank bench, ``signoff run signoff/primitives.toml`` at commit 4eb8d67), so a trimmed error can reach half of the widest step. The OTAs' offset, 3.66 mV as a standard deviation over 30 samples in the OTA's signoff run, moves only the operating point of each summing node and output, and there the legs' value moves by under 0.001 % for 10 mV through the resistor's substrate term and the switch's on resistance by under 0.05 % of the leg, so offset does not set the spread.
 
+Time-domain figures
+-------------------
+
+The OTA's CMFB pair M9 and M10 was widened from 4 to 16 um, in two fingers as before, when the trim_step bench first ran. With 4 um the output common mode stood 10.8 mV (ff_cold) to 24.2 mV (ss_hot) above vcm at rest, from the ratio of the first-stage loads' current to the CMFB pair's, so 2 us after a code step every corner missed the row's 10 mV bound, although the steps themselves moved the common mode by under 52 mV. The error of that ratio is divided by the pair's transconductance, which the wider pair raises at the same current. The OTA keeps its size, and its own rows and faults are in the OTA manual. ``signoff run signoff/lpf6.toml`` at commit c672074, on the schematic, gives every row of the filter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Corner error 3 MHz (%)
+     - -0.46
+     - -2.17
+     - -1.62
+     - -0.80
+     - -0.50
+   * - Corner error 4 MHz (%)
+     - -0.07
+     - -2.14
+     - -1.66
+     - -0.31
+     - -0.01
+   * - Peaking 3 MHz (dB)
+     - 0.00
+     - 0.00
+     - 0.08
+     - 0.00
+     - 0.00
+   * - Peaking 4 MHz (dB)
+     - 0.05
+     - 0.09
+     - 0.28
+     - 0.00
+     - 0.04
+   * - Attenuation 6 MHz (dB)
+     - 34.89
+     - 36.97
+     - 37.67
+     - 33.40
+     - 33.93
+   * - Attenuation 8 MHz (dB)
+     - 35.87
+     - 38.21
+     - 39.20
+     - 34.09
+     - 34.84
+   * - Supply, each mode (mA)
+     - 4.055
+     - 4.062
+     - 4.056
+     - 4.037
+     - 4.045
+   * - Code of the im3 bench
+     - 13
+     - 6
+     - 6
+     - 24
+     - 24
+   * - IM3 (dBc)
+     - -90.88
+     - -86.19
+     - -85.26
+     - -95.33
+     - -92.03
+   * - 2 f1 - f2 (dBc)
+     - -97.27
+     - -92.53
+     - -91.60
+     - -101.66
+     - -98.43
+   * - Weaker output tone (dBV)
+     - -14.00
+     - -13.97
+     - -13.94
+     - -14.05
+     - -14.02
+   * - Start-up distance (mV)
+     - 4.53
+     - 2.74
+     - 3.15
+     - 4.93
+     - 6.52
+   * - Common-mode settling (uV)
+     - 0.44
+     - 0.58
+     - 0.35
+     - 0.42
+     - 0.35
+   * - Trim step, worst distance (mV)
+     - 48.6
+     - 43.0
+     - 42.5
+     - 57.1
+     - 53.8
+   * - Trim step, 2 us after (mV)
+     - 4.53
+     - 2.74
+     - 3.15
+     - 4.93
+     - 6.53
+   * - Trim step, movement (mV)
+     - 44.1
+     - 40.3
+     - 39.3
+     - 52.2
+     - 47.3
+   * - trim_step share of bounds
+     - 0.49
+     - 0.43
+     - 0.42
+     - 0.57
+     - 0.65
+
+IM3 is 35 dB or more under its limit at every corner, and the upper product 2 f2 - f1 at 2.4 MHz is the larger everywhere. The start-up distance and the trim step's distance 2 us after a step are the output common mode's offset at rest, which the widened pair holds under 6.6 mV. The steps move the common mode by at most 52.2 mV, at ff_cold, against the 100 mV bound. The common-mode loop settles within a microvolt of its final value 5 us after the input step, so that bench's figures are judged as printed (as_printed in signoff/lpf6.toml). The AC rows moved from the table above by up to 0.36 % in corner error, 0.01 dB in peaking and 0.14 dB in attenuation, most at the ss corners, where the output common mode moved most.
+
+Planted faults
+--------------
+
+The two OTA faults of signoff/ota.toml are also judged in the filter, on the items of their rows on the schematic while the filter has no layout. Each uses the OTA's own patch, which changes params/ota.toml and xschem/ota.sch together, and ``make views`` builds the faulty filter's netlist.
+
+============================ ========================================= ========================
+Fault                        Change                                    Must fail
+============================ ========================================= ========================
+second_stage_half            M7 and M8 halved to 50 um in 5 fingers    peaking_4m on the schematic
+miller_tenth_im3             C1, C1U, C2 and C2U cut to a tenth        im3 on the schematic
+============================ ========================================= ========================
+
+The predictions were made before the faults were run. ``python -m longleaf.synth.faults`` takes the synthesis module's half circuit of the filter and replaces the OTA's start values by the figures that the OTA's signoff run measured at each corner, the least unity-gain frequency and DC gain over the loop bench's loads. The faulty OTAs take the figures that the OTA's own fault runs measured (build/signoff/ota/faults), and the model's second stage follows the fault as in the synthesis (gm2 down by root 2 with the sinks halved, the Miller capacitor cut to a tenth). The nulling resistor, node capacitances and gm2 stay the prototype's, because no bench measures them. With the OTA of commit c672074:
+
+========= =============== =============== ===============
+Corner    Design          Sinks halved    Miller tenth
+========= =============== =============== ===============
+tt        123.2 MHz 68.2  108.7 MHz 68.8  329.5 MHz 68.2
+ss_cold   145.5 MHz 69.6  120.0 MHz 70.6  336.7 MHz 69.6
+ss_hot    95.1 MHz 66.0   85.2 MHz 66.8   276.6 MHz 66.0
+ff_cold   139.2 MHz 68.9  123.6 MHz 69.3  366.2 MHz 68.9
+ff_hot    104.0 MHz 65.1  95.1 MHz 65.2   303.3 MHz 65.1
+========= =============== =============== ===============
+
+The figures are the unity-gain frequency and the DC gain in dB. On this model the 4 MHz mode peaks most at ss_hot, 0.40 dB for the design and 0.59 dB with the sinks halved, so second_stage_half is predicted not to be caught. With a tenth of the Miller capacitor the filter has no pole in the right half plane at its best code at any corner, so it cannot oscillate, and miller_tenth_im3 is predicted not to be caught. The same prediction with the OTA of commit 5fc783d, before its CMFB pair was widened, gave 0.41 and 0.60 dB and no unstable corner (commit 15863c1). The synthesis's own table (the synthesis manual, Faults) still uses the start values, because its comparison in CI holds them.
+
+``signoff run signoff/lpf6.toml`` at commit c672074 ran both faults at the five corners:
+
+============================ ====== ======= ====== ======= ====== ===================================
+Fault                        tt     ss_cold ss_hot ff_cold ff_hot Result
+============================ ====== ======= ====== ======= ====== ===================================
+none, peaking 4 MHz (dB)     0.05   0.09    0.28   0.00    0.04
+second_stage_half            0.06   0.10    0.31   0.00    0.05   not caught
+none, IM3 (dBc)              -90.88 -86.19  -85.26 -95.33  -92.03
+miller_tenth_im3             -94.40 -92.99  -92.79 -74.45  -95.07  not caught
+============================ ====== ======= ====== ======= ====== ===================================
+
+Both runs agree with their predictions. The halved sinks add 0.03 dB of peaking at ss_hot, where the model added 0.19 dB, because the model's second pole follows the prototype's gm2 and not the drawn stage. The Miller cut raises IM3 by 21 dB at ff_cold, where the OTA's margin is least, and lowers it at the other corners, where the faster OTA leaves more loop gain at the tones. Both faults stand in signoff/pending as listed misses (lpf6:faults:second_stage_half and lpf6:faults:miller_tenth_im3), and the design is not weakened to catch them.
+
 Transfer-function check
 -----------------------
 
@@ -329,7 +510,7 @@ Each bank is C(code) = (15 + code) units plus its wiring, and must keep C(31) at
 
 The heaviest load of each OTA is its integrator alone: its own bank from output to input at code 0 and at code 31, the legs into its input driven from ground, the legs from its output to other virtual grounds, its own feedback leg, and the plate, wiring and 0.5 pF load capacitance from its output to ground. params/lpf6.toml gives these for every corner in the form that the loop and cmfb benches build from kit devices (the bank cell at a code and one-hot legs of the mode's segments).
 
-Each planted fault is predicted with the same model before it is planted, on the simulated resistor. The halved second-stage current takes gm2 down by a factor of root 2 and the second stage's gain up by the same factor. The tenth of the Miller capacitor keeps gm1, so ft rises tenfold. The open MSB via of the third integrator's bank takes its 16 units and their wire out of the bank, and the corner is judged at the best code of the faulty filter. With the start-value OTA only the Miller cut is predicted to fail its margin row. The others are predicted to pass and are expected to become listed misses once planted, and the open MSB is predicted to move the corner by less than the row's width, because the picker finds a code at which the other banks make up for the missing units. These predictions are rerun when the OTA's measured figures replace its start values.
+Each planted fault is predicted with the same model before it is planted, on the simulated resistor. The halved second-stage current takes gm2 down by a factor of root 2 and the second stage's gain up by the same factor. The tenth of the Miller capacitor keeps gm1, so ft rises tenfold. The open MSB via of the third integrator's bank takes its 16 units and their wire out of the bank, and the corner is judged at the best code of the faulty filter. With the start-value OTA only the Miller cut is predicted to fail its margin row. The others are predicted to pass and are expected to become listed misses once planted, and the open MSB is predicted to move the corner by less than the row's width, because the picker finds a code at which the other banks make up for the missing units. Planted faults gives the two filter faults again with the OTA's measured figures in place of its start values.
 
 The one-hot switch's on resistance is measured at every corner and crossing by ``python -m longleaf.synth.switch`` on the kit and kept in the prototype spec. It is 6.98 kOhm um at tt, 12.8 kOhm um at ss_hot and 4.53 kOhm um at ff_cold, so the 4 um switch adds 1.75, 3.19 and 1.13 kOhm to its leg. The segment length is chosen so that four segments and the switch make the unit resistor at tt. The 4 MHz leg is then three segments and the same switch, 0.7 % over three quarters of the unit, and the predistortion fits both modes together. Each bank's on switches are in series with its switched part, at the same figure over the bank's total switch width. The model leaves out the resistors' mismatch and the bank's DNL. Banks under 1.55 um have not been built and extracted, so their wiring is the 1.55 um bank's.
 

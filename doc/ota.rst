@@ -22,7 +22,7 @@ M7, M8     nfet                   100 / 2       10      251 uA each
 MT         nfet                   40 / 2        4       98 uA
 MB0        nfet                   4 / 2         1       10 uA
 MCT        nfet                   16 / 2        2       39 uA
-M9, M10    nfet                   4 / 1         2       20 uA each
+M9, M10    nfet                   16 / 1        2       20 uA each
 M11, M12   pfet                   4 / 1         1       20 uA each
 C1, C2     cap_mim_m3_1           18 / 7.04
 C1U, C2U   cap_mim_m3_2           18 / 7.04
@@ -44,7 +44,7 @@ The nulling resistors were res_xhigh_po_0p35 at L 0.35 um, under the least body 
 
 Each sense resistor, one res_xhigh_po_0p35 of L 40 um before, is eight segments of L 5 um in series, and the two strings are one array with sense between them. The segments' end resistance adds 4.1 kOhm to the 228 kOhm of each string. The res_xhigh_po body falls with the voltage across it by a term in the square of that voltage over L squared, so the short segments let the mc bench's operating point settle on a sense node near 316 V in one sample out of 30. The bench now starts the OTA's inner nodes near the operating point at tt (.nodeset of sense, tail, cm, x1n and x1p). The supply bench does the same, because at the crossing ff_cold_high its operating point on the schematic settled with both first-stage outputs at 0.33 V, drawing 15.4 mA. Whether that state holds in a transient was not settled, since a run from it did not finish within 300 s. The ramp bench, which starts from zero state, reaches the normal operating point there.
 
-The CMFB pair is drawn in two fingers of 2 um, so that its common source reaches the channel clear of the gate pad.
+The CMFB pair is drawn in two fingers, so that its common source reaches the channel clear of the gate pad.
 
 Each Miller capacitor, one cap_mim_m3_1 of 16 by 16 um before, is a cap_mim_m3_1 of 18 by 7.04 um under a cap_mim_m3_2 of the same size, 0.52 pF at tt as before. The stack fits over the second-stage sink of its own output.
 
@@ -138,6 +138,22 @@ startup (mV)                     schematic 12.2          17.0           23.8    
 Every binding row holds after extraction at every corner. The lowest DC gain belongs to bank 6, whose feedback leg loads the output. The wiring lowers the unity-gain frequency by 5 to 9 % and the differential margin by 2 to 5 degrees. At ss_hot the unity-gain frequency falls to 95 MHz after extraction, under the 100 MHz that the plan starts from at ss_cold, where it is 145 MHz. The startup figure is the output common-mode error once the ramp has settled. At tt the noise falls from 22 nV/rtHz at 1 MHz to a floor of 11.5 to 12.7 nV/rtHz above 10 MHz, 1.4 times the thermal noise of the pair and its loads alone, which points to flicker noise at 1 MHz.
 
 The mismatch rows run 30 samples at tt with signoff's fixed seeds. On the schematic the offset is 3.68 mV (one standard deviation), and the output common-mode error misses its stretch row of 20 mV. The worst sample is 38.5 mV, and 8 of the 30 lie above 20 mV. After extraction the offset is 3.66 mV and the worst error 26.8 mV, with 4 of the 30 above 20 mV. The extracted netlist holds each finger as a device of its own, so its samples draw other mismatch than the schematic's, and the two sets are not the same 30 OTAs. Without mismatch the error is 12.2 mV at tt on both netlists (signoff sim mc --samples 0), likely because M3 and M11 mirror at unequal drain voltages, and the threshold mismatch of the CMFB pair (4 um by 1 um) adds to it. A CMFB pair of 16 um halved the systematic part but cut the common-mode margin to 21 degrees, with the earlier sizes and before CF1 and CF2, so the pair was kept. ``make long`` at commit 52a68c7 runs 60 samples on the schematic. The offset is 3.81 mV, and the worst common-mode error 43.5 mV, with 18 of the 60 above 20 mV. Its loop bench at 500 points a decade (benches/ota_loop_fine.sp) gives margins within 0.02 degree of those at 50 points at every corner. The crossings are in doc/crossings.rst.
+
+CMFB pair widened
+~~~~~~~~~~~~~~~~~
+
+The table above holds a CMFB pair of 4 um. In the filter the output common mode then stood 10.8 to 24.2 mV above vcm at rest, over the 10 mV that the filter's trim_step row allows 2 us after a code step (the lpf6 manual, Time-domain figures). The pair was widened to 16 um in two fingers of 8 um, which the bottom row holds in the same width, so the OTA keeps its 2,976 um2. ``signoff run signoff/ota.toml`` at commit c672074, on the extracted netlist:
+
+================================ ============= ============== ============= ============= ============
+Row                              tt            ss_cold        ss_hot        ff_cold       ff_hot
+================================ ============= ============== ============= ============= ============
+phase_margin_floor (deg)         95.5 to 107.2 102.7 to 114.6 99.7 to 110.3 89.2 to 101.1 86.5 to 97.1
+cmfb_phase_margin, stretch (deg) 59.8 to 63.3  67.2 to 70.6   62.0 to 65.0  52.9 to 56.8  49.5 to 53.3
+psrr, stretch (dB)               87.3          87.9           86.4          87.1          84.9
+startup (mV)                     4.5           2.9            3.3           4.8           6.4
+================================ ============= ============== ============= ============= ============
+
+The output common-mode error at rest falls from 12.2 mV to 4.5 mV at tt, and over the 30 mismatch samples the worst error is 19.5 mV, inside the stretch row of 20 mV, with an offset of 4.16 mV. The common-mode loop's margin falls by 7 to 12 degrees, to 49.5 degrees at ff_hot, because the pair's larger transconductance raises the loop's crossover. The supply current, DC gain, unity-gain frequency and noise move by under 1 %.
 
 Requirements
 ------------

@@ -150,6 +150,19 @@ The filter's schematic xschem/lpf6.sch is written by `python -m longleaf.blocks.
 
 The trim bench benches/lpf6_trim.sp searches the best code of each mode in one ngspice start. The post script `python -m longleaf.measure.trim` picks, among neighbouring codes whose corners lie either side of the target, the code nearest it, and refuses a target outside the sweep.
 
+| Bench | Deck | What it runs | Figure |
+|---|---|---|---|
+| trim | benches/lpf6_trim.sp | the code search of each mode by AC | corner error, peaking, attenuation |
+| supply | benches/lpf6_supply.sp | the operating point of each mode | idd_ma |
+| im3 | benches/lpf6_im3.sp | the 4 MHz mode's code search, then two tones of 0.4 Vppd at 1.6 and 2.0 MHz | im3_dbc, by `python -m longleaf.measure.im3` |
+| ramp | benches/lpf6_ramp.sp | vdd from 0 in 10 us from zero state, without rshunt or nodesets | startup_mv |
+| vcm_step | benches/lpf6_vcm_step.sp | a 100 mV step of the input common mode at code 0, vcm through 50 kOhm | settle_mv |
+| trim_step | benches/lpf6_trim_step.sp | codes 15 to 16 and back, and 7 to 8, in each mode | worst_share |
+
+The decks share their nodesets (benches/lpf6_nodesets.inc), the code search (benches/lpf6_search.inc) and two small steps of their control sections through `.include $ROOT/benches/...`, which signoff expands in each run's deck. `python -m longleaf.measure.im3` takes IM3 from one FFT over a whole number of periods of both tones, as the worse of the two third-order products against the weaker tone, and first checks that the deck ran the code that the trim picker takes from the deck's own sweep.
+
+`python -m longleaf.synth.faults params/lpf6_prototype.toml --ota-figures build/signoff/ota/spec/values.csv --fault-runs build/signoff/ota/faults` predicts the filter's two OTA faults on the synthesis model, with the unity-gain frequency and DC gain that the OTA's last signoff run measured for the design and for each faulty OTA (doc/lpf6.rst, Planted faults).
+
 `python -m longleaf.measure.spread` draws the kit's mismatch onto the resistors and MIM capacitors of the transfer-function check's model and prints the spread of the corner and peaking at one code, with the resistors and the capacitors alone and together (doc/lpf6.rst, Mismatch).
 
 ## Set-up
@@ -194,15 +207,16 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | span of the capacitor banks at every corner, with DNL and INL as stretch rows | signoff spec, bank bench |
 | LVS of the primitives against netlist.py and of the OTA against its schematic, Magic extraction with Netgen | signoff lvs |
 | parasitic extraction, on which every OTA bench runs at the five corners | signoff pex and spec |
-| the filter's rows on its schematic at the five corners and, for the mismatch rows, ten samples at tt, until it is laid out | signoff spec, trim and supply benches |
+| the filter's rows on its schematic at the five corners and, for the mismatch rows, ten samples at tt, until it is laid out | signoff spec, trim, supply, im3, ramp, vcm_step and trim_step benches |
 | committed views equal the built ones | signoff rebuilt |
-| each planted fault of tests/faults/ caught, or listed in signoff/pending (the ota manual, Planted faults) | signoff faults |
+| each planted fault of tests/faults/ caught, or listed in signoff/pending (the ota and lpf6 manuals, Planted faults) | signoff faults |
 | each guard ring is one net on its taps, labelled b | `make check-rings` (`longleaf.rules.ring_net`), in place of signoff lvs, which refuses an analog schematic that holds no device |
 | a closed tap ring of the body type around each input pair, holding nothing else but dummies | `make check-guard` (`longleaf.rules.guard_ring`), because signoff lvs passes an OTA whose pair has lost its ring |
 | the two sides of each pair on one centroid, finger counts | `make test`, through `longleaf.measure.centroid` |
 | same bytes from the same parameters, size report against the bounding box, bad parameters refused | `make test` |
 | the OTA's capacitors and resistors mirrored about the centre line, a new size drawn without new code, the channel's spacing and track order | `make test` |
 | the trim picker's choice, with unequal candidates in both orders, ends of the sweep, and a target outside it refused | `make test`, tests/test_trim.py |
+| IM3 against a cubic nonlinearity by hand, the worse product and the weaker tone in both orders, a window of no whole number of periods and garbled transients refused | `make test`, tests/test_im3.py |
 | corner, peaking and passband gain of the filter's netlist at tt, from its resistors, capacitors, switches and the OTA's measured gain and unity-gain frequency, against the trim bench of the same signoff run | `make check-tf` (`longleaf.measure.tf`), tested in tests/test_tf.py against a two-integrator loop by hand and planted legs, banks and modes |
 | the filter's schematic and symbols are the generator's, and its banks and legs are the synthesis's sizes | `make test`, tests/test_lpf6.py |
 | the synthesis's values equal the committed params/lpf6_unrounded.toml, and the committed params/lpf6.toml and doc/lpf6_synthesis.rst are rendered from them | `make check-synth`, the synth stage of .ci/run |
