@@ -440,12 +440,15 @@ def heaviest(design, device_of=None):
     return found
 
 
+def first_kept(device, gain):
+    """The gain in dB and the split that keep the device's first-stage gain when its total gain becomes gain."""
+    return {"gain": gain, "split": device.gain * device.split / gain}
+
+
 def halved(spec, corner):
     """The OTA with half its second-stage current: gm2 falls by root 2 and the stage's gain rises by root 2."""
     device = spec.device(corner)
-    first = device.gain * device.split
-    gain = device.gain + 20 * math.log10(math.sqrt(2))
-    return device.scaled(gm2=device.gm2 / math.sqrt(2), gain=gain, split=first / gain)
+    return device.scaled(gm2=device.gm2 / math.sqrt(2), **first_kept(device, device.gain + 20 * math.log10(math.sqrt(2))))
 
 
 def tenth(spec, corner):

@@ -51,8 +51,8 @@ def measured(spec, corner, figures, **changes):
 def halved(spec, corner, design_figures, faulty_figures):
     """The OTA with its sinks halved: measured figures of the faulty OTA, gm2 down by root 2, the first stage's gain kept."""
     device = measured(spec, corner, design_figures)
-    first = device.gain * device.split
-    return measured(spec, corner, faulty_figures, gm2=device.gm2 / math.sqrt(2), split=first / faulty_figures.gain_db)
+    return device.scaled(ft=faulty_figures.unity_hz, gm2=device.gm2 / math.sqrt(2),
+                         **design.first_kept(device, faulty_figures.gain_db))
 
 
 def tenth(spec, corner, faulty_figures):
