@@ -1,5 +1,6 @@
 import dataclasses
 import functools
+import itertools
 
 from longleaf import tech
 from longleaf.cells import common, mos
@@ -92,16 +93,13 @@ def draw(layout, cell):
 
 SWITCH_LENGTH = 0.5
 MODEL_STACKED = "sky130_fd_pr__cap_mim_m3_2"
-WIRE = 340              # lane wire, wide enough for a via3 landing
-TRACK = 400             # met3 track of the channel
-TRACK_SPACE = 300
-IN_SPACE = 2000         # keeps the input track's coupling to the plates, which lowers the span, small
-GATE_TRACK = 370
-GATE_SPACE = 200
-LINE = 200              # met2 and met1 lines of the switches
-OUT_BUS = 1000          # the bottom plate's met3 below the array, where the off switches land
 MARGIN = 800            # array sheets to the boundary, half the met5 spacing
-ROW_GAP = 1000          # n diffusion to the pfets' n-well, and to the next copy
+ROW_GAP = 1000          # n diffusion to the pfets' n-well
+OUT_BUS = 400           # the bottom plate's met3 beside the array, where the off switches land
+LANDING = 800           # a plate's met3 landing, via2 at its outer end and via3 at its inner end
+LINE = 200              # met2 lines of the switches
+STEP = 460              # met2 lines with via1 landings, centre to centre
+BAR = 400               # met3 bar of the input
 
 
 @dataclasses.dataclass(frozen=True)
@@ -130,7 +128,7 @@ class CapBank:
             raise ValueError(f"a stacked unit of {self.size} um cannot hold a via4 on its capm2, "
                              f"which needs a side of {least / 1000} um (cap2m.4)")
         for bit in range(self.bits):
-            self.switch("nfet", bit, split=0)
+            self.switch("nfet", bit)
 
     @property
     def name(self):
@@ -150,137 +148,186 @@ class CapBank:
     def stacked_model(self):
         return MODEL_STACKED
 
-    def switch(self, kind, bit, split=None):
-        """The switch of a bit: switch_w for each unit, in fingers of at most 2**split units."""
-        split = self.split if split is None else split
+    def switch(self, kind, bit):
+        """The switch of a bit: switch_w for each unit, in the fewest fingers that the body tap reaches."""
         width = 2**bit * um(self.switch_w)
-        count = 2 ** max(bit - split, 0)
-        while width // count > mos.widest_finger() or width % (count * tech.GRID):
+        count = -(-width // mos.widest_finger())
+        while width % (count * tech.GRID):
             count += 1
         return mos.Mos(kind, width / 1000, SWITCH_LENGTH, count, kit=self.kit)
 
+    def fingers(self):
+        """MOSFET fingers of the bank: an on nfet, an off nfet and an off pfet for each bit."""
+        return sum(self.switch(kind, bit).fingers for bit in range(self.bits) for kind in ("nfet", "nfet", "pfet"))
+
+    def counts(self):
+        """Units of each net: 'in' for the fixed part and each bit by its number."""
+        return {"in": self.fixed, **{bit: 2**bit for bit in reversed(range(self.bits))}}
+
     @functools.cached_property
-    def split(self):
-        """The most fingers, so the lowest switch row, whose row is no wider than the array."""
-        room = _Array(self).width() + 2 * MARGIN
-        for split in range(self.bits):
-            if _row_width(self, split) <= room:
-                return split
-        return self.bits - 1
+    def plan(self):
+        """Columns and live rows, bottom to top, of the least bank that draws."""
+        return _best(self)
 
     @property
-    def rows(self):
-        return 2 ** max(self.bits - 2, 0)
-
     def columns(self):
-        """Nets of the units in each column, bottom to top: 'in', a bit, or None for a dummy."""
-        rows = self.rows
-        fixed = []
-        for start in range(0, self.fixed, rows):
-            count = min(rows, self.fixed - start)
-            fixed.append(["in"] * count + [None] * (rows - count))
-        top = self.bits - 1
-        msb = [[top] * rows for _ in range(2**top // rows)]
-        middle = [[self.bits - 2] * rows] if self.bits >= 2 else []
-        mixed = []
-        if self.bits >= 3:
-            # smallest bit lowest, so that the longest riser belongs to the heaviest of these bits
-            mixed = [sum(([bit] * 2**bit for bit in range(self.bits - 2)), []) + [None]]
-        left = fixed[:len(fixed) // 2]
-        right = fixed[len(fixed) // 2:]
-        return mixed + left + msb[:len(msb) // 2] + middle + msb[len(msb) // 2:] + right
+        return self.plan[0]
 
-    def units(self):
-        """Units of the grid with its ring, dummies included."""
-        return (len(self.columns()) + 2) * (self.rows + 2)
+    def rows(self):
+        """Live rows bottom to top, each a list of (net, column, shifted) places."""
+        return self.plan[1]
 
     def dummies(self):
-        return self.units() - self.fixed - (2**self.bits - 1)
+        """The ring: a row below and above the array, each one place longer, and a unit at each row's right end."""
+        return 2 * (self.columns + 1) + len(self.rows())
+
+    def units(self):
+        return sum(self.counts().values()) + self.dummies()
 
 
-def _segments(nets):
-    """Runs of equal nets in a column: (net, first row, last row)."""
-    runs = []
-    for row, net in enumerate(nets):
-        if runs and runs[-1][0] == net:
-            runs[-1][2] = row
+class NoFit(ValueError):
+    """The switches of an arrangement do not fit beside its rows."""
+
+
+def blocks(bank, columns):
+    """Rows of each net that fills whole rows, with the rows of the nets too small to fill one.
+
+    A small net takes the left end of a row whose right end belongs to a large net, so that every
+    net owns a left row end. Returns the blocks of the assignment with the fewest rows, or None.
+    """
+    counts = bank.counts()
+    hosts = [net for net, count in counts.items() if count >= columns]
+    guests = [net for net, count in counts.items() if count < columns]
+    if not hosts:
+        return None
+    best = None
+    for choice in itertools.product(hosts, repeat=len(guests)):
+        taken = dict.fromkeys(hosts, 0)
+        shared = {host: [] for host in hosts}
+        for guest, host in zip(guests, choice):
+            share = min(columns - counts[guest], counts[host] - columns - taken[host])
+            if share < 1:
+                break
+            taken[host] += share
+            shared[host].append([(guest, column, False) for column in range(counts[guest])]
+                                + [(host, column, True) for column in range(columns - share, columns)])
         else:
-            runs.append([net, row, row])
-    return runs
+            found = []
+            for host in hosts:
+                rest = counts[host] - taken[host]
+                rows = [[(host, column, False) for column in range(rest % columns)]] if rest % columns else []
+                rows += [[(host, column, False) for column in range(columns)] for _ in range(rest // columns)]
+                found.append(rows + shared[host])
+            height = sum(len(rows) for rows in found)
+            if best is None or height < best[0]:
+                best = (height, found)
+    return None if best is None else best[1]
+
+
+def _orders(found):
+    if len(found) <= 4:
+        return itertools.permutations(found)
+    return [found, found[::-1]]
+
+
+@functools.cache
+def _best(bank):
+    best = None
+    for columns in range(1, 2 ** max(bank.bits - 1, 1) + 1):
+        found = blocks(bank, columns)
+        if found is None:
+            continue
+        for order in _orders(found):
+            rows = [row for block in order for row in block]
+            for packed in (False, True):
+                try:
+                    _, box = _draw(bank, columns, rows, packed)
+                except NoFit:
+                    continue
+                area = (box[2] - box[0]) * (box[3] - box[1])
+                if best is None or area < best[0]:
+                    best = (area, columns, rows, packed)
+    if best is None:
+        raise NoFit(f"{bank.name}: no arrangement leaves room for the switches")
+    return best[1:]
 
 
 def via3(shapes, x, y):
     common.via(shapes, "via3", "met3", "met4", x, y, rule("via3.1"), rule("via3.5"), rule("m4.3"))
 
 
-class _Array:
-    """The unit grid with its ring of dummies, in nm, lower left capm corner of the ring at (0, 0)."""
+def via2(shapes, x, y):
+    common.via2(shapes, x, y)
 
-    def __init__(self, bank):
-        self.size = um(bank.size)
+
+class _Array:
+    """Units in rows with a ring of dummies, in nm, the capm of column 0 at x = 0 and the lower ring at y = 0."""
+
+    def __init__(self, bank, columns, rows):
+        self.size = size = um(bank.size)
         self.stack = bank.stack
-        columns = bank.columns()
-        rows = bank.rows
-        # grid of nets with the ring, None for every dummy
-        self.grid = [[None] * (rows + 2)] + [[None] + column + [None] for column in columns] + [[None] * (rows + 2)]
-        self.count = len(self.grid)
-        self.height = rows + 2
+        self.near = rule("capm.2a")
         if self.stack:
             self.overhang = rule("cap2m.3")
-            self.edge = rule("cap2m.11")
-            self.between = rule("cap2m.2b")
-            self.base = rule("cap2m.11") + rule("cap2m.3")
+            self.apart = max(rule("cap2m.2b") + 2 * rule("cap2m.3"), rule("cap2m.11") + rule("cap2m.3"))
         else:
             self.overhang = -rule("mim.top")
-            self.edge = rule("m4.5ab") - rule("mim.top")
-            self.between = rule("m4.2")
-            self.base = rule("capm.2a")
-
-        # lane wires: lane 0 holds the risers of the first column, lane c + 1 the exit of column c
-        self.lanes = [[] for _ in range(len(columns) + 1)]
-        if columns:
-            first = [run for run in _segments(columns[0]) if run[0] is not None]
-            self.lanes[0] = [(run[0], run[1] + 1) for run in first[1:]]
-        for index, column in enumerate(columns):
-            net, row, _ = _segments(column)[0]
-            self.lanes[index + 1].append((net, row + 1))
-
-        # column and row positions of the capm
-        self.x = [0]
-        for index in range(1, self.count):
-            self.x.append(self.x[-1] + self.size + self.gap(len(self.lanes[index - 1]), slotted=index == 1))
+            self.apart = self.near
+        self.shift = self.apart - self.near
+        shifted = any(place[2] for row in rows for place in row)
+        last = self.x(columns - 1, shifted)
+        self.ring_x = last + size + self.apart
+        ring = [(None, self.x(column, False)) for column in range(columns)] + [(None, self.ring_x)]
+        self.rows = [ring] + [[(net, self.x(column, moved)) for net, column, moved in row] + [(None, self.ring_x)]
+                              for row in rows] + [ring]
         self.y = [0]
-        for row in range(1, self.height):
-            self.y.append(self.y[-1] + self.size + self.row_gap(row))
+        for lower, upper in zip(self.rows, self.rows[1:]):
+            self.y.append(self.y[-1] + size + self.gap(lower, upper))
 
-    def gap(self, wires, slotted=False):
-        if not wires:
-            return self.base
-        least = 2 * self.edge + wires * WIRE + (wires - 1) * self.between
-        if slotted:
-            # a slot needs capm.2b between the columns' bottom plates, each capm.3 around its capm
-            least = max(least, rule("capm.2b") + 2 * rule("capm.3"))
-        return max(self.base, least)
+    def x(self, column, shifted):
+        return column * (self.size + self.near) + (self.shift if shifted else 0)
 
-    def row_gap(self, row):
-        differs = any(column[row] != column[row - 1] for column in self.grid)
-        return self.base if differs else rule("capm.2a")
+    def gap(self, lower, upper):
+        for net, x in lower:
+            for other, where in upper:
+                if net != other and abs(x - where) < self.size + self.apart:
+                    return self.apart
+        return self.near
+
+    def segments(self, row):
+        """Runs of one net along a row: (net, left capm edge, right capm edge)."""
+        runs = []
+        for net, x in row:
+            if runs and runs[-1][0] == net:
+                runs[-1][2] = x + self.size
+            else:
+                runs.append([net, x, x + self.size])
+        return runs
+
+    def plate(self, index, left, right):
+        over = self.overhang
+        return (left - over, self.y[index] - over, right + over, self.y[index] + self.size + over)
+
+    def top(self):
+        return self.y[-1] + self.size
 
     def draw(self, shapes):
-        for index, column in enumerate(self.grid):
-            for row, _ in enumerate(column):
-                self.unit(shapes, self.x[index], self.y[row])
-            for net, first, last in _segments(column):
-                plate = self.plate(index, first, last)
-                shapes.rect("met4", *plate)
-                if net is None:
-                    self.tab(shapes, plate, first, last)
+        for index, row in enumerate(self.rows):
+            for _, x in row:
+                self.unit(shapes, x, self.y[index])
+            for net, left, right in self.segments(row):
+                shapes.rect("met4", *self.plate(index, left, right))
+        # one plate for the units of a net in neighbouring rows
+        for index in range(len(self.rows) - 1):
+            for net, left, right in self.segments(self.rows[index]):
+                for other, start, stop in self.segments(self.rows[index + 1]):
+                    low, high = max(left, start), min(right, stop)
+                    if net == other and low < high:
+                        lower = self.plate(index, low, high)
+                        upper = self.plate(index + 1, low, high)
+                        shapes.rect("met4", lower[0], lower[3], lower[2], upper[1])
+        self.tab(shapes)
         self.sheets(shapes)
-
-    def plate(self, index, first, last):
-        over = self.overhang
-        x = self.x[index]
-        return (x - over, self.y[first] - over, x + self.size + over, self.y[last] + self.size + over)
 
     def unit(self, shapes, x, y):
         size = self.size
@@ -292,131 +339,211 @@ class _Array:
             inset = rule("cap2m.4")
             shapes.cuts("via4", x + inset, y + inset, x + size - inset, y + size - inset, rule("via4.1"), rule("via4.2"))
 
-    def tab(self, shapes, plate, first, last):
-        """Short a dummy plate to the bottom plate through via3 beyond the ring, and to met5 at the top."""
-        left, bottom, right, top = plate
-        cut = rule("via3.1")
-        if last == self.height - 1:
-            edge = self.y[last] + self.size
-            if self.stack:
-                reach = self.via4_clearance() + rule("via4.1") + rule("via4.4")
-                shapes.rect("met4", left, top, right, edge + reach)
-                start = edge + self.via4_clearance()
-                shapes.cuts("via4", left + rule("via4.4"), start, right - rule("via4.4"), start + rule("via4.1"),
-                            rule("via4.1"), rule("via4.2"))
-                start = edge + (reach - cut) // 2
-            else:
-                shapes.rect("met4", left, top, right, edge + self.tab_reach())
-                start = edge + rule("capm.5")
-        else:
-            edge = self.y[first]
-            shapes.rect("met4", left, edge - self.tab_reach(), right, bottom)
-            start = edge - rule("capm.5") - cut
-        shapes.cuts("via3", left + rule("m4.3"), start, right - rule("m4.3"), start + cut, cut, rule("via3.2"))
-
-    def tab_reach(self):
-        return rule("capm.5") + rule("via3.1") + rule("m4.3")
-
     def via4_clearance(self):
         """capm edge to the tab's via4, clear of the unit's own via4."""
         return max(rule("cap2m.5"), rule("via4.2") - rule("cap2m.4"))
 
+    def tab(self, shapes):
+        """Short the ring to the bottom plate through via3 above the upper ring, and to met5 through via4."""
+        (_, left, right), = self.segments(self.rows[-1])
+        left, _, right, top = self.plate(len(self.rows) - 1, left, right)
+        edge = self.top()
+        cut = rule("via3.1")
+        if self.stack:
+            reach = self.via4_clearance() + rule("via4.1") + rule("via4.4")
+            start = edge + self.via4_clearance()
+            shapes.cuts("via4", left + rule("via4.4"), start, right - rule("via4.4"), start + rule("via4.1"),
+                        rule("via4.1"), rule("via4.2"))
+            start = edge + (reach - cut) // 2
+        else:
+            reach = rule("capm.5") + cut + rule("m4.3")
+            start = edge + rule("capm.5")
+        shapes.rect("met4", left, top, right, edge + reach)
+        shapes.cuts("via3", left + rule("m4.3"), start, right - rule("m4.3"), start + cut, cut, rule("via3.2"))
+
     def top_reach(self):
         if self.stack:
             return self.via4_clearance() + rule("via4.1") + rule("m5.3")
-        return self.side_reach()
-
-    def side_reach(self):
         return rule("capm.5") + rule("via3.1") + rule("via3.5")
 
-    def width(self):
-        left, _, right, _ = self.box()
-        return right - left + 2 * self.side_reach()
-
-    def box(self):
-        """Capm extent of the whole grid."""
-        return (0, 0, self.x[-1] + self.size, self.y[-1] + self.size)
-
     def sheets(self, shapes):
-        left, bottom, right, top = self.box()
-        side = self.side_reach()
-        sheet = (left - side, bottom - side - OUT_BUS, right + side, top + self.top_reach())
-        risers = [wire for wire in self.lane_wires() if wire[1] == 0]
-        if risers:
-            # slot the bottom plate under the risers, which would otherwise add to their bits alone
-            highest = max(row for _, _, row, _, _ in risers)
-            slot_top = self.plate(1, highest, highest)[3]
-            if self.stack:
-                # cap2m.11 keeps the risers capm.11 from both columns, so the slot lies under them alone;
-                # a wider one would lower the span, which the risers' wire raises
-                slot_left = min(wire[3] for wire in risers)
-                slot_right = max(wire[4] for wire in risers)
-                grow = tech.ceil_grid(max(0, rule("met3.3cd") - (slot_right - slot_left)) / 2)
-                slot = (slot_left - grow, bottom - side, slot_right + grow, slot_top)
-            else:
-                # an unstacked lane is too narrow for that, so the slot fills it less capm.3
-                slot = (self.x[0] + self.size + rule("capm.3"), bottom - side, self.x[1] - rule("capm.3"), slot_top)
-            shapes.rect("met3", sheet[0], sheet[1], slot[0], sheet[3])
-            shapes.rect("met3", slot[2], sheet[1], sheet[2], sheet[3])
-            shapes.rect("met3", slot[0], sheet[1], slot[2], slot[1])
-            shapes.rect("met3", slot[0], slot[3], slot[2], sheet[3])
-        else:
-            shapes.rect("met3", *sheet)
+        enclosure = rule("capm.3")
+        self.sheet = (-enclosure, -enclosure, self.ring_x + self.size + enclosure, self.top() + self.top_reach())
+        shapes.rect("met3", *self.sheet)
+        self.right = self.sheet[2]
         if self.stack:
-            # met5 over the columns, cut over every lane that holds a wire and joined above the ring,
-            # so that no lane wire lies under it; a unit under m5.1 gets a strip of m5.1
-            reach = max(rule("m5.3") - rule("cap2m.4"), tech.ceil_grid((rule("m5.1") - self.size) / 2))
-            strip_left = left - side
-            for index, x in enumerate(self.x):
-                if index == self.count - 1:
-                    shapes.rect("met5", strip_left, bottom - side, right + side, top)
-                elif self.lanes[index]:
-                    shapes.rect("met5", strip_left, bottom - side, x + self.size + reach, top)
-                    strip_left = self.x[index + 1] - reach
-            shapes.rect("met5", left - side, top - self.size, right + side, top + self.top_reach())
-        self.sheet = sheet
+            reach = rule("m5.3") - rule("cap2m.4")
+            # the tab's via4 reach via4.4 from the ring's plate edge, so met5 passes them by m5.3
+            side = max(reach, self.overhang + rule("m5.3") - rule("via4.4"))
+            shapes.rect("met5", -side, -reach, self.ring_x + self.size + side, self.sheet[3])
+            self.right = max(self.right, self.ring_x + self.size + side)
 
-    def lane_wires(self):
-        """Each lane wire as (net, x0, x1, top), top being where it meets its segment."""
-        wires = []
-        for lane, owned in enumerate(self.lanes):
-            left_edge = self.x[lane] + self.size
-            right_edge = self.x[lane + 1]
-            for order, (net, row) in enumerate(owned):
-                if lane == 0:
-                    x1 = right_edge - self.edge - order * (WIRE + self.between)
-                    x0 = x1 - WIRE
-                else:
-                    x0 = left_edge + self.edge
-                    x1 = x0 + WIRE
-                wires.append((net, lane, row, x0, x1))
-        return wires
-
-    def exits(self, shapes, bottom_of):
-        """Draw every lane wire and its bridge, down to bottom_of(net); returns (net, x centre)."""
+    def exits(self):
+        """Each net's left row end: (net, lowest plate edge, highest plate edge), bottom to top."""
         found = []
-        for net, lane, row, x0, x1 in self.lane_wires():
-            column = 1 if lane == 0 else lane
-            plate = self.plate(column, row, row)
-            bottom, top = plate[1], plate[3]
-            if lane == 0:
-                shapes.rect("met4", x0, bottom, plate[0], top)
+        for index, row in enumerate(self.rows[1:-1], start=1):
+            net = row[0][0]
+            if found and found[-1][0] == net and found[-1][3] == index - 1:
+                found[-1][2:] = [self.y[index] + self.size + self.overhang, index]
             else:
-                shapes.rect("met4", plate[2], bottom, x1, top)
-            shapes.rect("met4", x0, bottom_of(net), x1, top)
-            found.append((net, (x0 + x1) // 2))
-        return found
+                found.append([net, self.y[index] - self.overhang, self.y[index] + self.size + self.overhang, index])
+        nets = [item[0] for item in found]
+        if len(set(nets)) != len(nets):
+            raise NoFit(f"a net owns more than one left row end: {nets}")
+        return [tuple(item[:3]) for item in found]
 
 
-def _devices(bank):
-    """Switches in row order: on and off n halves of each bit, then the p halves."""
-    return ([(role, bit, "nfet") for bit in range(bank.bits) for role in ("on", "off")]
-            + [("pass", bit, "pfet") for bit in range(bank.bits)])
+def _centre(box):
+    return (box[1] + box[3]) // 2
 
 
-def _row_width(bank, split):
-    cells = sum(mos.sketch(bank.switch(kind, bit, split))[1][2] for _, bit, kind in _devices(bank))
-    return cells + 2 * ROW_GAP
+class _Device:
+    """A switch as mos.sketch draws it, with the heights of its pads."""
+
+    def __init__(self, device):
+        self.device = device
+        self.shapes, self.box = mos.sketch(device)
+        self.ports = {text: (x0, y0, x1, y1) for text, x0, y0, x1, y1, _ in self.shapes.ports}
+        self.gate = _centre(self.ports["g"])
+        self.source = _centre(self.ports["s"])
+        self.strap = self.ports["s"][3] + rule("met1.2")
+
+    def x(self, port):
+        return self.ports[port][0] + mos.STRAP if port != "g" else (self.ports["g"][0] + self.ports["g"][2]) // 2
+
+
+def _draw(bank, columns, rows, packed):
+    shapes = Sketch()
+    array = _Array(bank, columns, rows)
+    array.draw(shapes)
+    sheet = array.sheet
+    via1_half = rule("via.1a") // 2 + max(rule("via.5a"), rule("met2.5"))
+    via2_half = rule("via2.1a") // 2 + rule("via2.4a")
+    via3_reach = rule("via3.1") // 2 + rule("m4.3")
+
+    # columns of the switch block, outward from the array
+    bus = (sheet[0] - OUT_BUS, sheet[0])
+    outer = min(bus[0] - rule("met3.3cd"), -rule("capm.11"))
+    land = (outer - LANDING, outer)
+    plate_via = land[0] + rule("via2.1a") // 2 + rule("via2.5")
+    plate_via3 = land[1] - rule("via3.1") // 2 - rule("via3.5")
+    devices = {bit: [_Device(bank.switch(kind, bit)) for kind in ("nfet", "nfet", "pfet")] for bit in range(bank.bits)}
+    widths = [max(devices[bit][index].box[2] for bit in devices) for index in range(3)]
+    p_left = land[0] - widths[2]
+    off_left = p_left - ROW_GAP - widths[1]
+    on_left = off_left - widths[0]
+    lefts = (on_left, off_left, p_left)
+    in_via = on_left + devices[0][0].x("s") - 2 * via1_half - rule("met2.2") // 2
+    in_via -= in_via % tech.GRID
+    # the neighbour's ring stands capm.3 and MARGIN from the boundary, so the input's met3 and met4 keep capm.11 from it
+    left = in_via - BAR // 2 - (rule("capm.11") - rule("capm.3") - MARGIN)
+
+    # each bit's row of switches beside its row end, bottom to top, its plate line within reach of its strip
+    floor = {"box": None, "tb": None, "nfet": None}
+    islands = []
+    outs = []
+    ins = []
+    extent = [None, None]
+    ports = {}
+    for net, low, high in array.exits():
+        if net == "in":
+            shapes.rect("met4", in_via - BAR // 2, low, sheet[0] + rule("capm.3") - array.overhang, high)
+            y = (low + high) // 2
+            y -= y % tech.GRID
+            via3(shapes, in_via, y)
+            ins.append(y)
+            ports["in"] = (in_via - BAR // 2, y - BAR // 2, in_via + BAR // 2, y + BAR // 2)
+            continue
+        row = devices[net]
+        gate, source, strap = row[0].gate, row[0].source, row[0].strap
+        plate_low = max(source + STEP, strap + via1_half)
+        plate_high = gate - STEP
+        if plate_low > plate_high:
+            raise NoFit(f"bit {net}: no room for the plate line between {plate_low} and {plate_high}")
+        bottom = min(device.box[1] for device in row)
+        body = min(device.ports["b"][1] for device in row)
+        least = None
+        if floor["box"] is not None:
+            least = max(floor["box"] - bottom, floor["tb"] + via1_half + rule("met1.2") - body,
+                        floor["tb"] + STEP - source, floor["nfet"] + rule("hvntm.2") + rule("hvntm.3"))
+        elif packed:
+            least = sheet[1] - bottom
+        ideal = (low + high) // 2 - (plate_low + plate_high) // 2
+        origin = ideal if least is None else max(least, ideal if not packed else least)
+        origin -= origin % tech.GRID
+        target = min(max((low + high) // 2, origin + plate_low), origin + plate_high)
+        plate_y = target - target % tech.GRID
+        strip_y = min(max(plate_y, low + via3_reach), high - via3_reach)
+        island = (land[0], min(plate_y - via2_half, strip_y - via3_reach), land[1],
+                  max(plate_y + via2_half, strip_y + via3_reach))
+        if islands and island[1] < islands[-1][3] + rule("met3.2"):
+            raise NoFit(f"bit {net}: its landing meets the one below")
+        islands.append(island)
+        shapes.rect("met3", *island)
+        shapes.rect("met4", land[0], low, sheet[0] + rule("capm.3") - array.overhang, high)
+        via3(shapes, plate_via3, strip_y)
+        via2(shapes, plate_via, plate_y)
+
+        placed = []
+        for device, x0 in zip(row, lefts):
+            for layer, a, b, c, d in device.shapes.rects:
+                shapes.rect(layer, x0 + a, origin + b, x0 + c, origin + d)
+            placed.append({text: (x0 + a, origin + b, x0 + c, origin + d) for text, (a, b, c, d) in device.ports.items()})
+            extent[0] = origin + device.box[1] if extent[0] is None else min(extent[0], origin + device.box[1])
+            extent[1] = origin + device.box[3] if extent[1] is None else max(extent[1], origin + device.box[3])
+        on, off, p = placed
+        x = {name: [where[port][0] + mos.STRAP for where in placed] for name, port in (("drain", "d"), ("source", "s"))}
+        gates = [(where["g"][0] + where["g"][2]) // 2 for where in placed]
+        y_gate, y_source, y_tb = origin + gate, origin + source, origin + gate + STEP
+
+        # plate: every drain to the landing
+        for drain in x["drain"]:
+            common.via1(shapes, drain, plate_y)
+        shapes.rect("met2", x["drain"][0], plate_y - LINE // 2, plate_via, plate_y + LINE // 2)
+        # sources: the on switch to the input bar, the off switches to the bottom plate's bus
+        for where in x["source"]:
+            common.via1(shapes, where, y_source)
+        # one landing's height from the bar's via2 to the on switch's via1, which stand too close for a line
+        shapes.rect("met2", in_via - via2_half, y_source - via2_half, x["source"][0] + via1_half, y_source + via2_half)
+        via2(shapes, in_via, y_source)
+        ins.append(y_source)
+        out_via = (bus[0] + bus[1]) // 2
+        shapes.rect("met2", x["source"][1], y_source - LINE // 2, out_via, y_source + LINE // 2)
+        via2(shapes, out_via, y_source)
+        outs.append(y_source)
+        # gates: t on the on switch and the p half at pad height, tb from the off switch's pad up a met1 stub
+        for where in (gates[0], gates[2]):
+            common.via1(shapes, where, y_gate)
+        shapes.rect("met2", left, y_gate - LINE // 2, gates[2], y_gate + LINE // 2)
+        pad = off["g"]
+        shapes.rect("met1", pad[0], pad[1], pad[2], y_tb)
+        common.via1(shapes, gates[1], y_tb)
+        shapes.rect("met2", left, y_tb - LINE // 2, gates[1], y_tb + LINE // 2)
+        ports[f"t{net}"] = (left, y_gate - LINE // 2, left + BAR, y_gate + LINE // 2)
+        ports[f"tb{net}"] = (left, y_tb - LINE // 2, left + BAR, y_tb + LINE // 2)
+        if "b" not in ports:
+            ports["b"] = on["b"]
+            ports["vdd"] = p["b"]
+        extent[1] = max(extent[1], y_tb + via1_half)
+        floor = {"box": max(origin + device.box[3] for device in row), "tb": y_tb,
+                 "nfet": max(origin + device.box[3] for device in row[:2])}
+
+    if set(ports) | {"out"} != set(bank.ports):
+        raise NoFit(f"ports {sorted(set(bank.ports) - set(ports) - {'out'})} were not drawn")
+    # n-well of the p halves and the 5 V marking over the whole block, bars of the input and the bottom plate
+    shapes.rect("nwell", p_left, extent[0], p_left + widths[2], extent[1])
+    shapes.rect("hvi", on_left, extent[0], p_left + widths[2], extent[1])
+    shapes.rect("met3", in_via - BAR // 2, min(ins) - BAR // 2, in_via + BAR // 2, max(ins) + BAR // 2)
+    shapes.rect("met3", bus[0], min(min(outs) - via2_half, sheet[1]), bus[1], max(max(outs) + via2_half, sheet[3]))
+    for text in ("in", *(f"t{bit}" for bit in range(bank.bits)), *(f"tb{bit}" for bit in range(bank.bits)), "vdd", "b"):
+        metal = {"in": "met3", "vdd": "met1", "b": "met1"}.get(text, "met2")
+        shapes.port(text, *ports[text], metal=metal)
+    shapes.port("out", bus[0], sheet[1], bus[1], sheet[1] + BAR, metal="met3")
+
+    right = array.right + MARGIN
+    bottom = min(sheet[1] - MARGIN, extent[0], min(outs) - via2_half - MARGIN)
+    top = max(sheet[3] + MARGIN, extent[1], max(outs) + via2_half + MARGIN)
+    return shapes, (left, bottom, right, top)
 
 
 def draw_bank(layout, bank):
@@ -425,108 +552,8 @@ def draw_bank(layout, bank):
 
 
 def bank_sketch(bank):
-    shapes = Sketch()
-    array = _Array(bank)
-    array.draw(shapes)
-    sheet_left, sheet_bottom, sheet_right, sheet_top = array.sheet
-    row_left = sheet_left - MARGIN
-
-    # channel tracks under the array, one for each bit's plate and one for the input
-    nets = [*reversed(range(bank.bits)), "in"]
-    first = sheet_bottom - rule("met3.3cd") - TRACK // 2
-    track = {net: first - index * (TRACK + TRACK_SPACE) for index, net in enumerate(nets)}
-    track["in"] -= IN_SPACE - TRACK_SPACE
-    spans = {net: [] for net in nets}
-    for net, x in array.exits(shapes, lambda net: track[net] - WIRE // 2):
-        via3(shapes, x, track[net])
-        spans[net].append(x)
-    out_y = sheet_bottom + OUT_BUS // 2
-
-    # switches in one row, flipped so that sources and body face the channel
-    devices = _devices(bank)
-    row_top = track["in"] - TRACK // 2 - rule("met3.3cd")
-    reach = [mos.column(device.finger_width).tap_top - mos.sketch(device)[1][1]
-             for device in (bank.switch(kind, 0) for kind in ("nfet", "pfet"))]
-    origin = row_top - max(reach)
-    cursor = row_left
-    outs = []
-    gates = {}
-    bodies = {"nfet": [], "pfet": []}
-    row_bottom = row_top
-    for role, bit, kind in devices:
-        if role == "pass" and bit == 0:
-            cursor += ROW_GAP
-        device = bank.switch(kind, bit)
-        device_shapes, (_, bottom, width, top) = mos.sketch(device)
-        # align the body strips, which reach the sides, so that switches of every width abut
-        shift = origin + mos.column(device.finger_width).tap_top
-        for layer, x0, y0, x1, y1 in device_shapes.rects:
-            shapes.rect(layer, cursor + x0, shift - y1, cursor + x1, shift - y0)
-        ports = {text: (cursor + x0, shift - y1, cursor + x1, shift - y0) for text, x0, y0, x1, y1, _ in device_shapes.ports}
-        row_bottom = min(row_bottom, shift - top)
-        drain_x = ports["d"][0] + mos.STRAP
-        source_x = ports["s"][0] + mos.STRAP
-        drain_y = (ports["d"][1] + ports["d"][3]) // 2
-        source_y = (ports["s"][1] + ports["s"][3]) // 2
-
-        # drain up to the plate's track, source up to the input track or the bottom plate
-        common.via1(shapes, drain_x, drain_y)
-        shapes.rect("met2", drain_x - LINE // 2, drain_y, drain_x + LINE // 2, track[bit])
-        common.via2(shapes, drain_x, track[bit])
-        spans[bit].append(drain_x)
-        common.via1(shapes, source_x, source_y)
-        if role == "on":
-            shapes.rect("met2", source_x - LINE // 2, source_y, source_x + LINE // 2, track["in"])
-            common.via2(shapes, source_x, track["in"])
-            spans["in"].append(source_x)
-        else:
-            shapes.rect("met2", source_x - LINE // 2, source_y, source_x + LINE // 2, out_y)
-            common.via2(shapes, source_x, out_y)
-            outs.append(source_x)
-        gate = ports["g"]
-        gates[role, bit] = ((gate[0] + gate[2]) // 2, (gate[1] + gate[3]) // 2)
-        bodies[kind].append(ports["b"])
-        cursor += width
-    row_right = cursor + ROW_GAP
-    shapes.rect("hvi", row_left, row_bottom, cursor, row_top)
-
-    # tracks of the channel, and the bottom plate's bus out to the off switches past the sheet's ends
-    half = max(rule("via3.1") // 2 + rule("via3.5"), rule("via2.1a") // 2 + rule("via2.5"))
-    shapes.rect("met3", min(outs) - half, sheet_bottom, max(outs) + half, sheet_bottom + OUT_BUS)
-    for net in nets:
-        shapes.rect("met3", min(spans[net]) - half, track[net] - TRACK // 2, max(spans[net]) + half,
-                    track[net] + TRACK // 2)
-    low = track["in"]
-    shapes.port("in", min(spans["in"]) - half, low - TRACK // 2, min(spans["in"]) - half + TRACK, low + TRACK // 2,
-                metal="met3")
-    shapes.port("out", sheet_left, out_y - TRACK // 2, sheet_left + TRACK, out_y + TRACK // 2, metal="met3")
-
-    # gates: t drives the on switch and the p half of the off switch, tb the n half
-    landing = rule("via.1a") // 2 + max(rule("via.5a"), rule("met2.5"))
-    pitch = GATE_TRACK + GATE_SPACE
-    for bit in range(bank.bits):
-        y = row_bottom - GATE_SPACE - GATE_TRACK // 2 - bit * pitch
-        ends = []
-        for role in ("on", "pass"):
-            x, top = gates[role, bit]
-            shapes.rect("met1", x - LINE // 2, y, x + LINE // 2, top)
-            common.via1(shapes, x, y)
-            ends.append(x)
-        shapes.rect("met2", min(ends) - landing, y - GATE_TRACK // 2, max(ends) + landing, y + GATE_TRACK // 2)
-        shapes.port(f"t{bit}", min(ends) - landing, y - GATE_TRACK // 2, min(ends) - landing + GATE_TRACK,
-                    y + GATE_TRACK // 2, metal="met2")
-    pin = row_bottom - GATE_SPACE - bank.bits * pitch - 2 * landing
-    for bit in range(bank.bits):
-        x, top = gates["off", bit]
-        shapes.rect("met1", x - LINE // 2, pin, x + LINE // 2, top)
-        shapes.port(f"tb{bit}", x - landing, pin, x + landing, pin + 2 * landing)
-
-    # body of the n switches and n-well of the p switches
-    for text, kind in (("b", "nfet"), ("vdd", "pfet")):
-        boxes = bodies[kind]
-        shapes.port(text, boxes[0][0], boxes[0][1], boxes[-1][2], boxes[0][3])
-    box = (row_left, pin, max(row_right, sheet_right + MARGIN), sheet_top + MARGIN)
-    return shapes, box
+    columns, rows, packed = bank.plan
+    return _draw(bank, columns, rows, packed)
 
 
 def capm_area(bank):
