@@ -126,6 +126,7 @@ RULES = {
     "met3.6": 240000,       # area of met3, nm2
     # cap_mim_m3_1, the plate contact as the kit's device generator draws it
     "capm.1": 1000,         # least side of a unit
+    "capm.6": 20000,        # largest side of a unit
     "capm.2b": 1200,        # spacing of bottom plates
     "capm.3": 140,          # met3 enclosure of capm
     "mim.plate": 200,       # met3 enclosure of capm as drawn

@@ -32,6 +32,8 @@ class MimUnit:
         tech.check_kit(self.kit)
         if um(self.size) < rule("capm.1"):
             raise ValueError(f"a unit of {self.size} um is under the least capm side of {rule('capm.1') / 1000} um")
+        if um(self.size) > rule("capm.6"):
+            raise ValueError(f"a unit of {self.size} um is past the largest capm side of {rule('capm.6') / 1000} um")
 
     @property
     def name(self):
@@ -344,39 +346,39 @@ class _Array:
         return max(rule("cap2m.5"), rule("via4.2") - rule("cap2m.4"))
 
     def tab(self, shapes):
-        """Short the ring to the bottom plate through via3 above the upper ring, and to met5 through via4."""
-        (_, left, right), = self.segments(self.rows[-1])
-        left, _, right, top = self.plate(len(self.rows) - 1, left, right)
-        edge = self.top()
+        """Short the ring to the bottom plate's bus through via3 left of the lower ring, and to met5 through via4."""
+        (_, left, right), = self.segments(self.rows[0])
+        _, bottom, right, top = self.plate(0, left, right)
         cut = rule("via3.1")
+        via3_right = -rule("capm.3") - rule("via3.4")
+        reach = via3_right - cut - rule("m4.3")
         if self.stack:
-            reach = self.via4_clearance() + rule("via4.1") + rule("via4.4")
-            start = edge + self.via4_clearance()
-            shapes.cuts("via4", left + rule("via4.4"), start, right - rule("via4.4"), start + rule("via4.1"),
-                        rule("via4.1"), rule("via4.2"))
-            start = edge + (reach - cut) // 2
-        else:
-            reach = rule("capm.5") + cut + rule("m4.3")
-            start = edge + rule("capm.5")
-        shapes.rect("met4", left, top, right, edge + reach)
-        shapes.cuts("via3", left + rule("m4.3"), start, right - rule("m4.3"), start + cut, cut, rule("via3.2"))
-
-    def top_reach(self):
-        if self.stack:
-            return self.via4_clearance() + rule("via4.1") + rule("m5.3")
-        return rule("capm.5") + rule("via3.1") + rule("via3.5")
+            via4_right = -self.via4_clearance()
+            via4_left = via4_right - rule("via4.1")
+            reach = min(reach, via4_left - rule("via4.4"))
+            cuts = spread(bottom + rule("via4.4"), top - rule("via4.4"), rule("via4.1"), rule("via4.2"))
+            for y in cuts:
+                shapes.rect("via4", via4_left, y, via4_right, y + rule("via4.1"))
+            low = cuts[0] - rule("m5.3")
+            high = cuts[-1] + rule("via4.1") + rule("m5.3")
+            grow = tech.ceil_grid(max(0, rule("m5.1") - (high - low)) / 2)
+            self.tab_met5 = (via4_left - rule("m5.3"), low - grow, 0, high + grow)
+            shapes.rect("met5", *self.tab_met5)
+        shapes.rect("met4", reach, bottom, left - self.overhang + rule("m4.1"), top)
+        shapes.cuts("via3", via3_right - cut, bottom + rule("m4.3"), via3_right, top - rule("m4.3"), cut, rule("via3.2"))
 
     def sheets(self, shapes):
         enclosure = rule("capm.3")
-        self.sheet = (-enclosure, -enclosure, self.ring_x + self.size + enclosure, self.top() + self.top_reach())
+        self.sheet = (-enclosure, -enclosure, self.ring_x + self.size + enclosure, self.top() + enclosure)
         shapes.rect("met3", *self.sheet)
         self.right = self.sheet[2]
+        self.bottom = self.sheet[1]
         if self.stack:
             reach = rule("m5.3") - rule("cap2m.4")
-            # the tab's via4 reach via4.4 from the ring's plate edge, so met5 passes them by m5.3
-            side = max(reach, self.overhang + rule("m5.3") - rule("via4.4"))
-            shapes.rect("met5", -side, -reach, self.ring_x + self.size + side, self.sheet[3])
-            self.right = max(self.right, self.ring_x + self.size + side)
+            # down to the tab's met5, which would otherwise leave a step too narrow for m5.1
+            shapes.rect("met5", -reach, min(-reach, self.tab_met5[1]), self.ring_x + self.size + reach, self.top() + reach)
+            self.right = max(self.right, self.ring_x + self.size + reach)
+            self.bottom = min(self.bottom, self.tab_met5[1])
 
     def exits(self):
         """Each net's left row end: (net, lowest plate edge, highest plate edge), bottom to top."""
@@ -541,7 +543,7 @@ def _draw(bank, columns, rows, packed):
     shapes.port("out", bus[0], sheet[1], bus[1], sheet[1] + BAR, metal="met3")
 
     right = array.right + MARGIN
-    bottom = min(sheet[1] - MARGIN, extent[0], min(outs) - via2_half - MARGIN)
+    bottom = min(array.bottom - MARGIN, extent[0], min(outs) - via2_half - MARGIN)
     top = max(sheet[3] + MARGIN, extent[1], max(outs) + via2_half + MARGIN)
     return shapes, (left, bottom, right, top)
 
