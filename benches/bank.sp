@@ -25,19 +25,19 @@ Vout_i1 out_i1 0 dc {vdd/2} ac 1
 Xi1 in_i1 out_i1 t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank_s1p365_b5_f15_w0p42_st
 Vin_i2 in_i2 0 dc {vdd/2}
 Vout_i2 out_i2 0 dc {vdd/2} ac 1
-Xi2 in_i2 out_i2 t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank_s2p695_b5_f15_w0p76_st
+Xi2 in_i2 out_i2 t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank_s2p655_b5_f15_w0p75_st
 Vin_i3 in_i3 0 dc {vdd/2}
 Vout_i3 out_i3 0 dc {vdd/2} ac 1
-Xi3 in_i3 out_i3 t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank_s3p7_b5_f15_w1p06_st
+Xi3 in_i3 out_i3 t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank_s3p64_b5_f15_w1p04_st
 Vin_i4 in_i4 0 dc {vdd/2}
 Vout_i4 out_i4 0 dc {vdd/2} ac 1
-Xi4 in_i4 out_i4 t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank_s2p855_b5_f15_w0p81_st
+Xi4 in_i4 out_i4 t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank_s2p815_b5_f15_w0p8_st
 Vin_i5 in_i5 0 dc {vdd/2}
 Vout_i5 out_i5 0 dc {vdd/2} ac 1
-Xi5 in_i5 out_i5 t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank_s2p615_b5_f15_w0p74_st
+Xi5 in_i5 out_i5 t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank_s2p58_b5_f15_w0p73_st
 Vin_i6 in_i6 0 dc {vdd/2}
 Vout_i6 out_i6 0 dc {vdd/2} ac 1
-Xi6 in_i6 out_i6 t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank_s1p435_b5_f15_w0p42_st
+Xi6 in_i6 out_i6 t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank_s1p425_b5_f15_w0p42_st
 .control
 op
 let supply = v(vdd)

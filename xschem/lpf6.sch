@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 1420 300 0 0 {name=l81 lab=vcm}
 C {devices/lab_pin.sym} 1500 380 0 0 {name=l82 lab=bias2}
 C {devices/lab_pin.sym} 1500 220 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1540 380 0 0 {name=l84 lab=vss}
-C {capbank_s2p695_b5_f15_w0p76_st.sym} 2000 300 0 0 {name=Xbankp2}
+C {capbank_s2p655_b5_f15_w0p75_st.sym} 2000 300 0 0 {name=Xbankp2}
 C {devices/lab_pin.sym} 1920 240 0 0 {name=l85 lab=sp2}
 C {devices/lab_pin.sym} 1920 260 0 0 {name=l86 lab=op2}
 C {devices/lab_pin.sym} 2080 340 0 0 {name=l87 lab=vdd}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 2920 300 0 0 {name=l105 lab=sp2}
 C {devices/lab_pin.sym} 3080 280 0 0 {name=l106 lab=modeb}
 C {devices/lab_pin.sym} 2920 320 0 0 {name=l107 lab=mode}
 C {devices/lab_pin.sym} 3080 300 0 0 {name=l108 lab=vss}
-C {capbank_s2p695_b5_f15_w0p76_st.sym} 3500 300 0 0 {name=Xbankn2}
+C {capbank_s2p655_b5_f15_w0p75_st.sym} 3500 300 0 0 {name=Xbankn2}
 C {devices/lab_pin.sym} 3420 240 0 0 {name=l109 lab=sn2}
 C {devices/lab_pin.sym} 3420 260 0 0 {name=l110 lab=on2}
 C {devices/lab_pin.sym} 3580 340 0 0 {name=l111 lab=vdd}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 920 600 0 0 {name=l137 lab=vcm}
 C {devices/lab_pin.sym} 1000 680 0 0 {name=l138 lab=bias3}
 C {devices/lab_pin.sym} 1000 520 0 0 {name=l139 lab=vdd}
 C {devices/lab_pin.sym} 1040 680 0 0 {name=l140 lab=vss}
-C {capbank_s3p7_b5_f15_w1p06_st.sym} 1500 600 0 0 {name=Xbankp3}
+C {capbank_s3p64_b5_f15_w1p04_st.sym} 1500 600 0 0 {name=Xbankp3}
 C {devices/lab_pin.sym} 1420 540 0 0 {name=l141 lab=sp3}
 C {devices/lab_pin.sym} 1420 560 0 0 {name=l142 lab=op3}
 C {devices/lab_pin.sym} 1580 640 0 0 {name=l143 lab=vdd}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 2420 600 0 0 {name=l161 lab=sp3}
 C {devices/lab_pin.sym} 2580 580 0 0 {name=l162 lab=modeb}
 C {devices/lab_pin.sym} 2420 620 0 0 {name=l163 lab=mode}
 C {devices/lab_pin.sym} 2580 600 0 0 {name=l164 lab=vss}
-C {capbank_s3p7_b5_f15_w1p06_st.sym} 3000 600 0 0 {name=Xbankn3}
+C {capbank_s3p64_b5_f15_w1p04_st.sym} 3000 600 0 0 {name=Xbankn3}
 C {devices/lab_pin.sym} 2920 540 0 0 {name=l165 lab=sn3}
 C {devices/lab_pin.sym} 2920 560 0 0 {name=l166 lab=on3}
 C {devices/lab_pin.sym} 3080 640 0 0 {name=l167 lab=vdd}
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 420 900 0 0 {name=l193 lab=vcm}
 C {devices/lab_pin.sym} 500 980 0 0 {name=l194 lab=bias4}
 C {devices/lab_pin.sym} 500 820 0 0 {name=l195 lab=vdd}
 C {devices/lab_pin.sym} 540 980 0 0 {name=l196 lab=vss}
-C {capbank_s2p855_b5_f15_w0p81_st.sym} 1000 900 0 0 {name=Xbankp4}
+C {capbank_s2p815_b5_f15_w0p8_st.sym} 1000 900 0 0 {name=Xbankp4}
 C {devices/lab_pin.sym} 920 840 0 0 {name=l197 lab=sp4}
 C {devices/lab_pin.sym} 920 860 0 0 {name=l198 lab=op4}
 C {devices/lab_pin.sym} 1080 940 0 0 {name=l199 lab=vdd}
@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 1920 900 0 0 {name=l217 lab=sp4}
 C {devices/lab_pin.sym} 2080 880 0 0 {name=l218 lab=modeb}
 C {devices/lab_pin.sym} 1920 920 0 0 {name=l219 lab=mode}
 C {devices/lab_pin.sym} 2080 900 0 0 {name=l220 lab=vss}
-C {capbank_s2p855_b5_f15_w0p81_st.sym} 2500 900 0 0 {name=Xbankn4}
+C {capbank_s2p815_b5_f15_w0p8_st.sym} 2500 900 0 0 {name=Xbankn4}
 C {devices/lab_pin.sym} 2420 840 0 0 {name=l221 lab=sn4}
 C {devices/lab_pin.sym} 2420 860 0 0 {name=l222 lab=on4}
 C {devices/lab_pin.sym} 2580 940 0 0 {name=l223 lab=vdd}
@@ -303,7 +303,7 @@ C {devices/lab_pin.sym} -80 1200 0 0 {name=l249 lab=vcm}
 C {devices/lab_pin.sym} 0 1280 0 0 {name=l250 lab=bias5}
 C {devices/lab_pin.sym} 0 1120 0 0 {name=l251 lab=vdd}
 C {devices/lab_pin.sym} 40 1280 0 0 {name=l252 lab=vss}
-C {capbank_s2p615_b5_f15_w0p74_st.sym} 500 1200 0 0 {name=Xbankp5}
+C {capbank_s2p58_b5_f15_w0p73_st.sym} 500 1200 0 0 {name=Xbankp5}
 C {devices/lab_pin.sym} 420 1140 0 0 {name=l253 lab=sp5}
 C {devices/lab_pin.sym} 420 1160 0 0 {name=l254 lab=op5}
 C {devices/lab_pin.sym} 580 1240 0 0 {name=l255 lab=vdd}
@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 1420 1200 0 0 {name=l273 lab=sp5}
 C {devices/lab_pin.sym} 1580 1180 0 0 {name=l274 lab=modeb}
 C {devices/lab_pin.sym} 1420 1220 0 0 {name=l275 lab=mode}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l276 lab=vss}
-C {capbank_s2p615_b5_f15_w0p74_st.sym} 2000 1200 0 0 {name=Xbankn5}
+C {capbank_s2p58_b5_f15_w0p73_st.sym} 2000 1200 0 0 {name=Xbankn5}
 C {devices/lab_pin.sym} 1920 1140 0 0 {name=l277 lab=sn5}
 C {devices/lab_pin.sym} 1920 1160 0 0 {name=l278 lab=on5}
 C {devices/lab_pin.sym} 2080 1240 0 0 {name=l279 lab=vdd}
@@ -366,7 +366,7 @@ C {devices/lab_pin.sym} 3420 1200 0 0 {name=l305 lab=vcm}
 C {devices/lab_pin.sym} 3500 1280 0 0 {name=l306 lab=bias6}
 C {devices/lab_pin.sym} 3500 1120 0 0 {name=l307 lab=vdd}
 C {devices/lab_pin.sym} 3540 1280 0 0 {name=l308 lab=vss}
-C {capbank_s1p435_b5_f15_w0p42_st.sym} 0 1500 0 0 {name=Xbankp6}
+C {capbank_s1p425_b5_f15_w0p42_st.sym} 0 1500 0 0 {name=Xbankp6}
 C {devices/lab_pin.sym} -80 1440 0 0 {name=l309 lab=sp6}
 C {devices/lab_pin.sym} -80 1460 0 0 {name=l310 lab=outp}
 C {devices/lab_pin.sym} 80 1540 0 0 {name=l311 lab=vdd}
@@ -393,7 +393,7 @@ C {devices/lab_pin.sym} 920 1500 0 0 {name=l329 lab=sp6}
 C {devices/lab_pin.sym} 1080 1480 0 0 {name=l330 lab=modeb}
 C {devices/lab_pin.sym} 920 1520 0 0 {name=l331 lab=mode}
 C {devices/lab_pin.sym} 1080 1500 0 0 {name=l332 lab=vss}
-C {capbank_s1p435_b5_f15_w0p42_st.sym} 1500 1500 0 0 {name=Xbankn6}
+C {capbank_s1p425_b5_f15_w0p42_st.sym} 1500 1500 0 0 {name=Xbankn6}
 C {devices/lab_pin.sym} 1420 1440 0 0 {name=l333 lab=sn6}
 C {devices/lab_pin.sym} 1420 1460 0 0 {name=l334 lab=outn}
 C {devices/lab_pin.sym} 1580 1540 0 0 {name=l335 lab=vdd}

@@ -12,12 +12,6 @@ XC8 out out sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XC9 out out sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XC10 out out sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XC11 out out sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XC12 out out sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XC13 out out sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XC14 out out sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XC15 out out sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XC16 out out sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XC17 out out sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XN0_0 plate0 t0 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XO0_0 plate0 tb0 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XP0_0 plate0 t0 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5

@@ -42,49 +42,15 @@ XC19 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XE19 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
 XC20 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XE20 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
-XC21 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XE21 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
-XC22 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XE22 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
-XC23 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XE23 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
-XC24 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XE24 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
-XC25 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XE25 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
-XC26 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XE26 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
-XC27 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XE27 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
-XC28 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XE28 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
-XC29 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XE29 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
-XC30 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XE30 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
-XC31 out out sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XE31 out out sky130_fd_pr__cap_mim_m3_2 W=1.2 L=1.2
 XN0_0 plate0 t0 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XO0_0 plate0 tb0 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XP0_0 plate0 t0 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XN1_0 plate1 t1 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XN1_1 plate1 t1 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XO1_0 plate1 tb1 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XO1_1 plate1 tb1 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XP1_0 plate1 t1 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XP1_1 plate1 t1 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XN2_0 plate2 t2 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XN2_1 plate2 t2 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XN2_2 plate2 t2 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XN2_3 plate2 t2 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XO2_0 plate2 tb2 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XO2_1 plate2 tb2 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XO2_2 plate2 tb2 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XO2_3 plate2 tb2 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XP2_0 plate2 t2 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XP2_1 plate2 t2 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XP2_2 plate2 t2 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XP2_3 plate2 t2 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XN1_0 plate1 t1 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5
+XO1_0 plate1 tb1 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5
+XP1_0 plate1 t1 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
+XN2_0 plate2 t2 in b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
+XO2_0 plate2 tb2 out b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
+XP2_0 plate2 t2 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5
 .ends
 .subckt capbank_s1p2_b3_f3_w0p42_st_pair in0 out0 t00 t10 t20 tb00 tb10 tb20 vdd0 in1 out1 t01 t11 t21 tb01 tb11 tb21 vdd1 b
 X0 in0 out0 t00 t10 t20 tb00 tb10 tb20 vdd0 b capbank_s1p2_b3_f3_w0p42_st

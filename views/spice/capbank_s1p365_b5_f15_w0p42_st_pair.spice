@@ -140,26 +140,6 @@ XC68 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
 XE68 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
 XC69 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
 XE69 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
-XC70 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
-XE70 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
-XC71 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
-XE71 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
-XC72 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
-XE72 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
-XC73 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
-XE73 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
-XC74 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
-XE74 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
-XC75 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
-XE75 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
-XC76 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
-XE76 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
-XC77 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
-XE77 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
-XC78 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
-XE78 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
-XC79 out out sky130_fd_pr__cap_mim_m3_1 W=1.365 L=1.365
-XE79 out out sky130_fd_pr__cap_mim_m3_2 W=1.365 L=1.365
 XN0_0 plate0 t0 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XO0_0 plate0 tb0 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XP0_0 plate0 t0 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
@@ -169,24 +149,12 @@ XP1_0 plate1 t1 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
 XN2_0 plate2 t2 in b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
 XO2_0 plate2 tb2 out b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
 XP2_0 plate2 t2 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5
-XN3_0 plate3 t3 in b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XN3_1 plate3 t3 in b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XO3_0 plate3 tb3 out b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XO3_1 plate3 tb3 out b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XP3_0 plate3 t3 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5
-XP3_1 plate3 t3 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5
-XN4_0 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XN4_1 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XN4_2 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XN4_3 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XO4_0 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XO4_1 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XO4_2 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XO4_3 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=1.68 L=0.5
-XP4_0 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5
-XP4_1 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5
-XP4_2 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5
-XP4_3 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.68 L=0.5
+XN3_0 plate3 t3 in b sky130_fd_pr__nfet_g5v0d10v5 W=3.36 L=0.5
+XO3_0 plate3 tb3 out b sky130_fd_pr__nfet_g5v0d10v5 W=3.36 L=0.5
+XP3_0 plate3 t3 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=3.36 L=0.5
+XN4_0 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=6.72 L=0.5
+XO4_0 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=6.72 L=0.5
+XP4_0 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=6.72 L=0.5
 .ends
 .subckt capbank_s1p365_b5_f15_w0p42_st_pair in0 out0 t00 t10 t20 t30 t40 tb00 tb10 tb20 tb30 tb40 vdd0 in1 out1 t01 t11 t21 t31 t41 tb01 tb11 tb21 tb31 tb41 vdd1 b
 X0 in0 out0 t00 t10 t20 t30 t40 tb00 tb10 tb20 tb30 tb40 vdd0 b capbank_s1p365_b5_f15_w0p42_st

@@ -68,18 +68,6 @@ XC64 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
 XC65 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
 XC66 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
 XC67 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC68 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC69 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC70 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC71 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC72 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC73 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC74 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC75 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC76 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC77 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC78 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
-XC79 out out sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
 XN0_0 plate0 t0 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XO0_0 plate0 tb0 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XP0_0 plate0 t0 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5

@@ -1,190 +1,0 @@
-* made by longleaf.netlist from params/lpf6.toml
-.subckt capbank_s2p615_b5_f15_w0p74_st in out t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd b
-XC0 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE0 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC1 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE1 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC2 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE2 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC3 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE3 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC4 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE4 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC5 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE5 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC6 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE6 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC7 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE7 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC8 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE8 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC9 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE9 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC10 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE10 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC11 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE11 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC12 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE12 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC13 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE13 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC14 in out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE14 out in sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC15 plate0 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE15 out plate0 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC16 plate1 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE16 out plate1 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC17 plate1 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE17 out plate1 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC18 plate2 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE18 out plate2 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC19 plate2 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE19 out plate2 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC20 plate2 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE20 out plate2 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC21 plate2 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE21 out plate2 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC22 plate3 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE22 out plate3 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC23 plate3 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE23 out plate3 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC24 plate3 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE24 out plate3 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC25 plate3 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE25 out plate3 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC26 plate3 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE26 out plate3 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC27 plate3 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE27 out plate3 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC28 plate3 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE28 out plate3 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC29 plate3 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE29 out plate3 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC30 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE30 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC31 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE31 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC32 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE32 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC33 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE33 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC34 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE34 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC35 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE35 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC36 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE36 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC37 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE37 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC38 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE38 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC39 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE39 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC40 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE40 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC41 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE41 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC42 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE42 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC43 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE43 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC44 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE44 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC45 plate4 out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE45 out plate4 sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC46 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE46 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC47 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE47 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC48 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE48 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC49 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE49 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC50 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE50 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC51 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE51 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC52 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE52 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC53 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE53 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC54 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE54 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC55 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE55 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC56 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE56 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC57 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE57 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC58 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE58 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC59 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE59 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC60 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE60 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC61 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE61 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC62 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE62 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC63 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE63 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC64 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE64 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC65 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE65 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC66 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE66 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC67 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE67 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC68 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE68 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC69 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE69 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC70 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE70 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC71 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE71 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC72 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE72 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC73 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE73 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC74 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE74 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC75 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE75 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC76 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE76 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC77 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE77 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC78 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE78 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XC79 out out sky130_fd_pr__cap_mim_m3_1 W=2.615 L=2.615
-XE79 out out sky130_fd_pr__cap_mim_m3_2 W=2.615 L=2.615
-XN0_0 plate0 t0 in b sky130_fd_pr__nfet_g5v0d10v5 W=0.74 L=0.5
-XO0_0 plate0 tb0 out b sky130_fd_pr__nfet_g5v0d10v5 W=0.74 L=0.5
-XP0_0 plate0 t0 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.74 L=0.5
-XN1_0 plate1 t1 in b sky130_fd_pr__nfet_g5v0d10v5 W=1.48 L=0.5
-XO1_0 plate1 tb1 out b sky130_fd_pr__nfet_g5v0d10v5 W=1.48 L=0.5
-XP1_0 plate1 t1 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.48 L=0.5
-XN2_0 plate2 t2 in b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XO2_0 plate2 tb2 out b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XP2_0 plate2 t2 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.96 L=0.5
-XN3_0 plate3 t3 in b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XN3_1 plate3 t3 in b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XO3_0 plate3 tb3 out b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XO3_1 plate3 tb3 out b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XP3_0 plate3 t3 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.96 L=0.5
-XP3_1 plate3 t3 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.96 L=0.5
-XN4_0 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XN4_1 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XN4_2 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XN4_3 plate4 t4 in b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XO4_0 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XO4_1 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XO4_2 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XO4_3 plate4 tb4 out b sky130_fd_pr__nfet_g5v0d10v5 W=2.96 L=0.5
-XP4_0 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.96 L=0.5
-XP4_1 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.96 L=0.5
-XP4_2 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.96 L=0.5
-XP4_3 plate4 t4 out vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.96 L=0.5
-.ends
