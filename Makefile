@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find longleaf -name '*.py') pyproject.toml
 PRIMITIVES := params/primitives.toml params/lpf6.toml params/lpf6_top.toml
 
-.PHONY: all views test check-rings check-guard check-tf signoff synth check-synth long clean
+.PHONY: all views test check-rings check-guard check-tf check-wiring signoff synth check-synth long clean
 
 BENCHES := $(patsubst xschem/ota_%_tb.sch,build/benches/ota_%.sp,$(wildcard xschem/ota_*_tb.sch))
 
@@ -81,6 +81,10 @@ check-tf: $(PYTHON)
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m longleaf.measure.tf build/spice/lpf6.spice --run build/signoff/lpf6 \
 	    --ota-figures build/signoff/ota/spec/values.csv --limits signoff/lpf6.limits.toml \
 	    --target 3m=3e6 --target 4m=4e6 --high 4m --corner-bound 1 --peaking-bound 0.1 --gain-bound 0.1
+
+# the bank wiring against the primitives' last signoff run at tt; 0.1 fF is twice the rounding of the committed figures, printed to 0.1 and 0.01 fF
+check-wiring: $(PYTHON)
+	$(PYTHON) -m longleaf.synth.wiring params/lpf6_prototype.toml --run build/signoff/primitives --deck benches/bank.sp --bound-ff 0.1
 
 check-rings: all
 	$(PYTHON) -m longleaf.rules.ring_net build/gds/ring_*.gds

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15, 17 and 19 come from the third review, of the filter's top level, and are covered by the filter's schematic and the filter's banks. Row 18 comes from a review of the plan's claim about the guard ring of the input pair, made once the OTA was drawn. Row 22 comes from the fourth review, of the bank arrangement and the synthesis comparison, and its wiring part follows with the bank. Rows 23 to 25 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
+This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15, 17 and 19 come from the third review, of the filter's top level, and are covered by the filter's schematic and the filter's banks. Row 18 comes from a review of the plan's claim about the guard ring of the input pair, made once the OTA was drawn. Rows 21 and 22 come from the fourth review, of the bank arrangement and the synthesis comparison, and its row 20 comes with the filter's layout. Rows 23 to 25 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
 
 .. list-table::
    :header-rows: 1
@@ -102,11 +102,16 @@ This table takes the findings of the design review of the architecture into the 
      - low
      - The fixed part stays at 15 units. Every bank that the filter uses is built from params/lpf6.toml, signed off as a primitive and measured by the bank bench at every corner, so bank_span holds on each of them at the low cap corner.
      - Row bank_span in signoff run signoff/primitives.toml at e242193. The six filter banks span 3.0019 (1.365 um, integrator 1) to 3.0472 at ff_cold and ff_hot, the cap-low corners, so the smallest bank keeps 0.06 % of margin.
+   * - 21
+     - In rows of one bit, a bit in the middle of a shared row has no way out, because a met4 lane between plates needs 1.2 um to each (cap2m.2b), a drop to met3 needs an island 1.2 um from the out sheet, and met5 is the out sheet. The strips that carry each bit over the out sheet also add to its units, and the 1.37 um bank's span was put at 2.95 to 3.01 by hand.
+     - medium
+     - Every net owns a left row end facing one switch column, a net too small to fill a row taking the left end of a row shared with a larger one, and no dummy stands where a strip leaves. The smallest banks were drawn and measured first. Every bank spans 3.045 or more at every corner, so the fixed part keeps its 15 units. The twelve banks take 15,591 um2.
+     - tests/test_capbank.py (each net's units on one met4 plate that leaves the array as one strip and reaches only its own three drains, every net owning one left row end), DRC alone and abutted and LVS of every bank in signoff run signoff/primitives.toml at 474e111, and row bank_span there on the extracted banks, 3.0449 (1.55 um bank) to 3.0552 at the five corners, the 1.365 um and 1.425 um banks at 3.048 and 3.046 at ff_cold (README, Capacitor bank).
    * - 22
      - The synthesis stage of CI compared params/lpf6.toml as printed, and a figure on a rounding edge of its last printed digit follows the host's floating-point kernels. On a host with AVX-512, integrator 3's target_ff came out 1663.75 against the committed 1663.74, and CI failed. Behind it, the predistortion fit stopped about 1e-6 short of its minimum, so that OpenBLAS's Prescott kernels moved the factors by up to 1.6e-6 relative on one host. The synthesis also reads committed bank wiring, which a changed bank can leave stale while the comparison passes.
      - low
      - The synthesis writes its unrounded values to params/lpf6_unrounded.toml, which is committed. ``make check-synth`` computes them again, compares every discrete entry exactly and every continuous value within 1e-6 relative (longleaf.synth.values), and renders params/lpf6.toml and doc/lpf6_synthesis.rst from the committed values, which must equal the committed files byte for byte. The fit takes central differences and a gradient bound of 1e-14, after which the Prescott kernels move no value by more than 4.3e-9 relative, and target_ff of integrator 3 prints 1663.75. The wiring comparison after signoff comes with the bank issue.
-     - tests/test_synth_values.py, where a value moved by 1e-9 relative passes, 79.96 kOhm moved to 80.76 fails, a unit side moved from 1.365 to 1.37 um fails, and a missing and a garbled file fail, and the synth stage of CI. The wiring part is still open.
+     - tests/test_synth_values.py, where a value moved by 1e-9 relative passes, 79.96 kOhm moved to 80.76 fails, a unit side moved from 1.365 to 1.37 um fails, and a missing and a garbled file fail, and the synth stage of CI. The wiring that the synthesis reads is compared with the bank bench's sweeps of the same signoff run within 0.1 fF by ``make check-wiring`` (longleaf.synth.wiring), the check-wiring stage of CI, tested in tests/test_wiring.py with a figure moved just past and just inside the bound in both senses and a missing figure, sweep, instance and report. At 474e111 the largest difference was 0.04 fF.
    * - 23
      - Drawn, the OTA's sense node carries about 12 fF of wiring, which with the two 228 kOhm sense strings in parallel puts a pole near 115 MHz into the common-mode loop. The loop's margin falls to 40.8 to 47.2 degrees after extraction, from 48.5 to 56.3 degrees on the schematic.
      - medium

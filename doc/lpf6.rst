@@ -504,7 +504,7 @@ The filter is modelled as a differential half circuit with one two-stage Miller 
 
 Predistortion moves the six poles of the model at tt back onto the Butterworth poles of both modes together, by a factor on each capacitor. The ladder is symmetric, so a solution and its mirror image meet on the symmetric line, and a symmetric correction cannot remove the Q enhancement of the highest pole pair. The fit therefore leaves that line, with the third and fourth capacitors moving in opposite directions. Of the two mirror solutions, the one whose smallest capacitor is larger is kept.
 
-The R factors come from the kit's res_xhigh_po model at each corner's sheet resistance, head factor, temperature and substrate bias. ngspice does not apply the body's temperature coefficients, because the body's value depends on its own voltage and becomes a behavioural resistor, so the simulated resistor hardly moves with temperature. The bank is placed so that the needed codes of the model and of the simulation both lie inside the span. The C factors come from the kit's MIM area term and edge growth, and the bank's wiring, which does not follow the cap corner, comes from the extracted 1.55 um and 3.5 um banks (tests/fixtures/bank_tt). Below 1.55 um the wiring of the 1.55 um bank is kept, because the lanes do not narrow.
+The R factors come from the kit's res_xhigh_po model at each corner's sheet resistance, head factor, temperature and substrate bias. ngspice does not apply the body's temperature coefficients, because the body's value depends on its own voltage and becomes a behavioural resistor, so the simulated resistor hardly moves with temperature. The bank is placed so that the needed codes of the model and of the simulation both lie inside the span. The C factors come from the kit's MIM area term and edge growth, and the bank's wiring, which does not follow the cap corner, comes from the extracted 1.55 um and 3.5 um banks (tests/fixtures/bank_tt). Below 1.55 um the wiring of the 1.55 um bank is kept, because its strips and switch lines hardly narrow. `make check-wiring` compares that wiring with the bank bench of the last signoff run of the primitives (README, Synthesis).
 
 Each bank is C(code) = (15 + code) units plus its wiring, and must keep C(31) at least 3 C(0) at the low cap corner. The tt code sets the middle of the span. It is the highest code at which every corner and crossing needs a code from 0 to 30, one code being kept free at the top. The trim picker's rule is modelled by taking, at each corner, the code whose corner error is least.
 
@@ -517,7 +517,7 @@ The one-hot switch's on resistance is measured at every corner and crossing by `
 Unit resistor
 ~~~~~~~~~~~~~
 
-The unit resistor is 80 kOhm, the plan's value. Units shrink with a larger resistor until the smallest bank meets its span at the low cap corner, and then the needed codes spread past the span. The area estimate below draws the twelve banks and the 28 one-hot resistors for each unit resistor and adds the plan's budgets for the OTAs (18,000 um2), the bias and logic (2,000 um2) and the routing (11,000 um2). 80 kOhm gives the least area of the estimate. 90 kOhm saves nothing, because the end banks are held at their least size by the span, and its lowest code gives a larger quantisation error.
+The unit resistor is 80 kOhm, the plan's value. The area estimate below draws the twelve banks and the 28 one-hot resistors for each unit resistor and adds the plan's budgets for the OTAs (18,000 um2), the bias and logic (2,000 um2) and the routing (11,000 um2). It goes up in R3 until the synthesis can no longer place the banks, and its last row says what stopped it. The first bank falls under the least stacked unit of 1.2 um at 100 kOhm and the sixth at 200 kOhm, and each is drawn unstacked from there. At 240 kOhm the span stops the sweep, because at no tt code do the needed codes of every corner fit in 0 to 30. The least area, 43,651 um2, lies at 200 kOhm, but the lowest code falls to 2.4 there and to 1.1 at 220 kOhm, where half a trim step costs more of the stopband. The estimate gives unstacked banks the wiring of the stacked ones, so it flatters the rows from 100 kOhm. R3 is chosen by the area study on the extracted filter, so 80 kOhm stays until then. The table comes from make synth at the bank wiring of 8615215.
 
 .. include:: lpf6_synthesis.rst
 

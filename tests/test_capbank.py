@@ -1,4 +1,6 @@
-import math
+import collections
+import functools
+import itertools
 import re
 
 import klayout.db as db
@@ -6,11 +8,15 @@ import pytest
 
 from conftest import ROOT, ngspice, printed
 from longleaf import build, draw, netlist, tech
-from longleaf.cells import capbank
+from longleaf.cells import capbank, common
 from longleaf.measure import bank as measure
 
 SMALL = capbank.CapBank(1.55, 5, 15, stack=True)
 LARGE = capbank.CapBank(3.5, 5, 15, stack=True, switch_w=1)
+FILTER = [capbank.CapBank(size, 5, 15, stack=True, switch_w=width)
+          for size, width in ((1.365, 0.42), (1.435, 0.42), (2.615, 0.74), (2.695, 0.76), (2.855, 0.81), (3.7, 1.06))]
+WIDEST = FILTER[-1]
+ARRANGED = [*FILTER, capbank.CapBank(1, 2, 1), capbank.CapBank(1.2, 3, 3, stack=True), capbank.CapBank(1.7, 5, 15)]
 FREQUENCY = 1e6
 # the kit's library sections for typical, high and low passives, with typical transistors
 SECTIONS = {"typical": "tt", "high": "hh", "low": "ll"}
@@ -91,6 +97,11 @@ def test_bench_figures_on_the_schematic(bench):
         assert figures["dnl_lsb"] < 0.01
 
 
+def name(bank):
+    return bank.name
+
+
+@functools.cache
 def drawn(bank):
     layout = draw.new_layout()
     cell = capbank.draw_bank(layout, bank)
@@ -101,13 +112,15 @@ def count(layout, cell, name):
     return sum(1 for _ in cell.shapes(draw.layer(layout, name)).each())
 
 
-# unstacked banks of more than two bits, which once failed the kit's rules, and the least stacked unit
+# unstacked banks of more than two bits, which once failed the kit's rules
 UNSTACKED = [capbank.CapBank(3.09, 5, 15, switch_w=1.09), capbank.CapBank(1.55, 5, 15), capbank.CapBank(3.09, 4, 7),
              capbank.CapBank(1.7, 5, 15)]
+# the least unit, the least stacked unit and the largest unit
+EXTREMES = [capbank.CapBank(1.0, 5, 15), capbank.CapBank(1.2, 5, 15, stack=True), capbank.CapBank(20, 2, 1)]
 
 
-@pytest.mark.parametrize("bank", [SMALL, capbank.CapBank(1, 2, 1), capbank.CapBank(1.2, 3, 3, stack=True), *UNSTACKED],
-                         ids=lambda bank: bank.name)
+@pytest.mark.parametrize("bank", [SMALL, capbank.CapBank(1, 2, 1), capbank.CapBank(1.2, 3, 3, stack=True), *UNSTACKED,
+                                  *EXTREMES], ids=name)
 def test_drawn_units_match_the_netlist(bank):
     layout, cell = drawn(bank)
     text = netlist.capbank(bank)
@@ -116,32 +129,148 @@ def test_drawn_units_match_the_netlist(bank):
     assert len(re.findall(rf"^XC\d+ out out ", text, re.M)) == bank.dummies()
 
 
-@pytest.mark.parametrize("bank", UNSTACKED, ids=lambda bank: bank.name)
-def test_unstacked_slot_fills_its_lane(bank):
-    shapes, box = capbank.bank_sketch(bank)
-    layout = draw.new_layout()
-    cell = shapes.cell(layout, bank.name, box)
-    array = capbank._Array(bank)
-    lane = array.x[1] - array.x[0] - array.size
-    assert lane >= tech.rule("capm.2b") + 2 * tech.rule("capm.3")
-    # a thin probe across the first lane at the middle of the lowest unit, in the cell's own frame
-    left, middle = array.size - box[0], array.size // 2 - box[1]
-    probe = db.Region(db.Box(left, middle, left + lane, middle + tech.GRID))
-    plate = db.Region(cell.begin_shapes_rec(draw.layer(layout, "met3"))).merged()
-    assert (probe - plate).bbox().width() == lane - 2 * tech.rule("capm.3")
+@pytest.mark.parametrize("bank", ARRANGED, ids=name)
+def test_rows_hold_every_unit(bank):
+    nets = collections.Counter(net for row in bank.rows() for net, _, _ in row)
+    assert nets == bank.counts()
+    for row in bank.rows():
+        columns = [column for _, column, _ in row]
+        assert len(row) <= bank.columns
+        assert len(set(columns)) == len(columns) and set(columns) <= set(range(bank.columns))
 
 
-def test_bits_share_a_centroid():
-    columns = SMALL.columns()
-    middle = (len(columns) - 1) / 2
+@pytest.mark.parametrize("bank", ARRANGED, ids=name)
+def test_every_net_owns_one_run_of_row_ends(bank):
+    ends = [net for net, _ in itertools.groupby(row[0][0] for row in bank.rows())]
+    assert sorted(ends, key=str) == sorted(bank.counts(), key=str)
+    assert all(row[0][1:] == (0, False) for row in bank.rows())
 
-    def centroid(net):
-        places = [index for index, column in enumerate(columns) for item in column if item == net]
-        return sum(places) / len(places)
 
-    # the mixed first column moves the symmetric ones half a column off the middle
-    assert centroid(4) == centroid(3) == pytest.approx(middle + 0.5)
-    assert sorted(len(column) for column in columns) == [SMALL.rows] * len(columns)
+def units(layout, cell, bank):
+    """Drawn capm boxes of each net, matched to the plan row by row; None for the ring."""
+    boxes = sorted((shape.box for shape in cell.shapes(draw.layer(layout, "capm")).each()),
+                   key=lambda box: (box.bottom, box.left))
+    drawn_rows = [list(row) for _, row in itertools.groupby(boxes, key=lambda box: box.bottom)]
+    ring = [None] * (bank.columns + 1)
+    planned = [ring, *([net for net, _, _ in row] + [None] for row in bank.rows()), ring]
+    assert [len(row) for row in drawn_rows] == [len(row) for row in planned]
+    found = collections.defaultdict(list)
+    for boxes, nets in zip(drawn_rows, planned):
+        for box, net in zip(boxes, nets):
+            found[net].append(box)
+    return found
+
+
+def strips(layout, cell, bank):
+    """Each net's merged met4 over its units, and that plate's part left of the array."""
+    found = units(layout, cell, bank)
+    met4 = db.Region(cell.begin_shapes_rec(draw.layer(layout, "met4"))).merged()
+    edge = min(box.left for boxes in found.values() for box in boxes)
+    frame = cell.bbox()
+    outside = db.Region(db.Box(frame.left, frame.bottom, edge, frame.top))
+    plates = {net: met4.interacting(db.Region(found[net])) for net in bank.counts()}
+    return found, {net: (plate, plate & outside) for net, plate in plates.items()}
+
+
+def bottom_plate(layout, cell):
+    """The met3 under the units, with the bus that joins it."""
+    capm = db.Region(cell.begin_shapes_rec(draw.layer(layout, "capm")))
+    return db.Region(cell.begin_shapes_rec(draw.layer(layout, "met3"))).merged().interacting(capm)
+
+
+SWITCHED = [SMALL, WIDEST, capbank.CapBank(1.7, 5, 15)]
+
+
+@pytest.mark.parametrize("bank", SWITCHED, ids=name)
+def test_each_net_leaves_on_one_strip(bank):
+    layout, cell = drawn(bank)
+    found, plates = strips(layout, cell, bank)
+    # reach past the bottom plate's met3: a stacked plate alone overhangs the capm edge
+    landings = bottom_plate(layout, cell).bbox().left
+    for net, (plate, strip) in plates.items():
+        others = db.Region([box for other, boxes in found.items() if other != net for box in boxes])
+        assert plate.count() == 1, net
+        assert plate.interacting(others).is_empty(), net
+        assert strip.count() == 1 and next(strip.each()).is_box(), net
+        assert strip.bbox().left < landings, net
+
+
+WIRING = ("met1", "via1", "met2", "via2", "met3", "via3", "met4")
+
+
+def connected(layout, cell, chain=WIRING):
+    """Nets of the drawn cell over chain; capm, capm2, via4 and met5 stay out."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {layer: extractor.make_layer(draw.layer(layout, layer), layer) for layer in chain}
+    # take via3 on capm out: it lands on the top plate, not on the met3 under it
+    layers["via3"] = layers["via3"] - extractor.make_layer(draw.layer(layout, "capm"), "capm")
+    extractor.register(layers["via3"], "via3_off_capm")
+    stack = [layers[layer] for layer in chain]
+    for layer in stack:
+        extractor.connect(layer)
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower, upper)
+    extractor.extract_netlist()
+    return extractor, layers
+
+
+@pytest.mark.parametrize("bank", SWITCHED, ids=name)
+def test_each_strip_reaches_its_own_switches(bank):
+    layout, cell = drawn(bank)
+    found, plates = strips(layout, cell, bank)
+    extractor, layers = connected(layout, cell)
+    nets = {net: extractor.probe_net(layers["met4"], strip.bbox().center()) for net, (_, strip) in plates.items()}
+    ports = {text: box for text, box, _ in common.ports(cell)}
+    bar = extractor.probe_net(layers["met3"], ports["in"].center())
+    clusters = [net.cluster_id for net in nets.values()]
+    assert len(set(clusters)) == len(clusters)
+    assert nets["in"].cluster_id == bar.cluster_id
+    # the on switches' sources
+    assert extractor.shapes_of_net(nets["in"], layers["via1"], True).count() == bank.bits
+    # the ring's tab meets the bottom plate's bus, which takes the off switches' sources
+    ring = extractor.probe_net(layers["met4"], found[None][0].center())
+    out = extractor.probe_net(layers["met3"], ports["out"].center())
+    assert ring.cluster_id == out.cluster_id not in clusters
+    assert extractor.shapes_of_net(out, layers["via1"], True).count() == 2 * bank.bits
+    for bit in range(bank.bits):
+        # the drains of the on, off and p switch, each a single strap however many fingers
+        assert extractor.shapes_of_net(nets[bit], layers["via1"], True).count() == 3, bit
+
+
+@pytest.mark.xfail(strict=True, reason="capbank._draw wires only the lowest row of switches to the b and vdd ports; "
+                                       "the body taps of the other rows join nothing in metal")
+def test_every_body_tap_joins_its_port():
+    layout, cell = drawn(SMALL)
+    extractor, layers = connected(layout, cell, ("tap", "licon", "li", "mcon", *WIRING))
+    ports = {text: box for text, box, _ in common.ports(cell)}
+    supplies = {text: extractor.probe_net(layers["met1"], ports[text].center()).cluster_id for text in ("b", "vdd")}
+    taps = db.Region(cell.begin_shapes_rec(draw.layer(layout, "tap"))).merged()
+    well = db.Region(cell.begin_shapes_rec(draw.layer(layout, "nwell")))
+    for side, found in (("vdd", taps.inside(well)), ("b", taps.outside(well))):
+        assert not found.is_empty()
+        for tap in found.each():
+            assert extractor.probe_net(layers["tap"], tap.bbox().center()).cluster_id == supplies[side], side
+
+
+def least_fingers(width):
+    return next(count for count in itertools.count(1)
+                if width <= count * capbank.mos.widest_finger() and width % (count * tech.GRID) == 0)
+
+
+@pytest.mark.parametrize("bank", [SMALL, LARGE, *FILTER], ids=name)
+def test_switches_in_the_fewest_fingers(bank):
+    for bit in range(bank.bits):
+        for kind in ("nfet", "pfet"):
+            device = bank.switch(kind, bit)
+            assert device.fingers == least_fingers(tech.um(device.w)), (kind, bit)
+
+
+def test_fingers_of_the_bank():
+    assert capbank.mos.widest_finger() == 14300
+    assert SMALL.fingers() == 15
+    # 16 x 1.06 um is past one finger
+    assert [WIDEST.switch("nfet", bit).fingers for bit in range(WIDEST.bits)] == [1, 1, 1, 1, 2]
+    assert WIDEST.fingers() == 18
 
 
 def test_switches_scale_with_the_bit():
@@ -155,6 +284,7 @@ def test_switches_scale_with_the_bit():
 @pytest.mark.parametrize("fields, message", [
     ({"bits": 0}, "bits must be a whole number of at least 1"),
     ({"size": 0.995}, "least capm side"),
+    ({"size": 20.005}, "largest capm side"),
     ({"fixed": 16}, "holds a fixed part of 1 to 15 units"),
     ({"fixed": 0}, "holds a fixed part of 1 to 15 units"),
     ({"fixed": 2.5}, "fixed must be a whole number"),
@@ -177,10 +307,12 @@ def test_largest_fixed_part_accepted():
 def test_capm_share_by_hand():
     layout, cell = drawn(SMALL)
     box = cell.bbox()
-    # 8 columns by 10 rows of 1.55 um units
-    assert capbank.capm_area(SMALL) == pytest.approx(80 * 1.55**2)
+    columns, rows = SMALL.columns, len(SMALL.rows())
+    # 15 + 31 live units, a ring row below and above one place longer than the rows, and a dummy at each row's end
+    total = 46 + 2 * (columns + 1) + rows
+    assert count(layout, cell, "capm") == total
+    assert capbank.capm_area(SMALL) == pytest.approx(total * 1.55**2)
     assert capbank.capm_area(SMALL) / (box.width() * box.height() / 1e6) < 1
-    assert math.isclose(count(layout, cell, "capm") * 1.55**2, capbank.capm_area(SMALL))
 
 
 def test_load_figure_of_the_bench(monkeypatch, capsys):
@@ -195,7 +327,6 @@ def test_load_figure_of_the_bench(monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["bank", str(cases / "ideal.txt"), "--load", str(cases / "garbled.txt")])
     with pytest.raises(SystemExit):
         measure.main()
-
 
 
 def test_off_switch_needs_its_p_half(tmp_path):

@@ -197,9 +197,10 @@ def test_interpolation_holds_under_the_smallest_bank(spec):
 
 
 def test_bank_sizing_refuses_a_bank_past_its_span(spec):
-    # 250 fF at code 20 needs a unit whose fixed wire takes the span under 3 at low cap
-    with pytest.raises(ValueError, match="spans"):
-        bank.size_for(250e-15, 20, spec.wiring)
+    # 140 fF at code 20 needs a 1 um unit whose fixed wire takes the span to 2.996 at low cap, 150 fF keeps 3.0004
+    with pytest.raises(ValueError, match="spans 2.996"):
+        bank.size_for(140e-15, 20, spec.wiring)
+    assert bank.size_for(150e-15, 20, spec.wiring).span("low") >= 3.0
     made = bank.size_for(900e-15, 11, spec.wiring)
     assert made.farads(11, "typical") == pytest.approx(900e-15, rel=0.01)
     assert made.span("low") >= 3.0

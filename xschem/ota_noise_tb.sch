@@ -42,16 +42,16 @@ C {devices/lab_pin.sym} 1960 -270 0 0 {name=l26 lab=ip_i3code31}
 C {devices/capa.sym} 2180 -300 0 0 {name=Cn_i3code31 value=1 m=1}
 C {devices/lab_pin.sym} 2180 -330 0 0 {name=l27 lab=dn}
 C {devices/lab_pin.sym} 2180 -270 0 0 {name=l28 lab=in_i3code31}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -560 0 0 {name=Cp_i3code31 model=cap_mim_m3_1 W=3.7 L=3.7 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -560 0 0 {name=Cp_i3code31 model=cap_mim_m3_1 W=3.64 L=3.64 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -590 0 0 {name=l29 lab=qn_i3code31}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l30 lab=op_i3code31}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 420 -560 0 0 {name=Ep_i3code31 model=cap_mim_m3_2 W=3.7 L=3.7 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 420 -560 0 0 {name=Ep_i3code31 model=cap_mim_m3_2 W=3.64 L=3.64 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -590 0 0 {name=l31 lab=op_i3code31}
 C {devices/lab_pin.sym} 420 -530 0 0 {name=l32 lab=qn_i3code31}
-C {devices/capa.sym} 640 -560 0 0 {name=Cwp_i3code31 value=202.4f m=1}
+C {devices/capa.sym} 640 -560 0 0 {name=Cwp_i3code31 value=178.1f m=1}
 C {devices/lab_pin.sym} 640 -590 0 0 {name=l33 lab=qn_i3code31}
 C {devices/lab_pin.sym} 640 -530 0 0 {name=l34 lab=op_i3code31}
-C {devices/capa.sym} 860 -560 0 0 {name=Cop_i3code31 value=284.0f m=1}
+C {devices/capa.sym} 860 -560 0 0 {name=Cop_i3code31 value=269.8f m=1}
 C {devices/lab_pin.sym} 860 -590 0 0 {name=l35 lab=op_i3code31}
 C {devices/lab_pin.sym} 860 -530 0 0 {name=l36 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 -560 0 0 {name=Ip0_i3code31_0
@@ -182,16 +182,16 @@ mult=1}
 C {devices/lab_pin.sym} 2180 -850 0 0 {name=l82 lab=XOp1_i3code31_j3}
 C {devices/lab_pin.sym} 2180 -790 0 0 {name=l83 lab=vcm}
 C {devices/lab_pin.sym} 2160 -820 0 0 {name=l84 lab=0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1080 0 0 {name=Cn_i3code31 model=cap_mim_m3_1 W=3.7 L=3.7 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1080 0 0 {name=Cn_i3code31 model=cap_mim_m3_1 W=3.64 L=3.64 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -1110 0 0 {name=l85 lab=qp_i3code31}
 C {devices/lab_pin.sym} 200 -1050 0 0 {name=l86 lab=on_i3code31}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 420 -1080 0 0 {name=En_i3code31 model=cap_mim_m3_2 W=3.7 L=3.7 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 420 -1080 0 0 {name=En_i3code31 model=cap_mim_m3_2 W=3.64 L=3.64 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -1110 0 0 {name=l87 lab=on_i3code31}
 C {devices/lab_pin.sym} 420 -1050 0 0 {name=l88 lab=qp_i3code31}
-C {devices/capa.sym} 640 -1080 0 0 {name=Cwn_i3code31 value=202.4f m=1}
+C {devices/capa.sym} 640 -1080 0 0 {name=Cwn_i3code31 value=178.1f m=1}
 C {devices/lab_pin.sym} 640 -1110 0 0 {name=l89 lab=qp_i3code31}
 C {devices/lab_pin.sym} 640 -1050 0 0 {name=l90 lab=on_i3code31}
-C {devices/capa.sym} 860 -1080 0 0 {name=Con_i3code31 value=284.0f m=1}
+C {devices/capa.sym} 860 -1080 0 0 {name=Con_i3code31 value=269.8f m=1}
 C {devices/lab_pin.sym} 860 -1110 0 0 {name=l91 lab=on_i3code31}
 C {devices/lab_pin.sym} 860 -1050 0 0 {name=l92 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 -1080 0 0 {name=In0_i3code31_0

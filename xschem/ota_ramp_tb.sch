@@ -27,16 +27,16 @@ C {devices/lab_pin.sym} 900 -220 0 0 {name=l16 lab=0}
 C {devices/vsource.sym} 1080 -300 0 0 {name=Vxp_i6code31 value="dc 0" savecurrent=false}
 C {devices/lab_pin.sym} 1080 -330 0 0 {name=l17 lab=ap_i6code31}
 C {devices/lab_pin.sym} 1080 -270 0 0 {name=l18 lab=op_i6code31}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=Cp_i6code31 model=cap_mim_m3_1 W=1.435 L=1.435 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=Cp_i6code31 model=cap_mim_m3_1 W=1.425 L=1.425 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -330 0 0 {name=l19 lab=in_i6code31}
 C {devices/lab_pin.sym} 1300 -270 0 0 {name=l20 lab=op_i6code31}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1520 -300 0 0 {name=Ep_i6code31 model=cap_mim_m3_2 W=1.435 L=1.435 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1520 -300 0 0 {name=Ep_i6code31 model=cap_mim_m3_2 W=1.425 L=1.425 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=l21 lab=op_i6code31}
 C {devices/lab_pin.sym} 1520 -270 0 0 {name=l22 lab=in_i6code31}
-C {devices/capa.sym} 1740 -300 0 0 {name=Cwp_i6code31 value=76.6f m=1}
+C {devices/capa.sym} 1740 -300 0 0 {name=Cwp_i6code31 value=62.0f m=1}
 C {devices/lab_pin.sym} 1740 -330 0 0 {name=l23 lab=in_i6code31}
 C {devices/lab_pin.sym} 1740 -270 0 0 {name=l24 lab=op_i6code31}
-C {devices/capa.sym} 1960 -300 0 0 {name=Cop_i6code31 value=655.3f m=1}
+C {devices/capa.sym} 1960 -300 0 0 {name=Cop_i6code31 value=646.9f m=1}
 C {devices/lab_pin.sym} 1960 -330 0 0 {name=l25 lab=op_i6code31}
 C {devices/lab_pin.sym} 1960 -270 0 0 {name=l26 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2180 -300 0 0 {name=Fp0_i6code31_0
@@ -74,16 +74,16 @@ C {devices/lab_pin.sym} 620 -560 0 0 {name=l38 lab=0}
 C {devices/vsource.sym} 860 -560 0 0 {name=Vxn_i6code31 value="dc 0" savecurrent=false}
 C {devices/lab_pin.sym} 860 -590 0 0 {name=l39 lab=an_i6code31}
 C {devices/lab_pin.sym} 860 -530 0 0 {name=l40 lab=on_i6code31}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -560 0 0 {name=Cn_i6code31 model=cap_mim_m3_1 W=1.435 L=1.435 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -560 0 0 {name=Cn_i6code31 model=cap_mim_m3_1 W=1.425 L=1.425 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -590 0 0 {name=l41 lab=ip_i6code31}
 C {devices/lab_pin.sym} 1080 -530 0 0 {name=l42 lab=on_i6code31}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1300 -560 0 0 {name=En_i6code31 model=cap_mim_m3_2 W=1.435 L=1.435 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1300 -560 0 0 {name=En_i6code31 model=cap_mim_m3_2 W=1.425 L=1.425 MF=46 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -590 0 0 {name=l43 lab=on_i6code31}
 C {devices/lab_pin.sym} 1300 -530 0 0 {name=l44 lab=ip_i6code31}
-C {devices/capa.sym} 1520 -560 0 0 {name=Cwn_i6code31 value=76.6f m=1}
+C {devices/capa.sym} 1520 -560 0 0 {name=Cwn_i6code31 value=62.0f m=1}
 C {devices/lab_pin.sym} 1520 -590 0 0 {name=l45 lab=ip_i6code31}
 C {devices/lab_pin.sym} 1520 -530 0 0 {name=l46 lab=on_i6code31}
-C {devices/capa.sym} 1740 -560 0 0 {name=Con_i6code31 value=655.3f m=1}
+C {devices/capa.sym} 1740 -560 0 0 {name=Con_i6code31 value=646.9f m=1}
 C {devices/lab_pin.sym} 1740 -590 0 0 {name=l47 lab=on_i6code31}
 C {devices/lab_pin.sym} 1740 -530 0 0 {name=l48 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -560 0 0 {name=Fn0_i6code31_0

@@ -25,16 +25,16 @@ C {devices/lab_pin.sym} 900 -220 0 0 {name=l14 lab=0}
 C {devices/vsource.sym} 1080 -300 0 0 {name=Vxp_i3code0 value="dc 0" savecurrent=false}
 C {devices/lab_pin.sym} 1080 -330 0 0 {name=l15 lab=ap_i3code0}
 C {devices/lab_pin.sym} 1080 -270 0 0 {name=l16 lab=op_i3code0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=Cp_i3code0 model=cap_mim_m3_1 W=3.7 L=3.7 MF=15 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=Cp_i3code0 model=cap_mim_m3_1 W=3.64 L=3.64 MF=15 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -330 0 0 {name=l17 lab=in_i3code0}
 C {devices/lab_pin.sym} 1300 -270 0 0 {name=l18 lab=op_i3code0}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1520 -300 0 0 {name=Ep_i3code0 model=cap_mim_m3_2 W=3.7 L=3.7 MF=15 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1520 -300 0 0 {name=Ep_i3code0 model=cap_mim_m3_2 W=3.64 L=3.64 MF=15 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=l19 lab=op_i3code0}
 C {devices/lab_pin.sym} 1520 -270 0 0 {name=l20 lab=in_i3code0}
-C {devices/capa.sym} 1740 -300 0 0 {name=Cwp_i3code0 value=71.3f m=1}
+C {devices/capa.sym} 1740 -300 0 0 {name=Cwp_i3code0 value=62.0f m=1}
 C {devices/lab_pin.sym} 1740 -330 0 0 {name=l21 lab=in_i3code0}
 C {devices/lab_pin.sym} 1740 -270 0 0 {name=l22 lab=op_i3code0}
-C {devices/capa.sym} 1960 -300 0 0 {name=Cop_i3code0 value=284.0f m=1}
+C {devices/capa.sym} 1960 -300 0 0 {name=Cop_i3code0 value=269.8f m=1}
 C {devices/lab_pin.sym} 1960 -330 0 0 {name=l23 lab=op_i3code0}
 C {devices/lab_pin.sym} 1960 -270 0 0 {name=l24 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2180 -300 0 0 {name=Ip0_i3code0_0
@@ -168,16 +168,16 @@ C {devices/lab_pin.sym} 1060 -820 0 0 {name=l72 lab=0}
 C {devices/vsource.sym} 1300 -820 0 0 {name=Vxn_i3code0 value="dc 0" savecurrent=false}
 C {devices/lab_pin.sym} 1300 -850 0 0 {name=l73 lab=an_i3code0}
 C {devices/lab_pin.sym} 1300 -790 0 0 {name=l74 lab=on_i3code0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -820 0 0 {name=Cn_i3code0 model=cap_mim_m3_1 W=3.7 L=3.7 MF=15 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -820 0 0 {name=Cn_i3code0 model=cap_mim_m3_1 W=3.64 L=3.64 MF=15 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -850 0 0 {name=l75 lab=ip_i3code0}
 C {devices/lab_pin.sym} 1520 -790 0 0 {name=l76 lab=on_i3code0}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1740 -820 0 0 {name=En_i3code0 model=cap_mim_m3_2 W=3.7 L=3.7 MF=15 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1740 -820 0 0 {name=En_i3code0 model=cap_mim_m3_2 W=3.64 L=3.64 MF=15 spiceprefix=X}
 C {devices/lab_pin.sym} 1740 -850 0 0 {name=l77 lab=on_i3code0}
 C {devices/lab_pin.sym} 1740 -790 0 0 {name=l78 lab=ip_i3code0}
-C {devices/capa.sym} 1960 -820 0 0 {name=Cwn_i3code0 value=71.3f m=1}
+C {devices/capa.sym} 1960 -820 0 0 {name=Cwn_i3code0 value=62.0f m=1}
 C {devices/lab_pin.sym} 1960 -850 0 0 {name=l79 lab=ip_i3code0}
 C {devices/lab_pin.sym} 1960 -790 0 0 {name=l80 lab=on_i3code0}
-C {devices/capa.sym} 2180 -820 0 0 {name=Con_i3code0 value=284.0f m=1}
+C {devices/capa.sym} 2180 -820 0 0 {name=Con_i3code0 value=269.8f m=1}
 C {devices/lab_pin.sym} 2180 -850 0 0 {name=l81 lab=on_i3code0}
 C {devices/lab_pin.sym} 2180 -790 0 0 {name=l82 lab=0}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -1080 0 0 {name=In0_i3code0_0

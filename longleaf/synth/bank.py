@@ -43,7 +43,7 @@ def wiring(sweep, load, size, stack=True, fixed=15, bits=5, passives="typical", 
 def interpolate(table, size):
     """Wiring at a unit size, linear between the two nearest built banks and beyond the largest.
 
-    Under the smallest built bank the wiring stays at its values, because the lanes keep their width.
+    Under the smallest built bank the wiring stays at its values, because its strips and switch lines hardly narrow.
     """
     table = sorted(table, key=lambda item: item.size)
     if len(table) < 2:

@@ -49,17 +49,19 @@ A capacitor bank is the trimmed feedback capacitor of one integrator side. Its c
 | in | OTA input (virtual ground at vcm), met3 |
 | out | OTA output and the bottom plate, met3 |
 | t0 to t4 | trim bits, high turns a bit on, met2 |
-| tb0 to tb4 | complements of the trim bits, met1 |
+| tb0 to tb4 | complements of the trim bits, met2 |
 | vdd | n-well of the p switches, met1 |
 | b | substrate and the body of the n switches, met1 |
 
 In the abutted pair, b is one net through the substrate, and each copy keeps its own n-well and vdd.
 
-The units stand in columns of 2^(bits - 2) units. The MSB fills two columns on either side of the next bit's column, the fixed part fills the outer columns, and the lower bits share the first column with one dummy, the smallest bit lowest. A ring of dummy units, each shorted to out by via3 beyond the ring, surrounds the grid. Each column's plate leaves through a met4 lane beside it, past the ring, down to a met3 track for its net. The lanes set the pitch. A stacked lane of one wire is 3.02 um wide, because Magic wants 1.34 um from met4 of another net to capm2, and an unstacked one is 0.84 um, the capm spacing. Met5 is cut over every lane that holds a wire and is at least 1.6 um wide over a column (m5.1), so units under 1.38 um get a wider strip.
+The units stand in rows of one net each, where a net is the fixed part or one bit. Units of one net stand 0.84 um apart (capm.2a and cap2m.2a) and share one met4 plate, the top plate of cap_mim_m3_1 and the bottom plate of cap_mim_m3_2, so that no unit needs a lane of its own. Rows of different nets stand 1.48 um apart between their capm2, which keeps their plates 1.2 um apart (cap2m.2b) and each capm2 1.34 um from the other net's met4 (cap2m.11). The met3 bottom plate is one sheet on out under the whole array.
 
-The bottom plate is slotted under the first column's risers, because wire there adds capacitance to its own bit and no other. In a stacked bank the slot lies under the risers alone and is at least 0.4 um wide (met3.3d), and the lane keeps the capm 1.34 um from each edge of it (capm.11). The risers' remaining wire to the bottom plate raises C(31) and so the span. A trial slot across the whole lane lowered the 1.55 um bank's span at ff_cold from 3.013 to 3.001 and its DNL from 0.70 to 0.51 LSB (bank bench on the extracted banks, on a variant of commit 76a0a4c that was not kept), so the narrow slot stays. An unstacked lane leaves only 0.2 um from its wires to the capm, so the first lane of an unstacked bank is widened to 1.48 um, the 1.2 um bottom-plate spacing (capm.2b) between the two columns' met3 enclosures of 0.14 um, and the slot fills it less those enclosures. The off switches' sources land on a met3 bus of the bottom plate that runs under the whole switch row, because the row of a small unstacked bank is wider than the sheet.
+Every net owns a left row end, where its plate leaves the array as one met4 strip into the switch column, because a plate walled in by other nets has no way out. A net too small to fill a row takes the left end of a row whose right end belongs to a larger net, 0.64 um further apart, and that larger net's units join its own rows through their shared plate. `longleaf.cells.capbank` tries every column count and every order of the nets' blocks of rows, and keeps the arrangement of least area whose switches fit beside their row ends. A 5-bit bank with a fixed part of 15 comes out in six rows of eight places or eight rows of six, with the MSB, the fixed part and bit 3 each filling rows, and bits 0 to 2 at the left ends of rows that they share with them. Dummy units close the array in a row below it, a row above it and a unit at each row's right end, all on one met4 plate. A tab left of the lower row shorts that plate to the bottom plate through via3 and to the met5 sheet over the stacked plates through via4, so the ring and met5 are on out.
 
-Each bit has an on switch, an nfet from its plate to in with gate t, and an off switch, a transmission gate from its plate to out whose nfet takes tb and whose pfet takes t. An off capacitor is thus shorted and holds no charge, and no plate is ever tied to vcm or vss. Every switch is switch_w wide for each unit of its bit, so every bit has the same time constant, drawn in the fewest fingers that keep the switch row within the array's width. The off switch has the output at its source. With vdd at 3.0 V and the output at vcm plus 0.4 V, an nfet alone passes nearly nothing at ss and 0 C, so the pfet half carries that case (`tests/test_capbank.py`, test_off_switch_needs_its_p_half).
+Each bit's three switches stand in one row beside its row end, on switch, off nfet and off pfet from the outside in, and the rows of all bits stack up the switch column in the order of their row ends. The bit's strip drops through via3 to a met3 landing, which reaches the bit's met2 plate line through via2 and may run up or down to it. The plate line takes the three drains. The on switch's source reaches a met3 bar of in at the outer edge, and the off switches' sources reach a met3 bus of the bottom plate beside the array. The gate lines t and tb run outward in met2 to the cell's left edge, where their ports are. The p halves share one n-well along the column. The column keeps 1.34 um between its met3 and the capm (capm.11), and the input's bar and strip keep the same from a neighbour's ring.
+
+Each bit has an on switch, an nfet from its plate to in with gate t, and an off switch, a transmission gate from its plate to out whose nfet takes tb and whose pfet takes t. An off capacitor is thus shorted and holds no charge, and no plate is ever tied to vcm or vss. Every switch is switch_w wide for each unit of its bit, so every bit has the same time constant, drawn in the fewest fingers that the body tap reaches (14.3 um a finger, LU.2 and LU.3). Each finger is a MOSFET of the extracted filter, which is held to 800. The off switch has the output at its source. With vdd at 3.0 V and the output at vcm plus 0.4 V, an nfet alone passes nearly nothing at ss and 0 C, so the pfet half carries that case (`tests/test_capbank.py`, test_off_switch_needs_its_p_half).
 
 | 1 um switch at ss, 0 C, vdd = 3.0 V | Output at 1.1 V | 1.5 V | 1.9 V |
 |---|---|---|---|
@@ -68,30 +70,42 @@ Each bit has an on switch, an nfet from its plate to in with gate t, and an off 
 
 The trim logic drives t and its inverter drives tb, so both halves conduct together for one inverter delay while a code changes, and out is shorted to in through two switches. This is accepted. Both nodes sit at vcm, so the short moves no common-mode charge and disturbs only the differential state of the integrator whose bit changes. The trim code is set during calibration, not while a signal passes, and the filter's trim_step row will test such steps.
 
-The table gives the banks of params/primitives.toml. The 3.5 um bank is sized for the middle integrators and the 1.55 um bank for the end integrators at R3 = 80 kOhm, until the synthesis module picks the final sizes. The capm share counts the capm footprint, dummies included, and a stacked bank has as much capm2 over it.
+A unit is at least 1 um a side (capm.1), 1.2 um when stacked, because its capm2 must hold a via4 (cap2m.4), and at most 20 um (capm.6). The table gives every bank of params/primitives.toml, the filter's six banks among them, drawn before the change (40b641a, units in columns with a lane each) and in rows of one bit (474e111), from the size reports. The capm share counts the capm footprint, dummies included, and a stacked bank has as much capm2 over it. Fingers count the MOSFET fingers of the switches. The filter's banks before the change are the synthesis sizes of that commit.
 
-| Bank | Size (um) | Area (um2) | capm share |
-|---|---|---|---|
-| capbank_s3p5_b5_f15_w1_st | 53.14 x 63.375 | 3368 | 29 % |
-| capbank_s1p55_b5_f15_w0p42_st | 37.54 x 43.535 | 1634 | 12 % |
-| capbank_s1_b2_f1_w0p42 (for quick runs) | 12.66 x 15.905 | 201 | 9 % |
-| capbank_s1p7_b5_f15_w0p42 (unstacked, for the generator) | 25.0 x 45.595 | 1140 | 20 % |
-| capbank_s1p2_b3_f3_w0p42_st (least stacked unit, for the generator) | 31.66 x 22.625 | 716 | 6 % |
+| Bank | Size before (um) | Area before (um2) | capm share before | Fingers before | Size after (um) | Area after (um2) | capm share after | Fingers after |
+|---|---|---|---|---|---|---|---|---|
+| capbank_s1p55_b5_f15_w0p42_st | 37.54 x 43.535 | 1634 | 12 % | 27 | 31.30 x 24.640 | 771 | 22 % | 15 |
+| capbank_s3p5_b5_f15_w1_st | 53.14 x 63.375 | 3368 | 29 % | 48 | 51.22 x 40.240 | 2061 | 42 % | 18 |
+| capbank_s1_b2_f1_w0p42 (for quick runs) | 12.66 x 15.905 | 201 | 9 % | 6 | 12.19 x 12.080 | 147 | 8 % | 6 |
+| capbank_s1p7_b5_f15_w0p42 (unstacked) | 25.00 x 45.595 | 1140 | 20 % | 15 | 26.29 x 26.440 | 695 | 28 % | 15 |
+| capbank_s1p2_b3_f3_w0p42_st (least stacked unit) | 31.66 x 22.625 | 716 | 6 % | 21 | 15.91 x 18.580 | 296 | 10 % | 9 |
+| integrator 1, 1.365 um before and after | 36.06 x 41.685 | 1503 | 10 % | 27 | 29.64 x 23.380 | 693 | 19 % | 15 |
+| integrator 2, 2.695 um before, 2.655 um after | 46.70 x 56.385 | 2633 | 22 % | 27 | 34.26 x 40.515 | 1388 | 35 % | 15 |
+| integrator 3, 3.7 um before, 3.64 um after | 54.74 x 65.435 | 3582 | 31 % | 48 | 52.48 x 41.360 | 2171 | 43 % | 18 |
+| integrator 4, 2.855 um before, 2.815 um after | 47.98 x 58.085 | 2787 | 23 % | 27 | 35.38 x 42.070 | 1488 | 36 % | 15 |
+| integrator 5, 2.615 um before, 2.58 um after | 46.06 x 55.365 | 2550 | 21 % | 27 | 33.73 x 39.800 | 1342 | 34 % | 15 |
+| integrator 6, 1.435 um before, 1.425 um after | 36.62 x 42.385 | 1552 | 11 % | 27 | 30.18 x 23.640 | 713 | 20 % | 15 |
 
-An unstacked bank carries the same wiring as a stacked one on units of half the capacitance, so its span falls under 3. The 1.7 um bank measured 2.968 at tt, 2.984 at ss_cold and 2.948 at ff_cold, with a DNL of 0.85, 0.70 and 1.03 LSB, on its extracted netlist in the bank bench in place of the 1.55 um bank (commit 76a0a4c). It stays out of the bank bench, whose span row binds the filter's banks, and the filter's banks are stacked.
+The filter's twelve banks take 29,214 um2 before and 15,591 um2 after, and their switches 324 fingers before and 186 after. Stacked banks of 3.1 um and 1.8 um with the synthesis's switch widths (0.88 and 0.5 um) have a capm share of 39 % and 25 %. An unstacked bank carries about the same wiring on units of half the capacitance, so its span is the lower one, and the bank bench measures only stacked banks.
 
-The bank bench (benches/bank.sp) holds in at vcm and drives out with 1 V of AC at 1 MHz, at every code in one ngspice start for each corner. The current that each bank passes into in gives C(code), and `longleaf.measure.bank` prints span_ratio (C(31)/C(0)), dnl_lsb and inl_lsb against the end-point line, lsb_ff, c0_ff, and load_ff, the capacitance that out sees at code 0. Off bits held at vss would add 31 units to load_ff. The figures below come from `signoff run signoff/primitives.toml` at commit dab672f on the extracted banks, at the five corners of the primitives limits. The two ss corners differ by under 0.6 %, as do the two ff corners, so each pair has one line, at 0 C.
+The bank bench (benches/bank.sp) holds in at vcm and drives out with 1 V of AC at 1 MHz, at every code in one ngspice start for each corner. The current that each bank passes into in gives C(code), and `longleaf.measure.bank` prints span_ratio (C(31)/C(0)), dnl_lsb and inl_lsb against the end-point line, lsb_ff, c0_ff, and load_ff, the capacitance that out sees at code 0. Off bits held at vss would add 31 units to load_ff. The figures below come from `signoff run signoff/primitives.toml` at commit 474e111 on the extracted banks, at the five corners of the primitives limits. The two ss corners differ by under 0.3 %, as do the two ff corners, so each pair has one line, at 0 C.
 
 | Bank | Corner | span_ratio | dnl_lsb | inl_lsb | c0_ff | load_ff |
 |---|---|---|---|---|---|---|
-| 3.5 um | tt | 3.049 | 0.19 | 0.30 | 866.6 | 1088.6 |
-| 3.5 um | ss | 3.051 | 0.16 | 0.26 | 1005.5 | 1221.9 |
-| 3.5 um | ff | 3.046 | 0.22 | 0.35 | 742.1 | 964.0 |
-| 1.55 um | tt | 3.023 | 0.57 | 0.89 | 201.3 | 306.6 |
-| 1.55 um | ss | 3.030 | 0.47 | 0.74 | 243.5 | 346.9 |
-| 1.55 um | ff | 3.013 | 0.70 | 1.09 | 165.5 | 270.4 |
+| 3.5 um | tt | 3.053 | 0.10 | 0.11 | 858.7 | 1070.3 |
+| 3.5 um | ss | 3.055 | 0.09 | 0.10 | 997.6 | 1203.7 |
+| 3.5 um | ff | 3.051 | 0.12 | 0.13 | 734.2 | 944.8 |
+| 1.55 um | tt | 3.049 | 0.23 | 0.25 | 194.8 | 291.7 |
+| 1.55 um | ss | 3.052 | 0.19 | 0.20 | 236.9 | 332.2 |
+| 1.55 um | ff | 3.045 | 0.28 | 0.30 | 158.9 | 254.8 |
+| integrator 1, 1.365 um | tt | 3.051 | 0.15 | 0.19 | 156.6 | |
+| integrator 1, 1.365 um | ss | 3.054 | 0.12 | 0.16 | 192.3 | |
+| integrator 1, 1.365 um | ff | 3.048 | 0.19 | 0.24 | 126.5 | |
+| integrator 6, 1.425 um | tt | 3.050 | 0.29 | 0.29 | 168.5 | |
+| integrator 6, 1.425 um | ss | 3.053 | 0.23 | 0.24 | 206.3 | |
+| integrator 6, 1.425 um | ff | 3.046 | 0.35 | 0.36 | 136.7 | |
 
-The 1.55 um bank misses the DNL stretch row of 0.5 LSB at tt and ff. Each bit's track, exit and switch lines add about 2 fF to out whatever its weight, which is 0.15 LSB of this bank's 13 fF step. Wiring also raises every unit, by 17 % in the 1.55 um bank and 9 % in the 3.5 um bank at tt (code 21 against the kit's area and edge terms), so the synthesis module must size the banks from extracted capacitance.
+Every bank meets the span row with 1.5 % to spare and the DNL stretch row of 0.5 LSB, so the fixed part keeps its 15 units. Before the change the 1.365 um bank spanned 3.002 at ff_cold with a DNL of 0.85 LSB (40b641a). The other filter banks lie between these lines (spans 3.046 to 3.055, DNL 0.08 to 0.16 LSB, INL 0.08 to 0.13 LSB). The strips leave a plate's wiring nearly proportional to its units, so the DNL fell, and the wiring of the 1.55 um bank fell from 27.9 to 21.4 fF at code 0 and from 1.57 to 1.31 fF a code.
 
 ## Pairs and mirrors
 
@@ -195,7 +209,7 @@ The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH 
 
 `make check-synth` runs the synthesis again into build/synth/lpf6_unrounded.toml and compares it with the committed params/lpf6_unrounded.toml (`python -m longleaf.synth.values compare`). Codes, counts, cell names, leg lists, flags, unit sizes, switch widths, the resistor's segment width and length and the modes' corners must be equal exactly, and every other number within 1e-6 relative, because the last bits of a computed figure follow the host's floating-point kernels. It then renders params/lpf6.toml and doc/lpf6_synthesis.rst from the committed values (`python -m longleaf.synth.values render`) and compares them with the committed files byte for byte. The printed figures are therefore rounded once, from committed numbers, and a figure on a rounding edge prints alike on every host.
 
-The bank's wiring comes from its extracted sweeps, because the model's units alone miss it. ngspice does not apply the temperature terms of the res_xhigh_po body, so the R factors are computed both with them and as ngspice runs them, and the banks cover both.
+The bank's wiring comes from its extracted sweeps, because the model's units alone miss it. The prototype's [[bank]] tables hold that wiring for the 1.55 um and 3.5 um banks, measured at tt with `python -m longleaf.synth.bank`. After the primitives' signoff run, `make check-wiring` (`longleaf.synth.wiring`) measures it again from the bank bench's sweeps of that run, whose report.json must show the spec check passed, and fails when a figure has moved by more than 0.1 fF, twice the rounding of the committed figures, or when a figure, sweep or bench instance is missing. A changed bank therefore fails CI until its wiring is measured again and make synth is run. ngspice does not apply the temperature terms of the res_xhigh_po body, so the R factors are computed both with them and as ngspice runs them, and the banks cover both.
 
 ## Sign-off
 
@@ -219,6 +233,7 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | IM3 against a cubic nonlinearity by hand, the worse product and the weaker tone in both orders, a window of no whole number of periods and garbled transients refused | `make test`, tests/test_im3.py |
 | corner, peaking and passband gain of the filter's netlist at tt, from its resistors, capacitors, switches and the OTA's measured gain and unity-gain frequency, against the trim bench of the same signoff run | `make check-tf` (`longleaf.measure.tf`), tested in tests/test_tf.py against a two-integrator loop by hand and planted legs, banks and modes |
 | the filter's schematic and symbols are the generator's, and its banks and legs are the synthesis's sizes | `make test`, tests/test_lpf6.py |
+| the bank wiring that the synthesis reads equals the bank bench's figures of the same signoff run, within 0.1 fF | `make check-wiring`, the check-wiring stage of .ci/run, tested in tests/test_wiring.py |
 | the synthesis's values equal the committed params/lpf6_unrounded.toml, and the committed params/lpf6.toml and doc/lpf6_synthesis.rst are rendered from them | `make check-synth`, the synth stage of .ci/run |
 
 ## Layout of the repository
