@@ -258,10 +258,6 @@ def via3(shapes, x, y):
     common.via(shapes, "via3", "met3", "met4", x, y, rule("via3.1"), rule("via3.5"), rule("m4.3"))
 
 
-def via2(shapes, x, y):
-    common.via2(shapes, x, y)
-
-
 class _Array:
     """Units in rows with a ring of dummies, in nm, the capm of column 0 at x = 0 and the lower ring at y = 0."""
 
@@ -403,7 +399,6 @@ class _Device:
     """A switch as mos.sketch draws it, with the heights of its pads."""
 
     def __init__(self, device):
-        self.device = device
         self.shapes, self.box = mos.sketch(device)
         self.ports = {text: (x0, y0, x1, y1) for text, x0, y0, x1, y1, _ in self.shapes.ports}
         self.gate = _centre(self.ports["g"])
@@ -471,7 +466,7 @@ def _draw(bank, columns, rows, packed):
         elif packed:
             least = sheet[1] - bottom
         ideal = (low + high) // 2 - (plate_low + plate_high) // 2
-        origin = ideal if least is None else max(least, ideal if not packed else least)
+        origin = ideal if least is None else least if packed else max(least, ideal)
         origin -= origin % tech.GRID
         target = min(max((low + high) // 2, origin + plate_low), origin + plate_high)
         plate_y = target - target % tech.GRID
@@ -484,18 +479,19 @@ def _draw(bank, columns, rows, packed):
         shapes.rect("met3", *island)
         shapes.rect("met4", land[0], low, sheet[0] + rule("capm.3") - array.overhang, high)
         via3(shapes, plate_via3, strip_y)
-        via2(shapes, plate_via, plate_y)
+        common.via2(shapes, plate_via, plate_y)
 
         placed = []
+        x = {"drain": [], "source": [], "gate": []}
         for device, x0 in zip(row, lefts):
+            for name, port in (("drain", "d"), ("source", "s"), ("gate", "g")):
+                x[name].append(x0 + device.x(port))
             for layer, a, b, c, d in device.shapes.rects:
                 shapes.rect(layer, x0 + a, origin + b, x0 + c, origin + d)
             placed.append({text: (x0 + a, origin + b, x0 + c, origin + d) for text, (a, b, c, d) in device.ports.items()})
             extent[0] = origin + device.box[1] if extent[0] is None else min(extent[0], origin + device.box[1])
             extent[1] = origin + device.box[3] if extent[1] is None else max(extent[1], origin + device.box[3])
         on, off, p = placed
-        x = {name: [where[port][0] + mos.STRAP for where in placed] for name, port in (("drain", "d"), ("source", "s"))}
-        gates = [(where["g"][0] + where["g"][2]) // 2 for where in placed]
         y_gate, y_source, y_tb = origin + gate, origin + source, origin + gate + STEP
 
         # plate: every drain to the landing
@@ -507,20 +503,20 @@ def _draw(bank, columns, rows, packed):
             common.via1(shapes, where, y_source)
         # one landing's height from the bar's via2 to the on switch's via1, which stand too close for a line
         shapes.rect("met2", in_via - via2_half, y_source - via2_half, x["source"][0] + via1_half, y_source + via2_half)
-        via2(shapes, in_via, y_source)
+        common.via2(shapes, in_via, y_source)
         ins.append(y_source)
         out_via = (bus[0] + bus[1]) // 2
         shapes.rect("met2", x["source"][1], y_source - LINE // 2, out_via, y_source + LINE // 2)
-        via2(shapes, out_via, y_source)
+        common.via2(shapes, out_via, y_source)
         outs.append(y_source)
         # gates: t on the on switch and the p half at pad height, tb from the off switch's pad up a met1 stub
-        for where in (gates[0], gates[2]):
+        for where in (x["gate"][0], x["gate"][2]):
             common.via1(shapes, where, y_gate)
-        shapes.rect("met2", left, y_gate - LINE // 2, gates[2], y_gate + LINE // 2)
+        shapes.rect("met2", left, y_gate - LINE // 2, x["gate"][2], y_gate + LINE // 2)
         pad = off["g"]
         shapes.rect("met1", pad[0], pad[1], pad[2], y_tb)
-        common.via1(shapes, gates[1], y_tb)
-        shapes.rect("met2", left, y_tb - LINE // 2, gates[1], y_tb + LINE // 2)
+        common.via1(shapes, x["gate"][1], y_tb)
+        shapes.rect("met2", left, y_tb - LINE // 2, x["gate"][1], y_tb + LINE // 2)
         ports[f"t{net}"] = (left, y_gate - LINE // 2, left + BAR, y_gate + LINE // 2)
         ports[f"tb{net}"] = (left, y_tb - LINE // 2, left + BAR, y_tb + LINE // 2)
         if "b" not in ports:
