@@ -9,7 +9,7 @@ BENCHES := $(patsubst xschem/ota_%_tb.sch,build/benches/ota_%.sp,$(wildcard xsch
 
 FILTER := params/lpf6.toml params/lpf6_top.toml
 
-all: build/primitives.done build/spice/ota.spice build/gds/ota.gds $(BENCHES) build/spice/lpf6.spice
+all: build/primitives.done build/spice/ota.spice build/gds/ota.gds $(BENCHES) build/spice/lpf6.spice build/gds/lpf6.gds
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -25,6 +25,10 @@ build/primitives.done: $(PYTHON) $(SOURCES) $(PRIMITIVES)
 # the OTA's layout from its sizes, after the primitives, whose rule empties build/gds
 build/gds/ota.gds: params/ota.toml $(SOURCES) build/primitives.done
 	$(PYTHON) -m longleaf.blocks.ota params/ota.toml --out build
+
+# the filter's layout from its parts, placed and routed, after the OTA's layout, whose cell it places
+build/gds/lpf6.gds: $(FILTER) params/ota.toml params/lpf6_layout.toml $(SOURCES) build/gds/ota.gds
+	$(PYTHON) -m longleaf.blocks.lpf6_layout $(FILTER) params/ota.toml params/lpf6_layout.toml --out build
 
 # the OTA from its schematic, with the sch_path line made relative so that every checkout writes the same file
 build/spice/ota.spice: xschem/ota.sch xschem/ota.sym xschem/xschemrc build/primitives.done
@@ -95,7 +99,7 @@ check-guard: $(PYTHON)
 	$(PYTHON) -m longleaf.rules.guard_ring $(GDS)
 else
 check-guard: all
-	$(PYTHON) -m longleaf.rules.guard_ring build/gds/ota*.gds build/gds/pair_*.gds
+	$(PYTHON) -m longleaf.rules.guard_ring build/gds/ota*.gds build/gds/lpf6.gds build/gds/pair_*.gds
 endif
 
 signoff: all

@@ -21,6 +21,7 @@ Cloadn outn 0 0.5p
 .option rshunt=1e12
 .control
 op
+.include $ROOT/benches/lpf6_nets.inc
 let supply = v(vdd)
 set supply = "$&supply"
 

@@ -16,6 +16,7 @@ Cloadn outn 0 0.5p
 .include $ROOT/benches/lpf6_nodesets.inc
 .control
 op
+.include $ROOT/benches/lpf6_nets.inc
 let supply = v(vdd)
 let idd_ma = -i(vdd) * 1000
 print idd_ma

@@ -15,6 +15,7 @@ Cloadn outn 0 0.5p
 .include $ROOT/benches/lpf6_nodesets.inc
 .control
 op
+.include $ROOT/benches/lpf6_nets.inc
 let supply = v(vdd)
 set supply = "$&supply"
 

@@ -128,3 +128,17 @@ def test_built_ota_passes_flat_or_not(tmp_path):
     path = ota.build(ROOT / "params" / "ota.toml", tmp_path)
     assert guard_ring.judge(path) == ("ota", [("inp/inn", None)])
     assert guard_ring.judge(flattened(path, tmp_path)) == ("ota", [("inp/inn", None)])
+
+
+def side(gate, ends, label="g"):
+    return guard_ring.Side("nfet", gate, label, frozenset(ends), 4.0, 0.5, db.Region())
+
+
+@pytest.mark.parametrize("shared", [1, 2])
+def test_gate_that_drives_another_device_is_no_input(shared):
+    first, second = side(1, (10, 11)), side(2, (10, 12))
+    layers = guard_ring.Layers([first, second], {}, set())
+    assert len(guard_ring.pairs(layers)) == 1
+    # a trim rail: the same gate on a switch of another bank
+    layers.sides.append(side(shared, (20, 21)))
+    assert guard_ring.pairs(layers) == []

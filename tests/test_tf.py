@@ -13,6 +13,7 @@ from longleaf.measure import tf, trim
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "tf"
 NETLIST = ROOT / "views" / "spice" / "lpf6.spice"
+FLAT = CASES / "lpf6_flat.spice"
 LIMITS = ROOT / "signoff" / "lpf6.limits.toml"
 OTA = tf.Ota(68.16, 122.48e6)
 IDEAL = tf.Ota(160, 1e13)
@@ -105,7 +106,7 @@ def run_folder(folder, netlist, rows):
     return folder
 
 
-def check(monkeypatch, tmp_path, text, rows):
+def check(monkeypatch, tmp_path, text, rows, *options):
     """What the command exits with on a netlist and a sweep: 0, or its message."""
     netlist = tmp_path / "lpf6.spice"
     netlist.write_text(text)
@@ -114,7 +115,7 @@ def check(monkeypatch, tmp_path, text, rows):
     monkeypatch.setattr("sys.argv", ["tf", str(netlist), "--run", str(folder), "--ota-figures", str(folder / "values.csv"),
                                      "--limits", str(LIMITS), "--target", "3m=3e6", "--target", "4m=4e6", "--high", "4m",
                                      "--corner-bound", str(corner), "--peaking-bound", str(peaking),
-                                     "--gain-bound", str(gain)])
+                                     "--gain-bound", str(gain), *options])
     try:
         tf.main()
     except SystemExit as exit:
@@ -264,10 +265,11 @@ def test_run_must_name_the_netlist(monkeypatch, tmp_path, sweep, capsys):
         tf.run_sweep(folder, netlist, "tt")
 
 
-def test_command_fails_on_missing_netlist():
+@pytest.mark.parametrize("options", [[], ["--flat"]], ids=["hierarchical", "flat"])
+def test_command_fails_on_missing_netlist(options):
     result = subprocess.run([sys.executable, "-m", "longleaf.measure.tf", "absent.spice", "--run", "absent",
                              "--ota-figures", "absent.csv", "--limits", str(LIMITS), "--target", "3m=3e6",
-                             "--corner-bound", "1", "--peaking-bound", "0.1", "--gain-bound", "0.1"],
+                             "--corner-bound", "1", "--peaking-bound", "0.1", "--gain-bound", "0.1", *options],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
     assert result.stderr.startswith("error:") and "no netlist" in result.stderr
@@ -302,3 +304,91 @@ def test_factor_of_two_in_any_leg_or_bank_misses(setting, sweep):
             misses += limits.misses(tf.Comparison(mode, row.code, True, row, model, target))
         caught.append((part, factor, bool(misses)))
     assert [case for case in caught if not case[2]] == []
+
+
+def flat_extracted(text, setting):
+    return tf.flatten_extracted(tf.subcircuits(text), "lpf6", setting)
+
+
+def figures_at(flat, setting, code, high):
+    return tf.figures(tf.Circuit(flat, setting, OTA, code, high), 8e6 if high else 6e6)
+
+
+def test_filter_otas_follow_the_schematic():
+    otas = flat_of(NETLIST.read_text()).otas
+    assert [name for name, _ in otas] == [f"xota{index}" for index in range(1, 7)]
+    assert tuple(tuple(ports[port] for port in tf.OTA_PORTS) for _, ports in otas) == tf.FILTER_OTAS
+
+
+def test_flat_netlist_gives_the_figures_of_the_hierarchical_one(setting, sweep):
+    flat = flat_extracted(FLAT.read_text(), setting)
+    assert [name for name, _ in flat.otas] == [f"xota{index}" for index in range(1, 7)]
+    for mode, code, high in (("3m", 13, False), ("4m", 31, True), ("4m", 10, True)):
+        row = next(row for row in sweep if row.mode == mode and row.code == code)
+        found = figures_at(flat, setting, code, high)
+        assert found.corner_hz == pytest.approx(row.corner, rel=1e-6)
+        assert found.peaking_db == pytest.approx(row.peaking, abs=1e-6)
+        assert found.gain_db == pytest.approx(row.gain, abs=1e-6)
+
+
+def test_flat_netlist_passes_the_command(monkeypatch, tmp_path, sweep, capsys):
+    assert check(monkeypatch, tmp_path, FLAT.read_text(), sweep, "--flat") == 0
+    assert "transfer function within bounds at tt" in capsys.readouterr().out
+
+
+def with_capacitors(text, lines):
+    """The netlist with capacitor lines added to its first subcircuit, the filter."""
+    return text.replace("\n.ends", "\n" + "\n".join(lines) + "\n.ends", 1)
+
+
+def test_summing_node_capacitance_lowers_the_corner(setting):
+    # 100 fF from each summing node to its integrator's output adds to the banks, as the same capacitors in the schematic do
+    outputs = [f"{side}{index}" for index in range(1, 6) for side in ("op", "on")] + ["outp", "outn"]
+    nodes = [f"{side}{index}" for index in range(1, 7) for side in ("sp", "sn")]
+    lines = [f"cpar{node} {node} {output} 100f" for node, output in zip(nodes, outputs)]
+    base = figures_at(flat_extracted(FLAT.read_text(), setting), setting, 13, False)
+    loaded = figures_at(flat_extracted(with_capacitors(FLAT.read_text(), lines), setting), setting, 13, False)
+    schematic = figures_at(flat_of(with_capacitors(NETLIST.read_text(), lines)), setting, 13, False)
+    assert loaded.corner_hz < 0.97 * base.corner_hz
+    assert loaded.corner_hz == pytest.approx(schematic.corner_hz, rel=1e-6)
+    assert loaded.peaking_db == pytest.approx(schematic.peaking_db, abs=1e-6)
+
+
+def test_capacitance_on_an_ota_inner_net_is_dropped(setting):
+    lines = ["cpar1 sp1 xota1_x1n 1p", "cpar2 xota2_x1p xota3_x1p 1p", "cpar3 net_238_93_29_04 sp3 1p"]
+    base = figures_at(flat_extracted(FLAT.read_text(), setting), setting, 13, False)
+    assert figures_at(flat_extracted(with_capacitors(FLAT.read_text(), lines), setting), setting, 13, False) == base
+
+
+def renamed(old, new, count=None):
+    text = FLAT.read_text()
+    found = len(re.findall(old, text))
+    assert found and (count is None or found == count), old
+    return re.sub(old, new, text)
+
+
+@pytest.mark.parametrize("text, message", [
+    (renamed(r"\bxota3_", "xamp3_"), "xota3 has no inner nets"),
+    (renamed(r"X3 xota1_x1n sn1 xota1_tail", "X3 xota1_x1n sn1 xota2_tail", 1), "x3 joins the inner nets of xota1 and xota2"),
+    (renamed(r"\bnet_438_93_29_04\b", "net_238_93_29_04"), "unnamed net net_238_93_29_04 joins devices of xota2 and xota4"),
+    (renamed(r"\bsn5\b", "sum5"), "no device of xota5 touches sn5, its inp port"),
+    (renamed(r"\bbias6\b", "bias6_1"), "no device of xota6 touches bias6, its bias port"),
+    (renamed(r"X10 vdd xota1_x1n op1 vdd", "X10 vdd xota1_x1n sp2 vdd", 1), "x10 of xota1 touches sp2, which is none of its port"),
+    (renamed(r"\bxota6_", "xota7_"), "xota7, which is none of the 6 OTAs"),
+], ids=["no_inner_nets", "device_on_two", "unnamed_net_on_two", "port_net_absent", "bias_net_absent", "foreign_net",
+        "seventh_ota"])
+def test_flat_netlist_of_otas_not_told_apart_refused(monkeypatch, tmp_path, setting, sweep, text, message):
+    with pytest.raises(ValueError, match=message):
+        flat_extracted(text, setting)
+    assert message in check(monkeypatch, tmp_path, text, sweep, "--flat")
+
+
+@pytest.mark.parametrize("text, message", [
+    (FLAT.read_text().replace(".ends", ""), "subcircuit lpf6 is not closed"),
+    (FLAT.read_text().replace(".subckt lpf6", ".subckt filter"), "no subcircuit lpf6"),
+    (with_capacitors(FLAT.read_text(), ["cpar1 sp1 vss some"]), "'some' is not a number"),
+    (with_capacitors(FLAT.read_text(), ["m1 sp1 op1 vss vss nfet"]), "only R, C and X lines"),
+    (NETLIST.read_text(), "the netlist is not flat: xota1 places subcircuit ota"),
+], ids=["not_closed", "no_cell", "capacitance", "mos_line", "hierarchical"])
+def test_garbled_flat_netlist_fails(monkeypatch, tmp_path, sweep, text, message):
+    assert message in check(monkeypatch, tmp_path, text, sweep, "--flat")

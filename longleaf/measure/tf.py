@@ -28,6 +28,12 @@ THREE_DB = 10 * math.log10(2)
 RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_(\d+p\d+))?$")
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$")
 MOS = re.compile(r"sky130_fd_pr__([np])fet_g5v0d10v5$")
+# Magic's unlabelled nets
+UNNAMED = re.compile(r"net_[0-9n_]+")
+OTA_PORTS = ("inp", "inn", "outp", "outn", "vcm", "bias", "vdd", "vss")
+# port nets of the filter's OTAs
+FILTER_OTAS = tuple((f"sn{index}", f"sp{index}", f"op{index}", f"on{index}", "vcm", f"bias{index}", "vdd", "vss")
+                    for index in range(1, 6)) + (("sn6", "sp6", "outp", "outn", "vcm", "bias6", "vdd", "vss"),)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -185,6 +191,124 @@ def flatten(library, cell, ota):
     return flat
 
 
+def terminals(words):
+    """Nets of a line of a flat netlist, and the gate apart when the line is a transistor."""
+    kind = words[0][0]
+    if kind in "rc":
+        if len(words) < 4:
+            raise ValueError(f"{' '.join(words)!r} is not a resistor or capacitor with a value")
+        return words[1:3], None
+    if kind != "x":
+        raise ValueError(f"cannot read {' '.join(words)!r}: only R, C and X lines are known")
+    pins, model, _ = split(words)
+    return pins, pins[1] if MOS.match(model) and len(pins) > 1 else None
+
+
+def ota_owners(lines, setting):
+    """The OTA, counted from 1, that owns each line of a flat netlist, or None for the filter's own lines."""
+    prefix, count = setting.ota_prefix, len(setting.ota_nets)
+    inner = re.compile(rf"{re.escape(prefix)}(\d+)_")
+    label = {index: f"{prefix}{index}" for index in range(1, count + 1)}
+
+    # give a transistor gated by an OTA's bias net to that OTA, because the OTA's output sinks touch none of its inner nets
+    biased = {}
+    for index, nets in enumerate(setting.ota_nets, 1):
+        bias = nets[OTA_PORTS.index("bias")]
+        if bias in biased:
+            raise ValueError(f"{label[biased[bias]]} and {label[index]} share the bias net {bias}, "
+                             "which must tell their devices apart")
+        biased[bias] = index
+
+    seen = set()
+
+    def owner(net):
+        found = inner.match(net)
+        if not found:
+            return None
+        index = int(found[1])
+        if index not in label:
+            raise ValueError(f"net {net} names {prefix}{index}, which is none of the {count} OTAs")
+        seen.add(index)
+        return index
+
+    parent = {}
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    # unnamed nets joined by devices
+    read = []
+    for words in lines:
+        nets, gate = terminals(words)
+        direct = {owner(net) for net in nets} - {None}
+        if gate in biased:
+            direct.add(biased[gate])
+        unnamed = [net for net in nets if UNNAMED.fullmatch(net)]
+        device = words[0][0] != "c"
+        if device and len(direct) > 1:
+            first, second = sorted(direct)[:2]
+            raise ValueError(f"{words[0]} joins the inner nets of {label[first]} and {label[second]}")
+        if device:
+            for net in unnamed[1:]:
+                parent[root(net)] = root(unnamed[0])
+        read.append((words[0], nets, direct, unnamed, device))
+    group = {}
+    for name, nets, direct, unnamed, device in read:
+        if device:
+            for net in unnamed:
+                group.setdefault(root(net), set()).update(direct)
+    for net in sorted(parent):
+        found = group.get(root(net), set())
+        if len(found) > 1:
+            first, second = sorted(found)[:2]
+            raise ValueError(f"unnamed net {net} joins devices of {label[first]} and {label[second]}")
+    missing = sorted(set(label) - seen)
+    if missing:
+        raise ValueError(f"{label[missing[0]]} has no inner nets named {label[missing[0]]}_, "
+                         "so its devices cannot be told apart")
+
+    # owner of each line
+    owners, touched = [], {index: {} for index in label}
+    for name, nets, direct, unnamed, device in read:
+        found = set(direct)
+        for net in unnamed:
+            found |= group.get(root(net), set())
+        owners.append(min(found) if found else None)
+        if device and found:
+            for net in nets:
+                touched[min(found)].setdefault(net, name)
+
+    # check the ports first, because a port net under another name also shows as a foreign net
+    for index, ports in enumerate(setting.ota_nets, 1):
+        for port, net in zip(OTA_PORTS, ports):
+            if net not in touched[index]:
+                raise ValueError(f"no device of {label[index]} touches {net}, its {port} port")
+        for net, name in touched[index].items():
+            if owner(net) is None and not UNNAMED.fullmatch(net) and net not in ports:
+                raise ValueError(f"{name} of {label[index]} touches {net}, which is none of its port nets")
+    return owners
+
+
+def flatten_extracted(library, cell, setting):
+    """Elements of a flat extraction of cell, read as flatten reads the cell with each OTA's lines made one instance of an OTA."""
+    if cell not in library:
+        raise ValueError(f"the netlist holds no subcircuit {cell}")
+    top = library[cell]
+    for words in top.lines:
+        model = split(words)[1] if words[0][0] == "x" else None
+        if model in library or model == "ota":
+            raise ValueError(f"the netlist is not flat: {words[0]} places subcircuit {model}")
+    owners = ota_owners(top.lines, setting)
+    # drop an OTA's parasitic capacitors with its devices, also those from its inner nets to a filter net or to another OTA,
+    # because its measured figures hold its own load and the model has no inner nodes to put them on
+    lines = [words for words, owner in zip(top.lines, owners) if owner is None]
+    lines += [[f"{setting.ota_prefix}{index}", *nets, "ota"] for index, nets in enumerate(setting.ota_nets, 1)]
+    return flatten({cell: Subcircuit(cell, top.ports, lines), "ota": Subcircuit("ota", list(OTA_PORTS), [])}, cell, "ota")
+
+
 def levels(flat, fixed):
     """Logic level of each net that the fixed nets drive through on switches, as inverters do."""
     known = dict(fixed)
@@ -218,7 +342,11 @@ class Ota:
 
 @dataclasses.dataclass(frozen=True)
 class Setting:
-    """The corner and the top level's nets: inputs driven, outputs read, the rest AC ground."""
+    """The corner and the top level's nets: inputs driven, outputs read, the rest AC ground.
+
+    In a flat netlist OTA k sits on the nets ota_nets[k - 1], in the order of OTA_PORTS, and its inner nets begin with
+    ota_prefix, k and an underscore.
+    """
     corner: kit.Corner
     inputs: tuple = ("inp", "inn")
     outputs: tuple = ("outp", "outn")
@@ -227,6 +355,8 @@ class Setting:
     code_nets: tuple = ("trim0", "trim1", "trim2", "trim3", "trim4")
     mode_net: str = "mode"
     kit: str = kit.tech.KIT
+    ota_prefix: str = "xota"
+    ota_nets: tuple = FILTER_OTAS
 
 
 @functools.cache
@@ -522,6 +652,9 @@ def model_arguments(parser):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cell", default="lpf6")
     parser.add_argument("--ota", default="ota")
+    parser.add_argument("--flat", action="store_true",
+                        help="read the netlist as signoff's flat extraction of the cell, where the OTA's model takes the "
+                             "place of the devices and parasitic capacitors on the inner nets xotaK_* of OTA K")
 
 
 def model(arguments):
@@ -531,7 +664,10 @@ def model(arguments):
         raise FileNotFoundError(f"{netlist}: no netlist")
     setting = Setting(corner_of(arguments.limits, arguments.corner))
     ota = ota_figures(arguments.ota_figures, arguments.corner)
-    return setting, ota, flatten(subcircuits(netlist.read_text()), arguments.cell, arguments.ota)
+    library = subcircuits(netlist.read_text())
+    if arguments.flat:
+        return setting, ota, flatten_extracted(library, arguments.cell, setting)
+    return setting, ota, flatten(library, arguments.cell, arguments.ota)
 
 
 def main():

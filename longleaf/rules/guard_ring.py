@@ -1,4 +1,5 @@
 import argparse
+import collections
 import dataclasses
 import itertools
 import sys
@@ -118,9 +119,15 @@ def extract(layout, top):
 
 
 def pairs(layers):
-    """Input pairs: two sides of one kind and size on one untapped source, each gate its own labelled net."""
+    """Input pairs: two sides of one kind and size on one untapped source, each gate its own labelled net.
+
+    A gate net that also drives another side is a control line, such as a trim or mode rail, not an input.
+    """
     found = []
+    driven = collections.Counter(side.gate for side in layers.sides)
     for first, second in itertools.combinations(layers.sides, 2):
+        if driven[first.gate] != 1 or driven[second.gate] != 1:
+            continue
         if first.kind != second.kind or len(first.ends) != 2 or len(second.ends) != 2:
             continue
         common = first.ends & second.ends
