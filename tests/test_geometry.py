@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import PRIMITIVES, ROOT
-from longleaf import build, draw, tech
+from longleaf import build, draw, report, tech
 from longleaf.cells import common, mos, onehot, ring
 from longleaf.tech import rule
 
@@ -147,3 +147,20 @@ def test_implants_and_wells_keep_their_spacing_across_the_seam(built):
     doubled = common.pair(layout, cell, common.ports(cell), build.SHARED)
     found += seam_gaps(cell) + seam_gaps(doubled)
     assert not found, "\n".join(found)
+
+
+def test_parts_add_up_to_the_whole():
+    boxes = [("Xota1", (0, 0, 2000, 1000)), ("Xbankp1", (2000, 0, 3000, 500)), ("Xbankn1", (2000, 500, 3000, 1000))]
+    areas = report.parts(boxes, (0, 0, 4000, 1000), {"otas": ("Xota",), "banks": ("Xbank",)})
+    # 2 um2 of OTA, 1 um2 of banks, and 1 um2 left of the 4 um2 box
+    assert areas == {"otas": 2.0, "banks": 1.0, "routing and spacing": 1.0}
+
+
+@pytest.mark.parametrize("boxes, groups", [
+    ([("Xdriver", (0, 0, 10, 10))], {"otas": ("Xota",)}),
+    ([("Xota1", (0, 0, 10, 10))], {"otas": ("Xota",), "first": ("Xota1",)}),
+    ([("Xota1", (0, 0, 5000, 5000))], {"otas": ("Xota",)}),
+])
+def test_parts_refuse_a_stray_a_doubled_or_an_oversized_instance(boxes, groups):
+    with pytest.raises(ValueError):
+        report.parts(boxes, (0, 0, 4000, 1000), groups)

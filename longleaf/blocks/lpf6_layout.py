@@ -14,6 +14,8 @@ NAME = "lpf6"
 KEYS = {"cell_gap", "driver_gap", "leg_gap", "ota_gap", "bank_gap", "slice_gap", "channel", "top_gap", "edge", "rail"}
 # nets taken up and routed again, in all, before the filter is refused
 RIP_LIMIT = 400
+# the parts of the size report, by their instances' names, in the order of the plan's area budget
+PARTS = {"banks": ("Xbank",), "legs": ("Xleg",), "otas": ("Xota",), "bias and drivers": ("Xbias", "Xcopy", "MN", "MP")}
 # nets routed first get the shortest wires: summing nodes, then outputs, then the rest
 ORDER = ("s", "o", "out", "mode", "trim", "vss", "vdd", "vcm", "bias", "copy", "iref", "in")
 
@@ -221,6 +223,11 @@ def draw_filter(layout, filter_path, top_path, ota_path, floorplan_path):
     return top, placed
 
 
+def _box(cell):
+    box = cell.bbox()
+    return (box.left, box.bottom, box.right, box.top)
+
+
 def _ports(cell):
     from longleaf.cells import common
     return common.ports(cell)
@@ -234,6 +241,8 @@ def build_filter(filter_path, top_path, ota_path, floorplan_path, out):
         (out / folder).mkdir(parents=True, exist_ok=True)
     draw.write_gds(layout, out / "gds" / f"{NAME}.gds")
     (out / "reports" / f"{NAME}.toml").write_text(report.header(floorplan_path) + report.report(top))
+    areas = report.parts([(item.name, item.box) for item in placed], _box(top), PARTS)
+    (out / "reports" / f"{NAME}_parts.toml").write_text(report.header(floorplan_path) + report.parts_report(areas))
     return top
 
 
