@@ -17,7 +17,7 @@ RIP_LIMIT = 400
 # the parts of the size report, by their instances' names, in the order of the plan's area budget
 PARTS = {"banks": ("Xbank",), "legs": ("Xleg",), "otas": ("Xota",), "bias and drivers": ("Xbias", "Xcopy", "MN", "MP")}
 # nets routed first get the shortest wires: summing nodes, then outputs, then the rest
-ORDER = ("s", "o", "out", "mode", "trim", "vss", "vdd", "vcm", "bias", "copy", "iref", "in")
+ORDER = ("s", "o", "mode", "trim", "vss", "vdd", "vcm", "bias", "copy", "iref", "in")
 
 
 @dataclasses.dataclass
@@ -44,7 +44,15 @@ def floorplan(path):
         raise ValueError(f"{path}: [floorplan] " + "; ".join(
             text for text in (missing and f"missing {', '.join(missing)}", unknown and f"unknown {', '.join(unknown)}")
             if text))
-    return {key: um(value) for key, value in table.items()}
+    spacing = {}
+    for key, value in table.items():
+        try:
+            spacing[key] = um(value)
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"{path}: [floorplan] {key}: {error}") from None
+        if spacing[key] < 0:
+            raise ValueError(f"{path}: [floorplan] {key} = {value} is negative")
+    return spacing
 
 
 def _cells(layout, filter_path, top_path, ota_path):

@@ -19,6 +19,8 @@ CHAIN = ("met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
 SPACE_ALL = {"met1": rule("met1.2"), **SPACE}
 # the least met3 run of a wire's width that meets met3.6
 MET3_LENGTH = -(-rule("met3.6") // (400 * tech.GRID)) * tech.GRID
+WIDE = {"met1": "met1.3ab", "met3": "met3.3cd"}
+WIDE_FROM = 3000
 WIDTH_LEAST = {"met1": rule("met1.1"), "met2": rule("met2.1"), "met3": rule("met3.1")}
 # a met2 run out of a cell, thin enough to pass the via landing of a pin 460 nm away
 RUN = 200
@@ -271,16 +273,14 @@ class Router:
                         for layer in METALS}
         self.cuts = {cut: db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[cut]))).merged()
                      for cut in CUTS}
-        self.capm = db.Region()
-        for layer in ("capm", "capm2"):
-            self.capm += db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[layer])))
+        self.capm = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["capm"]))).merged()
         self.own = self._own(top, pins)
         self.placed = {layer: {} for layer in METALS}
         self.shapes = common.Sketch()
         for cell in cells:
             for layer in LAYERS:
                 self.grid.block(layer, cell)
-        for polygon in self.capm.merged().each():
+        for polygon in self.capm.each():
             box = polygon.bbox()
             self.grid.block("met3", (box.left, box.bottom, box.right, box.top), space=rule("capm.11"))
         self.targets = {}
@@ -358,6 +358,11 @@ class Router:
                     others += nearby
             if not others.interacting(shapes).is_empty() or not shapes.separation_check(others, space).is_empty():
                 return False
+            # metal 3 um wide or more keeps a wider spacing
+            if layer in WIDE:
+                wide = others.sized(-WIDE_FROM // 2).sized(WIDE_FROM // 2)
+                if not shapes.separation_check(wide, rule(WIDE[layer])).is_empty():
+                    return False
             merged = (mine + shapes).merged()
             if not (merged.space_check(space).is_empty() and merged.notch_check(space).is_empty()
                     and merged.width_check(WIDTH_LEAST[layer]).is_empty()):
@@ -627,7 +632,7 @@ def route_all(router, nets, extra, limit):
         try:
             router.route(net, extra.get(net, []))
         except Blocked as blocked:
-            if not blocked.blockers or ripped >= limit:
+            if not blocked.blockers or ripped + len(blocked.blockers) > limit:
                 raise Unroutable(f"{blocked} after {ripped} nets were taken up") from None
             ripped += len(blocked.blockers)
             router.rip(blocked.blockers)
