@@ -79,10 +79,10 @@ check-synth: $(PYTHON)
 	cmp build/synth/lpf6.toml params/lpf6.toml
 	cmp build/synth/lpf6_synthesis.rst doc/lpf6_synthesis.rst
 
-# the filter's netlist as a transfer function against the trim bench of the last signoff run of lpf6, at tt;
+# the extracted filter of the last signoff run of lpf6 as a transfer function against that run's trim bench, at tt;
 # the bounds are twice the first comparison's largest differences (doc/lpf6.rst, Transfer-function check)
 check-tf: $(PYTHON)
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m longleaf.measure.tf build/spice/lpf6.spice --run build/signoff/lpf6 \
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m longleaf.measure.tf build/signoff/lpf6/netlists/lpf6.spice --flat --run build/signoff/lpf6 \
 	    --ota-figures build/signoff/ota/spec/values.csv --limits signoff/lpf6.limits.toml \
 	    --target 3m=3e6 --target 4m=4e6 --high 4m --corner-bound 1 --peaking-bound 0.1 --gain-bound 0.1
 

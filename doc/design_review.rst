@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15, 17 and 19 come from the third review, of the filter's top level, and are covered by the filter's schematic and the filter's banks. Row 18 comes from a review of the plan's claim about the guard ring of the input pair, made once the OTA was drawn. Rows 21 and 22 come from the fourth review, of the bank arrangement and the synthesis comparison, and its row 20 comes with the filter's layout. Rows 23 to 25 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
+This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15, 17 and 19 come from the third review, of the filter's top level, and are covered by the filter's schematic and the filter's banks. Row 18 comes from a review of the plan's claim about the guard ring of the input pair, made once the OTA was drawn. Rows 20 to 22 come from the fourth review, of the bank arrangement, the simulation cost and the synthesis comparison. Rows 23 and 24 come from the fifth review, of the predistortion centre, and keep the plan's numbers. Rows 26 to 28 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,11 @@ This table takes the findings of the design review of the architecture into the 
      - low
      - The fixed part stays at 15 units. Every bank that the filter uses is built from params/lpf6.toml, signed off as a primitive and measured by the bank bench at every corner, so bank_span holds on each of them at the low cap corner.
      - Row bank_span in signoff run signoff/primitives.toml at e242193. The six filter banks span 3.0019 (1.365 um, integrator 1) to 3.0472 at ff_cold and ff_hot, the cap-low corners, so the smallest bank keeps 0.06 % of margin.
+   * - 20
+     - The filter's benches at five corners, ten mismatch samples and four faults would not fit 55 minutes on two cores. Set-up grows faster than the count of MOSFETs, and the parts of the time would have given the extracted filter about 1,100 fingers.
+     - high
+     - The extracted filter holds at most 800 MOSFET fingers. Its start, one AC step and one time point are measured before the benches run on it, and the README's stage table is written again from them. Cases that can share a deck do so where the measured cost asks for it.
+     - The extracted filter's 766 MOSFETs at eb07c04, and its set-up of 10.5 s, AC solution of 0.4 s and time point of 14 to 17 ms on one core (lpf6 manual, Layout). Its benches stay in their own decks, because CI on two cores ends within its time (README, Simulation cost).
    * - 21
      - In rows of one bit, a bit in the middle of a shared row has no way out, because a met4 lane between plates needs 1.2 um to each (cap2m.2b), a drop to met3 needs an island 1.2 um from the out sheet, and met5 is the out sheet. The strips that carry each bit over the out sheet also add to its units, and the 1.37 um bank's span was put at 2.95 to 3.01 by hand.
      - medium
@@ -113,16 +118,26 @@ This table takes the findings of the design review of the architecture into the 
      - The synthesis writes its unrounded values to params/lpf6_unrounded.toml, which is committed. ``make check-synth`` computes them again, compares every discrete entry exactly and every continuous value within 1e-6 relative (longleaf.synth.values), and renders params/lpf6.toml and doc/lpf6_synthesis.rst from the committed values, which must equal the committed files byte for byte. The fit takes central differences and a gradient bound of 1e-14, after which the Prescott kernels move no value by more than 4.3e-9 relative, and target_ff of integrator 3 prints 1663.75. The wiring comparison after signoff comes with the bank issue.
      - tests/test_synth_values.py, where a value moved by 1e-9 relative passes, 79.96 kOhm moved to 80.76 fails, a unit side moved from 1.365 to 1.37 um fails, and a missing and a garbled file fail, and the synth stage of CI. The wiring that the synthesis reads is compared with the bank bench's sweeps of the same signoff run within 0.1 fF by ``make check-wiring`` (longleaf.synth.wiring), the check-wiring stage of CI, tested in tests/test_wiring.py with a figure moved just past and just inside the bound in both senses and a missing figure, sweep, instance and report. At 474e111 the largest difference was 0.04 fF.
    * - 23
+     - A predistortion centre that balanced the least peaking and stopband margins in a model with the bank wiring moved the centre below tt and cost 0.6 to 1.2 dB of stopband, while CI still judged the schematic, whose 33.41 dB at ff_cold would have fallen under the row.
+     - high
+     - The centre maximises the least margin on the model that matches what signoff judges, and the area study, which chooses it, comes after the filter's layout, so that it is judged on the extracted filter.
+     - The extracted filter's rows at every corner beside the schematic's (lpf6 manual, Figures): at eb07c04 the 6 MHz attenuation at ff_cold is 34.08 dB after extraction against 33.34 dB on the schematic at 2a00893, and every row holds on both. The centre is chosen in the area study, which stands in signoff/pending as study:area.
+   * - 24
+     - A trim lands up to half a step from its target, and the attenuation at twice the target loses about 0.52 dB for each 1 % of corner error, so a corner that needs few units (ff with high passives, about code 2) loses up to 1.5 dB and one near code 21 (ff_cold) up to 0.8 dB.
+     - high
+     - Each corner and crossing is charged with the attenuation lost to half a trim step at its own code before the margins are compared, and the crossings join the balance.
+     - The extracted filter's best codes and attenuation at each locked corner (lpf6 manual, Figures), 22 at ff_cold with 34.08 dB at 3 MHz, as the starting figures of the area study's centre table. The charge and the crossings come with the area study and the filter's crossing runs, which stand in signoff/pending as study:area and study:crossings.
+   * - 26
      - Drawn, the OTA's sense node carries about 12 fF of wiring, which with the two 228 kOhm sense strings in parallel puts a pole near 115 MHz into the common-mode loop. The loop's margin falls to 40.8 to 47.2 degrees after extraction, from 48.5 to 56.3 degrees on the schematic.
      - medium
      - Feed-forward capacitors CF1 and CF2, cap_mim_m3_1 of 3 by 3 um, bridge the sense strings, so that the sense node follows the outputs at high frequency. They are drawn over the sense string and cost no area.
      - The cmfb bench, 61.0 to 73.0 degrees after extraction at every corner in signoff run signoff/ota.toml at 307dbb8 (Results of the ota manual), and the comparison of its probe with the loop broken at the sense ports in tests/test_ota.py.
-   * - 24
+   * - 27
      - The sense strings are drawn as segments of L 5 um, and the res_xhigh_po body falls with the square of the voltage across it over L squared. In one mismatch sample of 30 the mc bench's operating point settled on a sense node near 316 V, which read as an offset of 2 V.
      - medium
      - The mc bench starts the OTA's inner nodes (sense, tail, cm, x1n and x1p) near the operating point at tt.
      - signoff sim signoff/ota.toml mc --schematic at 52a68c7, whose 30 offsets lie from -7.0 to 8.3 mV, and the mc rows after extraction in signoff run signoff/ota.toml at 52a68c7.
-   * - 25
+   * - 28
      - At the crossing ff_cold_high the supply bench's operating point on the schematic settled with both first-stage outputs at 0.33 V and drew 15.4 mA, so ``make long`` failed supply_current there. The extracted netlist settled at 0.648 mA. Whether that state holds in a transient was not settled.
      - medium
      - The supply bench starts the OTA's inner nodes near the operating point at tt, as the mc bench does. The ramp bench, a binding row, starts from zero state at every corner and crossing.

@@ -1,7 +1,7 @@
 lpf6
 ====
 
-lpf6 is the fully differential 6th-order Butterworth active-RC low-pass filter with 3 MHz and 4 MHz modes and a 5-bit capacitor trim. It is designed on its schematic and not laid out yet. Its rows are those of signoff/lpf6.limits.toml, and its values come from the synthesis module.
+lpf6 is the fully differential 6th-order Butterworth active-RC low-pass filter with 3 MHz and 4 MHz modes and a 5-bit capacitor trim. It is laid out from its primitives, clean in DRC and LVS, and its rows are judged on its extracted netlist. Its rows are those of signoff/lpf6.limits.toml, and its values come from the synthesis module.
 
 Top level
 ---------
@@ -60,6 +60,53 @@ The schematic xschem/lpf6.sch is written by ``python -m longleaf.blocks.lpf6`` f
 
 The bias copies were probed in the supply bench's deck at ff_cold and 3.6 V, the corner of the highest drain voltages. Each nfet copy carries 10.11 uA and each pfet copy gives 10.25 uA to its OTA (commit 0251a07). The supply row counts the whole chain, iref included.
 
+Layout
+------
+
+``python -m longleaf.blocks.lpf6_layout params/lpf6.toml params/lpf6_top.toml params/ota.toml params/lpf6_layout.toml``, which ``make`` runs, draws build/gds/lpf6.gds from the same instances and nets as the schematic. The six integrators stand in one row in signal order, so that every leg joins neighbouring slices. Each slice holds three columns:
+
+* the legs, turned so that the switch end of each faces the OTA, those into sp above the slice's centre line and those into sn below it;
+* the OTA, turned upright, so that inp, bias and outp lie at its lower end, inn, vcm and outn at its upper end, its vdd side faces the legs and its vss side the banks;
+* the n bank below the centre line and the p bank above it, the p bank mirrored about the line, both with their switch columns and ports toward the OTA.
+
+The trim and mode inverters stand in a column left of the first slice. The nfet bias master stands at the input end of a row above the slices, and each pfet copy over its own slice where the row leaves room. vss runs as a met2 rail along the bottom edge and vdd along the top. The ports lie on met3 at the left edge, and outp and outn at the right edge, each on the row of its net's nearest pin.
+
+``longleaf.blocks.maze`` routes the filter. Every pin first leaves its cell by a jog, a via stack and a met3 run to a free node of a 0.7 um grid outside the cell, the shortest one that keeps its spacing from every other net's metal, leaves no notch or sliver within its own net and keeps capm.11 from other nets' plates. The nets are then routed on that grid, met2 across and met3 along, summing nodes first, then outputs, mode and trim rails, supplies and the rest. A net that finds no path takes up the nets that lie on its cheapest path across them, and those are routed again after it, with a price on the nodes that they fought over. No wire crosses a cell, so nothing runs over a summing node's devices or a bank. The routing of the filter takes 95 s on one core.
+
+The spacings between the parts are the parameters of params/lpf6_layout.toml, so a new spacing, bank or OTA gives a new layout without new code. The values in use are the tightest of five sets that were tried which routes within 2 minutes. A set with a 12 um channel, 9 um from OTA to banks and 5 um between slices routed at 77,983 um2, but took 321 s.
+
+=============== ====== ================================================================
+Spacing         um     Between
+=============== ====== ================================================================
+cell_gap        2      two cells, for the 5 V wells
+driver_gap      4      the inverters, where their inputs and outputs leave
+leg_gap         3      the legs of a column
+ota_gap         6      a leg column and its OTA
+bank_gap        10     an OTA and its banks
+slice_gap       6      two slices
+channel         16     the slices and the vss rail
+top_gap         6      the slices, the mirror row and the vdd rail
+edge            6      the ports and the first cells
+rail            2.8    the rails
+=============== ====== ================================================================
+
+build/reports/lpf6_parts.toml gives the area that the instances of each part cover, and the rest of the bounding box as routing and spacing. At commit eb07c04:
+
+================================================= ============ ============
+Part                                              Budget (um2) Drawn (um2)
+================================================= ============ ============
+capacitor banks, with dummies and switches        16,000       15,591
+legs, the one-hot resistors with their switches   4,000        2,681
+six OTAs with their guard rings                   18,000       17,855
+bias mirrors, mode and trim inverters             2,000        2,364
+routing and spacing                               11,000       46,899
+whole filter (limit 200,000)                      50,000       85,390
+================================================= ============ ============
+
+The filter is 647.02 by 131.975 um. It meets the area row, but not the plan's budget. The parts hold their budgets, the bias row within 364 um2, and the excess lies in the routing channels, which the grid router needs wider than a hand-drawn layout would. The area study takes this layout as its start.
+
+The extracted netlist holds 766 MOSFETs, 542 nfets and 224 pfets, each finger its own device, against the plan's bound of 800, with 2,004 other devices and 3,330 wiring capacitors. On one core at tt, with signoff's corner header, the deck takes 10.5 s to set up and about 0.9 s more for its first operating point with the nodesets. An AC solution of the trim bench's 231 points takes 0.4 s, an ``alter`` of a trim input with a new sweep about 1 s, and a time point of a transient 14 to 17 ms, two Newton iterations of about 8 ms. The README's Simulation cost gives the stages of CI that follow from these.
+
 Benches
 -------
 
@@ -94,83 +141,103 @@ Three hazards of ngspice's control language shaped these decks. A ``>`` in a ``l
 
 One start of each bench at tt, timed by ``signoff sim`` with the other corners idle: im3 17 s, ramp 21 s, vcm_step 16 s and trim_step 61 s. Their transients take 1008, 1610, 1228 and 4609 time points, about 13 ms each on the schematic. On the extracted filter a time point is expected to cost 32 to 60 ms (plan, Simulation cost), which would make the four benches about 6.5 minutes at each corner, 17 minutes for five corners on two cores, most of it in trim_step.
 
-Figures on the schematic
-------------------------
+Figures
+-------
 
-``signoff run signoff/lpf6.toml`` at commit e242193, on the schematic at the five locked corners, before the OTA's CMFB pair was widened (Time-domain figures):
+Each row at each locked corner, on the schematic in ``signoff sim signoff/lpf6.toml BENCH --schematic`` at commit 2a00893, the last commit whose benches name the schematic's nets, and on the extracted filter in ``signoff run signoff/lpf6.toml`` at commit eb07c04. The schematic and the banks are the same at both commits. Where a bench prints a figure for each mode, the supply row gives the larger.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Code 3 MHz
-     - Corner error 3 MHz
-     - Peaking 3 MHz
-     - Attenuation 6 MHz
-     - Code 4 MHz
-     - Corner error 4 MHz
-     - Peaking 4 MHz
-     - Attenuation 8 MHz
-     - Supply 3 MHz / 4 MHz
-   * - tt
-     - 13
-     - -0.50 %
-     - 0.00 dB
-     - 34.91 dB
-     - 13
-     - -0.12 %
-     - 0.05 dB
-     - 35.89 dB
-     - 4.053 / 4.053 mA
-   * - ss_cold
-     - 6
-     - -2.40 %
-     - 0.00 dB
-     - 37.05 dB
-     - 6
-     - -2.42 %
-     - 0.08 dB
-     - 38.32 dB
-     - 4.056 / 4.056 mA
-   * - ss_hot
-     - 6
-     - -1.92 %
-     - 0.07 dB
-     - 37.77 dB
-     - 6
-     - -2.02 %
-     - 0.27 dB
-     - 39.34 dB
-     - 4.049 / 4.049 mA
-   * - ff_cold
-     - 24
-     - -0.81 %
-     - 0.00 dB
-     - 33.41 dB
-     - 24
-     - -0.33 %
-     - 0.00 dB
-     - 34.10 dB
-     - 4.037 / 4.037 mA
-   * - ff_hot
-     - 24
-     - -0.53 %
-     - 0.00 dB
-     - 33.94 dB
-     - 24
-     - -0.04 %
-     - 0.04 dB
-     - 34.86 dB
-     - 4.044 / 4.044 mA
+   * - Row, schematic / extracted
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Best code, 3 MHz and 4 MHz
+     - 14, 14 / 12, 12
+     - 6, 6 / 5, 5
+     - 6, 6 / 5, 5
+     - 25, 25 / 22, 22
+     - 25, 25 / 22, 23
+   * - Corner error 3 MHz (%)
+     - -0.80 / 0.22
+     - 1.05 / 0.54
+     - 1.58 / 1.19
+     - -0.04 / 0.65
+     - 0.28 / 1.07
+   * - Corner error 4 MHz (%)
+     - -0.42 / 0.64
+     - 1.04 / 0.58
+     - 1.54 / 1.18
+     - 0.44 / 1.17
+     - 0.75 / -1.24
+   * - Peaking 3 MHz (dB)
+     - 0.00 / 0.01
+     - 0.00 / 0.06
+     - 0.11 / 0.22
+     - 0.00 / 0.00
+     - 0.00 / 0.00
+   * - Peaking 4 MHz (dB)
+     - 0.06 / 0.14
+     - 0.13 / 0.23
+     - 0.34 / 0.52
+     - 0.00 / 0.02
+     - 0.05 / 0.12
+   * - Attenuation 6 MHz (dB)
+     - 35.38 / 35.88
+     - 35.76 / 36.87
+     - 36.46 / 37.57
+     - 33.34 / 34.08
+     - 33.88 / 34.63
+   * - Attenuation 8 MHz (dB)
+     - 36.37 / 36.89
+     - 37.01 / 38.14
+     - 38.02 / 39.15
+     - 34.04 / 34.80
+     - 34.80 / 36.93
+   * - IM3 (dBc)
+     - -90.80 / -90.30
+     - -86.40 / -85.69
+     - -85.48 / -84.71
+     - -95.36 / -94.85
+     - -92.05 / -91.26
+   * - Supply, worse mode (mA)
+     - 4.055 / 4.055
+     - 4.062 / 4.046
+     - 4.056 / 4.043
+     - 4.037 / 4.054
+     - 4.045 / 4.058
+   * - Start-up (mV)
+     - 4.53 / 4.53
+     - 2.74 / 2.85
+     - 3.15 / 3.26
+     - 4.93 / 4.82
+     - 6.52 / 6.40
+   * - Common-mode settling (mV)
+     - 0.0004 / 0.0004
+     - 0.0006 / 0.0004
+     - 0.0003 / 0.0003
+     - 0.0004 / 0.0004
+     - 0.0004 / 0.0004
+   * - Trim step (share of bounds)
+     - 0.52 / 0.49
+     - 0.45 / 0.46
+     - 0.44 / 0.51
+     - 0.58 / 0.48
+     - 0.65 / 0.64
 
-The limits are 4 % on the corner error, 1 dB on peaking, 33 dB of attenuation and 4.5 mA of supply current. The attenuation at 6 MHz in the 3 MHz mode at ff_cold is the narrowest margin, 0.41 dB, and it falls as the best code's corner error rises, so extraction will test it first.
+The limits are 4 % on the corner error, 1 dB on peaking, 33 dB of attenuation, -50 dBc of IM3, 4.5 mA of supply current, 50 mV of start-up, 5 mV of common-mode settling and a share of 1 of the trim step's bounds. Every row holds at every corner on both netlists. The extracted banks carry their wiring, so the trim picks two or three codes fewer than on the schematic, and the attenuation rises by 0.5 to 1.1 dB. The narrowest margin is the attenuation at 6 MHz in the 3 MHz mode at ff_cold, 34.08 dB after extraction against 33.34 dB on the schematic. The plan's held-out probe of the same netlist values with the bank wiring put it at 35.17 dB with the banks of 5fc783d. The extracted filter also holds the wiring between the parts, the OTA's own wiring and the code that the picker lands on, which the probe left out.
 
-The synthesis model, with the resistor as ngspice runs it, predicts code 11 at tt in both modes, with corner errors of -1.33 % and -1.03 % and peaking of 0.00 and 0.01 dB. The bench picks code 13 in both modes. The model adds the bank wiring extracted from the built banks (about 1.2 units at code 0 for the 3.7 um bank, and more with each code), which the schematic's banks do not hold, so the schematic needs about two codes more for the same capacitance. The model's OTA is the prototype's start value, not the drawn OTA.
+The largest peaking grows from 0.34 to 0.52 dB at ss_hot in the 4 MHz mode, and the corner errors stay within 1.24 %. The supply current does not move, because the wiring carries no current. The start-up, settling and trim-step figures move by less than 0.15 mV, 0.0002 mV and 0.1 of the bounds.
+
+The synthesis model, with the resistor as ngspice runs it and the bank wiring, predicts code 12 at tt in both modes, the code that the extracted filter takes. The model's OTA is the prototype's start value, not the drawn OTA.
 
 Mismatch
 ~~~~~~~~
 
-The rows corner_4m_mismatch and peaking_4m_mismatch run the trim bench in ten mismatch samples at tt, each sample trimmed to its own best code in each mode. Both rows hold in every sample on the schematic, and stay in signoff/pending only because the filter has no layout. ``signoff run signoff/lpf6.toml`` at commit 530347e, with the corner at code 15 of each sample against tt's as the spread before trim:
+The rows corner_4m_mismatch and peaking_4m_mismatch run the trim bench in ten mismatch samples at tt, each sample trimmed to its own best code in each mode. Both rows hold in every sample on both netlists. After extraction, in ``signoff run signoff/lpf6.toml`` at commit eb07c04, the corner errors of the ten samples lie from -1.92 to 0.87 % and their peaking from 0.06 to 0.34 dB, against -1.44 to 1.23 % and 0.00 to 0.19 dB on the schematic at commit 2a00893. ``signoff run signoff/lpf6.toml`` at commit 530347e, with the corner at code 15 of each sample against tt's as the spread before trim:
 
 .. list-table::
    :header-rows: 1

@@ -83,3 +83,20 @@ def test_a_bias_mirror_short_of_copies_fails(tmp_path):
 def test_a_missing_top_file_fails(tmp_path):
     with pytest.raises(ValueError, match="missing.toml"):
         lpf6.parts(FILTER, tmp_path / "missing.toml")
+
+
+def named(path):
+    return re.findall(r"v\(([^)]+)\)", (ROOT / path).read_text())
+
+
+def test_every_nodeset_net_is_read_after_the_first_operating_point():
+    nodesets = named("benches/lpf6_nodesets.inc")
+    assert sorted(set(nodesets)) == sorted(set(named("benches/lpf6_nets.inc")))
+    # the extracted filter is flat, so an OTA's inner net is xotaK_NET
+    assert not [net for net in nodesets if re.match(r"xdut\.xota\d\.", net)]
+    for deck in sorted((ROOT / "benches").glob("lpf6_*.sp")):
+        lines = deck.read_text().splitlines()
+        if ".include $ROOT/benches/lpf6_nodesets.inc" not in lines:
+            continue
+        first = lines.index("op")
+        assert lines[first + 1] == ".include $ROOT/benches/lpf6_nets.inc", deck.name

@@ -9,6 +9,7 @@ import sys
 import pytest
 
 from longleaf.measure import tf, trim
+from longleaf.synth import kit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "tf"
@@ -392,3 +393,30 @@ def test_flat_netlist_of_otas_not_told_apart_refused(monkeypatch, tmp_path, sett
 ], ids=["not_closed", "no_cell", "capacitance", "mos_line", "hierarchical"])
 def test_garbled_flat_netlist_fails(monkeypatch, tmp_path, sweep, text, message):
     assert message in check(monkeypatch, tmp_path, text, sweep, "--flat")
+
+
+def test_gate_capacitance_of_the_input_pair_by_hand():
+    # toxe 11.6 nm and cgso 0.2755 fF/um in the kit's tt model: 2/3 x 2.977 fF/um2 x 20 um2 + 0.2755 x 20 fF
+    assert kit.gate_farads("nfet", 20, 1) == pytest.approx(45.20e-15, rel=1e-3)
+    assert kit.gate_farads("nfet", 10, 1) == pytest.approx(kit.gate_farads("nfet", 20, 1) / 2, rel=1e-9)
+
+
+def test_gate_capacitance_of_a_missing_kit_fails():
+    with pytest.raises(ValueError):
+        kit.gate_farads("nfet", 20, 1, kit="nokit")
+
+
+@pytest.mark.parametrize("first, second", [("inp", "inn"), ("inn", "inp")])
+def test_input_gates_take_only_devices_gated_by_an_input(first, second):
+    lines = [["xm1", "x1n", first, "tail", "vss", "sky130_fd_pr__nfet_g5v0d10v5", "w=5", "l=1"],
+             ["xm2", "x1p", second, "tail", "vss", "sky130_fd_pr__nfet_g5v0d10v5", "w=5", "l=1", "m=2"],
+             ["xm3", "tail", "bias", "vss", "vss", "sky130_fd_pr__nfet_g5v0d10v5", "w=10", "l=2"],
+             ["xm4", first, "x1n", "vdd", "vdd", "sky130_fd_pr__pfet_g5v0d10v5", "w=10", "l=1"]]
+    found = tf.input_gates(lines, {"inp": "inp", "inn": "inn"}, lambda net: net)
+    assert sorted((net, width, count) for net, _, width, _, count, _ in found) == sorted([(first, 5.0, 1.0), (second, 5.0, 2.0)])
+
+
+def test_input_gate_without_a_size_fails():
+    lines = [["xm1", "x1n", "inp", "tail", "vss", "sky130_fd_pr__nfet_g5v0d10v5", "w=5"]]
+    with pytest.raises(ValueError, match="no w or l"):
+        tf.input_gates(lines, {"inp": "inp"}, lambda net: net)

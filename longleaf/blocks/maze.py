@@ -187,37 +187,44 @@ class Grid:
         low_row, high_row, low_column, high_column = limits
         state = fixed or (self.nodes, self.across, self.along, self.no_via)
         nodes, across, along, no_via = state[0][layer], state[1][layer], state[2][layer], state[3]
-        horizontal = PREFERRED[layer] == "horizontal"
-        history = self.history
-
-        def open_(value):
-            return value == FREE or value == owner
-
-        def toll(array, index):
-            if fixed is None:
-                return 0
-            value = array[index]
-            return 0 if value == FREE or value == owner else CROSS_COST
-
-        for delta in (-1, 1):
-            next_column = column + delta
+        history = self.history[layer]
+        if PREFERRED[layer] == "horizontal":
+            sideways, lengthways = STEP_COST, WRONG_WAY_COST
+        else:
+            sideways, lengthways = WRONG_WAY_COST, STEP_COST
+        steps = []
+        for next_column, edge in ((column - 1, column - 1), (column + 1, column)):
             if low_column <= next_column <= high_column:
-                edge = (row, min(column, next_column))
-                if open_(across[edge]) and open_(nodes[row, next_column]):
-                    price = STEP_COST if horizontal else WRONG_WAY_COST
-                    yield (layer, row, next_column), price + history[layer][row, next_column] + toll(
-                        self.across[layer], edge) + toll(self.nodes[layer], (row, next_column))
-            next_row = row + delta
+                value, gap = nodes[row, next_column], across[row, edge]
+                if (value == FREE or value == owner) and (gap == FREE or gap == owner):
+                    price = sideways + history[row, next_column]
+                    if fixed is not None:
+                        price += self._toll(self.across[layer][row, edge], owner)
+                        price += self._toll(self.nodes[layer][row, next_column], owner)
+                    steps.append(((layer, row, next_column), price))
+        for next_row, edge in ((row - 1, row - 1), (row + 1, row)):
             if low_row <= next_row <= high_row:
-                edge = (min(row, next_row), column)
-                if open_(along[edge]) and open_(nodes[next_row, column]):
-                    price = WRONG_WAY_COST if horizontal else STEP_COST
-                    yield (layer, next_row, column), price + history[layer][next_row, column] + toll(
-                        self.along[layer], edge) + toll(self.nodes[layer], (next_row, column))
-        for other in LAYERS:
-            if other != layer and (row, column) not in no_via and open_(state[0][other][row, column]):
-                yield (other, row, column), VIA_COST + history[other][row, column] + toll(
-                    self.nodes[other], (row, column))
+                value, gap = nodes[next_row, column], along[edge, column]
+                if (value == FREE or value == owner) and (gap == FREE or gap == owner):
+                    price = lengthways + history[next_row, column]
+                    if fixed is not None:
+                        price += self._toll(self.along[layer][edge, column], owner)
+                        price += self._toll(self.nodes[layer][next_row, column], owner)
+                    steps.append(((layer, next_row, column), price))
+        if (row, column) not in no_via:
+            for other in LAYERS:
+                if other != layer:
+                    value = state[0][other][row, column]
+                    if value == FREE or value == owner:
+                        price = VIA_COST + self.history[other][row, column]
+                        if fixed is not None:
+                            price += self._toll(self.nodes[other][row, column], owner)
+                        steps.append(((other, row, column), price))
+        return steps
+
+    @staticmethod
+    def _toll(value, owner):
+        return 0 if value == FREE or value == owner else CROSS_COST
 
     def claim(self, net, path):
         """Keep the path's nodes and segments, with their spacing, for net."""
@@ -551,7 +558,9 @@ class Router:
         waiting = [list(group) for group in groups[1:]]
         paths = []
         while waiting:
-            waiting.sort(key=lambda group: min(_distance(node, other) for node in group for other in tree))
+            tree_rows = numpy.array([node[1] for node in tree])
+            tree_columns = numpy.array([node[2] for node in tree])
+            waiting.sort(key=lambda group: _nearest(group, tree_rows, tree_columns))
             group = waiting.pop(0)
             rows = [node[1] for node in tree + group]
             columns = [node[2] for node in tree + group]
@@ -651,6 +660,13 @@ def _least(low, high, downward):
 
 def _straight(first, second):
     return first[1] == second[1] or first[2] == second[2]
+
+
+def _nearest(group, rows, columns):
+    """The least distance in nodes from any node of group to a tree whose nodes lie at rows and columns."""
+    group_rows = numpy.array([node[1] for node in group])[:, None]
+    group_columns = numpy.array([node[2] for node in group])[:, None]
+    return int(numpy.min(numpy.abs(group_rows - rows) + numpy.abs(group_columns - columns)))
 
 
 def _distance(node, other):

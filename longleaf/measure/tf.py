@@ -111,6 +111,7 @@ class Flat:
     capacitors: list = dataclasses.field(default_factory=list)  # (a, b, farads or ('mim', w, l, count), name)
     switches: list = dataclasses.field(default_factory=list)    # (kind, drain, gate, source, width, fingers, count, length, name)
     otas: list = dataclasses.field(default_factory=list)        # (name, {port: net})
+    gates: list = dataclasses.field(default_factory=list)       # (net, kind, width, length, count, name) of OTA inputs
 
 
 def flatten(library, cell, ota):
@@ -171,6 +172,9 @@ def flatten(library, cell, ota):
                 if len(pins) != len(ports):
                     raise ValueError(f"{name} joins {len(pins)} nets to the {len(ports)} ports of {ota}")
                 flat.otas.append((name, dict(zip(ports, pins))))
+                joined = dict(zip(ports, pins))
+                flat.gates += input_gates(library[ota].lines, {joined[port]: port for port in ("inp", "inn")},
+                                          lambda inner: joined.get(inner, inner), name + ".")
             elif model in library:
                 inner = library[model]
                 if len(pins) != len(inner.ports):
@@ -189,6 +193,26 @@ def flatten(library, cell, ota):
         if missing:
             raise ValueError(f"{name}: subcircuit {ota} has no port {sorted(missing)[0]}")
     return flat
+
+
+def input_gates(lines, inputs, net, path=""):
+    """The devices among lines whose gate lies on an input net, each as (net, kind, width, length, count, name).
+
+    inputs maps each input net, as net() names it, to its port; net names a line's nets as the filter sees them.
+    """
+    found = []
+    for words in lines:
+        if words[0][0] != "x":
+            continue
+        pins, model, parameters = split(words)
+        transistor = MOS.match(model)
+        if not transistor or len(pins) < 3 or net(pins[1]) not in inputs:
+            continue
+        if "w" not in parameters or "l" not in parameters:
+            raise ValueError(f"{path}{words[0]} has no w or l")
+        count = parameters.get("m", 1.0) * parameters.get("mult", 1.0)
+        found.append((net(pins[1]), transistor[1] + "fet", parameters["w"], parameters["l"], count, path + words[0]))
+    return found
 
 
 def terminals(words):
@@ -306,7 +330,12 @@ def flatten_extracted(library, cell, setting):
     # because its measured figures hold its own load and the model has no inner nodes to put them on
     lines = [words for words, owner in zip(top.lines, owners) if owner is None]
     lines += [[f"{setting.ota_prefix}{index}", *nets, "ota"] for index, nets in enumerate(setting.ota_nets, 1)]
-    return flatten({cell: Subcircuit(cell, top.ports, lines), "ota": Subcircuit("ota", list(OTA_PORTS), [])}, cell, "ota")
+    flat = flatten({cell: Subcircuit(cell, top.ports, lines), "ota": Subcircuit("ota", list(OTA_PORTS), [])}, cell, "ota")
+    for index, nets in enumerate(setting.ota_nets, 1):
+        own = [words for words, owner in zip(top.lines, owners) if owner == index]
+        ports = dict(zip(OTA_PORTS, nets))
+        flat.gates += input_gates(own, {ports[port]: port for port in ("inp", "inn")}, lambda net: net)
+    return flat
 
 
 def levels(flat, fixed):
@@ -448,6 +477,13 @@ class Circuit:
                 finger = width / fingers
                 ohms = switch_ohms(corner, kind, round(finger, 6), length, setting.kit) / (width * count)
                 stamp(self.g, self.gs, drain, source, SCALE / ohms)
+
+        # each OTA's input pair loads its summing node with its gates' capacitance to the tail, an AC ground for the
+        # differential signal; its gate-drain overlap is left out
+        for net, kind, width, length, count, name in flat.gates:
+            if net in index:
+                farads = kit.gate_farads(kind, width, length, setting.kit) * count * scales.get(name, 1.0)
+                self.c[index[net], index[net]] += SCALE * farads
 
         # each OTA: (1 / A0 + s / wu) x = inp - inn, outp = x / 2 and outn = -x / 2 about vcm
         row = len(self.nets)

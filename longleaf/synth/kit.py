@@ -168,3 +168,25 @@ def library(kit=tech.KIT):
     if not path.is_file():
         raise FileNotFoundError(f"missing the kit's model library at {path}")
     return path
+
+
+@functools.cache
+def gate(kind, kit=tech.KIT):
+    """Oxide capacitance in F/m2 and gate-source overlap in F/m of a g5v0d10v5 device, from the kit's tt model."""
+    path = _kit_path(kit, f"libs.ref/sky130_fd_pr/spice/sky130_fd_pr__{kind}_g5v0d10v5__tt.pm3.spice")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    oxide = re.search(r"^\+\s*toxe\s*=\s*\{?\s*([0-9.]+(?:[eE][+-]?[0-9]+)?)", text, re.M)
+    overlap = re.search(r"^\+\s*cgso\s*=\s*([0-9.]+(?:[eE][+-]?[0-9]+)?)", text, re.M)
+    if not oxide or not overlap:
+        raise ValueError(f"{path}: no toxe or cgso in the model")
+    permittivity = 3.9 * 8.854e-12
+    return permittivity / float(oxide[1]), float(overlap[1])
+
+
+def gate_farads(kind, width, length, kit=tech.KIT):
+    """Gate to source capacitance of a device in saturation, in F: two thirds of its channel and its overlap."""
+    oxide, overlap = gate(kind, kit)
+    return 2 / 3 * oxide * width * length * 1e-12 + overlap * width * 1e-6

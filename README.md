@@ -162,6 +162,8 @@ The testbenches are drawn in xschem as xschem/ota_*_tb.sch, and `make` netlists 
 
 The filter's schematic xschem/lpf6.sch is written by `python -m longleaf.blocks.lpf6 params/lpf6.toml params/lpf6_top.toml`, from the synthesis's sizes and from the top level's bias mirrors and driver devices. It places six OTAs on xschem/ota.sym, the twelve banks and 28 one-hot resistors of the synthesis, one nfet mirror and six pfet mirrors, and the trim and mode inverters on the kit's symbols. `longleaf.views.symbol` writes a symbol for each primitive that it places, and the schematic and each symbol name their generator in their first line. `make` builds those primitives with the others, rewrites the schematic when its sources change and netlists it into build/spice/lpf6.spice, to which it appends the primitives' subcircuits. doc/lpf6.rst describes the design and gives its figures.
 
+`make` draws the filter's layout build/gds/lpf6.gds with `python -m longleaf.blocks.lpf6_layout params/lpf6.toml params/lpf6_top.toml params/ota.toml params/lpf6_layout.toml`, from the same instances and nets as the schematic. The six integrators stand in one row in signal order. Each is a slice of a column of legs, the OTA turned upright with its inputs and outputs at its ends, and its two banks mirrored about the OTA's centre line. The trim and mode inverters stand left of the first slice and the bias mirrors in a row above the slices. Every pin leaves its cell by a jog to a node of a 0.7 um grid outside the cell, and the nets are routed on that grid in met2 across and met3 along, summing nodes first, by `longleaf.blocks.maze`. A net that finds no path takes up the nets in its way, which are routed again after it. No wire crosses a cell. The spacings between the parts are the parameters of params/lpf6_layout.toml, so a new spacing or a new part size gives a new layout without new code. The size report build/reports/lpf6.toml gives the whole filter and build/reports/lpf6_parts.toml the area of each part (doc/lpf6.rst, Layout).
+
 The trim bench benches/lpf6_trim.sp searches the best code of each mode in one ngspice start. The post script `python -m longleaf.measure.trim` picks, among neighbouring codes whose corners lie either side of the target, the code nearest it, and refuses a target outside the sweep.
 
 | Bench | Deck | What it runs | Figure |
@@ -173,7 +175,7 @@ The trim bench benches/lpf6_trim.sp searches the best code of each mode in one n
 | vcm_step | benches/lpf6_vcm_step.sp | a 100 mV step of the input common mode at code 0, vcm through 50 kOhm | settle_mv |
 | trim_step | benches/lpf6_trim_step.sp | codes 15 to 16 and back, and 7 to 8, in each mode | worst_share |
 
-The decks share their nodesets (benches/lpf6_nodesets.inc), the code search (benches/lpf6_search.inc) and two small steps of their control sections through `.include $ROOT/benches/...`, which signoff expands in each run's deck. `python -m longleaf.measure.im3` takes IM3 from one FFT over a whole number of periods of both tones, as the worse of the two third-order products against the weaker tone, and first checks that the deck ran the code that the trim picker takes from the deck's own sweep.
+The benches run on the extracted filter, whose nets inside an OTA are named xotaK_NET. Each deck that sets nodesets reads every net that they name after its first operating point (benches/lpf6_nets.inc), so a nodeset on a net that the netlist does not hold voids the run. The decks share their nodesets (benches/lpf6_nodesets.inc), the code search (benches/lpf6_search.inc) and two small steps of their control sections through `.include $ROOT/benches/...`, which signoff expands in each run's deck. `python -m longleaf.measure.im3` takes IM3 from one FFT over a whole number of periods of both tones, as the worse of the two third-order products against the weaker tone, and first checks that the deck ran the code that the trim picker takes from the deck's own sweep.
 
 `python -m longleaf.synth.faults params/lpf6_prototype.toml --ota-figures build/signoff/ota/spec/values.csv --fault-runs build/signoff/ota/faults` predicts the filter's two OTA faults on the synthesis model, with the unity-gain frequency and DC gain that the OTA's last signoff run measured for the design and for each faulty OTA (doc/lpf6.rst, Planted faults).
 
@@ -185,12 +187,12 @@ The tools `signoff`, Magic, Netgen, KLayout, ngspice and xschem must be on PATH 
 
 | Command | Result |
 |---|---|
-| `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports, the OTA's layout build/gds/ota.gds and its size report from params/ota.toml, its netlist build/spice/ota.spice from xschem/ota.sch, the filter's primitives from params/lpf6.toml and params/lpf6_top.toml, and the filter's netlist build/spice/lpf6.spice from xschem/lpf6.sch |
+| `make` | makes build/venv with the package and its dependencies (klayout, numpy, scipy, sympy, pytest), then builds every cell of params/primitives.toml and its abutted pair into build/gds, build/spice and build/reports, the OTA's layout build/gds/ota.gds and its size report from params/ota.toml, its netlist build/spice/ota.spice from xschem/ota.sch, the filter's primitives from params/lpf6.toml and params/lpf6_top.toml, the filter's netlist build/spice/lpf6.spice from xschem/lpf6.sch, and the filter's layout build/gds/lpf6.gds with its size reports from params/lpf6_layout.toml |
 | `make test` | the unit tests |
 
 `make` stops with an error that names the parameter file when the file is missing or is not valid TOML, when a section is not a list of entries, or when an entry holds an unknown or missing key or a size that its generator refuses. The error names the entry and the key, as in "unknown key 'colour'". It stops in the same way on params/ota.toml when a table other than ports, device and layout is present or one is missing, or when [layout] or a device holds an unknown or missing key, an unknown kind or a value of the wrong type, as in "params/ota.toml: [device.MT]: unknown key 'width'".
 
-`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make check-guard` runs the guard-ring rule on every built OTA and pair, and `make check-guard GDS=file` on any one layout. `make synth` runs the synthesis module on params/lpf6_prototype.toml, writes its unrounded values to params/lpf6_unrounded.toml and renders params/lpf6.toml and doc/lpf6_synthesis.rst from them, all three committed. `make check-synth` is the synth stage of CI. `make check-tf` compares the filter's netlist, solved as a transfer function at tt, with the trim bench of the last `signoff run signoff/lpf6.toml`, and is the check-tf stage of CI after it (doc/lpf6.rst, Transfer-function check). `make long` runs what CI leaves out: 60 mismatch samples of the OTA and its shortest benches at the crossings (doc/crossings.rst). `bash .ci/run` is the whole CI run.
+`make views` copies the built netlists and reports into views/, where they are committed. `make check-rings` runs the guard-ring connectivity check. `make check-guard` runs the guard-ring rule on every built OTA, pair and filter, and `make check-guard GDS=file` on any one layout. `make synth` runs the synthesis module on params/lpf6_prototype.toml, writes its unrounded values to params/lpf6_unrounded.toml and renders params/lpf6.toml and doc/lpf6_synthesis.rst from them, all three committed. `make check-synth` is the synth stage of CI. `make check-tf` compares the extracted filter of the last `signoff run signoff/lpf6.toml`, solved as a transfer function at tt, with that run's trim bench, and is the check-tf stage of CI after it (doc/lpf6.rst, Transfer-function check). `make long` runs what CI leaves out: 60 mismatch samples of the OTA and its shortest benches at the crossings (doc/crossings.rst). `bash .ci/run` is the whole CI run.
 
 ## Synthesis
 
@@ -219,9 +221,9 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules, alone and abutted | signoff drc |
 | span of the capacitor banks at every corner, with DNL and INL as stretch rows | signoff spec, bank bench |
-| LVS of the primitives against netlist.py and of the OTA against its schematic, Magic extraction with Netgen | signoff lvs |
-| parasitic extraction, on which every OTA bench runs at the five corners | signoff pex and spec |
-| the filter's rows on its schematic at the five corners and, for the mismatch rows, ten samples at tt, until it is laid out | signoff spec, trim, supply, im3, ramp, vcm_step and trim_step benches |
+| LVS of the primitives against netlist.py and of the OTA and the filter against their schematics, Magic extraction with Netgen | signoff lvs |
+| parasitic extraction, on which every OTA and filter bench runs at the five corners | signoff pex and spec |
+| the filter's rows on its extracted netlist at the five corners and, for the mismatch rows, ten samples at tt | signoff spec, trim, supply, im3, ramp, vcm_step and trim_step benches |
 | committed views equal the built ones | signoff rebuilt |
 | each planted fault of tests/faults/ caught, or listed in signoff/pending (the ota and lpf6 manuals, Planted faults) | signoff faults |
 | each guard ring is one net on its taps, labelled b | `make check-rings` (`longleaf.rules.ring_net`), in place of signoff lvs, which refuses an analog schematic that holds no device |
@@ -231,7 +233,8 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | the OTA's capacitors and resistors mirrored about the centre line, a new size drawn without new code, the channel's spacing and track order | `make test` |
 | the trim picker's choice, with unequal candidates in both orders, ends of the sweep, and a target outside it refused | `make test`, tests/test_trim.py |
 | IM3 against a cubic nonlinearity by hand, the worse product and the weaker tone in both orders, a window of no whole number of periods and garbled transients refused | `make test`, tests/test_im3.py |
-| corner, peaking and passband gain of the filter's netlist at tt, from its resistors, capacitors, switches and the OTA's measured gain and unity-gain frequency, against the trim bench of the same signoff run | `make check-tf` (`longleaf.measure.tf`), tested in tests/test_tf.py against a two-integrator loop by hand and planted legs, banks and modes |
+| corner, peaking and passband gain of the extracted filter at tt, from its extracted resistors, capacitors and switches with each OTA told apart by its net names and replaced by the OTA's measured gain and unity-gain frequency, against the trim bench of the same signoff run | `make check-tf` (`longleaf.measure.tf --flat`), tested in tests/test_tf.py against a two-integrator loop by hand, planted legs, banks and modes, and a flat netlist made from the schematic |
+| the filter's router keeps every rule that it draws to, its jogs reach free nodes, a walled-in net takes up the net in its way, and the floorplan's parameters are checked | `make test`, tests/test_maze.py and tests/test_lpf6_layout.py, with DRC and LVS of the whole filter in signoff |
 | the filter's schematic and symbols are the generator's, and its banks and legs are the synthesis's sizes | `make test`, tests/test_lpf6.py |
 | the bank wiring that the synthesis reads equals the bank bench's figures of the same signoff run, within 0.1 fF | `make check-wiring`, the check-wiring stage of .ci/run, tested in tests/test_wiring.py |
 | the synthesis's values equal the committed params/lpf6_unrounded.toml, and the committed params/lpf6.toml and doc/lpf6_synthesis.rst are rendered from them | `make check-synth`, the synth stage of .ci/run |
