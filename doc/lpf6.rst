@@ -71,7 +71,7 @@ Layout
 
 The trim and mode inverters stand in a column left of the first slice. The nfet bias master stands at the input end of a row above the slices, and each pfet copy over its own slice where the row leaves room. vss runs as a met2 rail along the bottom edge and vdd along the top. The ports lie on met3 at the left edge, and outp and outn at the right edge, each on the row of its net's nearest pin.
 
-``longleaf.blocks.maze`` routes the filter. Every pin first leaves its cell by a jog, a via stack and a met3 run to a free node of a 0.7 um grid outside the cell, the shortest one that keeps its spacing from every other net's metal, leaves no notch or sliver within its own net and keeps capm.11 from other nets' plates. The nets are then routed on that grid, met2 across and met3 along, summing nodes first, then outputs, mode and trim rails, supplies and the rest. A net that finds no path takes up the nets that lie on its cheapest path across them, and those are routed again after it, with a price on the nodes that they fought over. No wire crosses a cell, so nothing runs over a summing node's devices or a bank. The routing of the filter takes 95 s on one core.
+``longleaf.blocks.maze`` routes the filter. Every pin first leaves its cell by a jog, a via stack and a met3 run to a free node of a 0.7 um grid outside the cell, the shortest one that keeps its spacing from every other net's metal, leaves no notch or sliver within its own net and keeps capm.11 from other nets' plates. The nets are then routed on that grid, met2 across and met3 along, summing nodes first, then outputs, mode and trim rails, supplies and the rest. A net that finds no path takes up the nets that lie on its cheapest path across them, and those are routed again after it, with a price on the nodes that they fought over. No wire crosses a cell, so nothing runs over a summing node's devices or a bank. The routing of the filter takes about 65 s on one core. ``make check-guard`` finds the six input pairs, each alone in its own closed p-tap ring, and it takes a gate net that drives more than one device, such as a trim or mode rail, for a control line, so that the banks' and legs' switches are not read as input pairs.
 
 The spacings between the parts are the parameters of params/lpf6_layout.toml, so a new spacing, bank or OTA gives a new layout without new code. The values in use are the tightest of five sets that were tried which routes within 2 minutes. A set with a 12 um channel, 9 um from OTA to banks and 5 um between slices routed at 77,983 um2, but took 321 s.
 
@@ -470,14 +470,16 @@ IM3 is 35 dB or more under its limit at every corner, and the upper product 2 f2
 Planted faults
 --------------
 
-The two OTA faults of signoff/ota.toml are also judged in the filter, on the items of their rows on the schematic while the filter has no layout. Each uses the OTA's own patch, which changes params/ota.toml and xschem/ota.sch together, and ``make views`` builds the faulty filter's netlist.
+The two OTA faults of signoff/ota.toml are also judged in the filter, on its extracted netlist. Each uses the OTA's own patch, which changes params/ota.toml and xschem/ota.sch together, and ``make views`` builds the faulty OTA, the filter's layout around it and its netlist. The open MSB via is the filter's own fault.
 
-============================ ========================================= ========================
-Fault                        Change                                    Must fail
-============================ ========================================= ========================
-second_stage_half            M7 and M8 halved to 50 um in 5 fingers    peaking_4m on the schematic
-miller_tenth_im3             C1, C1U, C2 and C2U cut to a tenth        im3 on the schematic
-============================ ========================================= ========================
+============================ ============================================================ ============
+Fault                        Change                                                       Must fail
+============================ ============================================================ ============
+second_stage_half            M7 and M8 halved to 50 um in 5 fingers                       peaking_4m
+miller_tenth_im3             C1, C1U, C2 and C2U cut to a tenth                           im3
+msb_via_lvs                  the via3 from the MSB strip of the third integrator's p      lvs
+                             bank to its landing left out, on that side only
+============================ ============================================================ ============
 
 The predictions were made before the faults were run. ``python -m longleaf.synth.faults`` takes the synthesis module's half circuit of the filter and replaces the OTA's start values by the figures that the OTA's signoff run measured at each corner, the least unity-gain frequency and DC gain over the loop bench's loads. The faulty OTAs take the figures that the OTA's own fault runs measured (build/signoff/ota/faults), and the model's second stage follows the fault as in the synthesis (gm2 down by root 2 with the sinks halved, the Miller capacitor cut to a tenth). The nulling resistor, node capacitances and gm2 stay the prototype's, because no bench measures them. With the OTA of commit c672074:
 
@@ -504,14 +506,30 @@ none, IM3 (dBc)              -90.88 -86.19  -85.26 -95.33  -92.03
 miller_tenth_im3             -94.40 -92.99  -92.79 -74.45  -95.07  not caught
 ============================ ====== ======= ====== ======= ====== ===================================
 
-Both runs agree with their predictions. The halved sinks add 0.03 dB of peaking at ss_hot, where the model added 0.19 dB, because the model's second pole follows the prototype's gm2 and not the drawn stage. The Miller cut raises IM3 by 21 dB at ff_cold, where the OTA's margin is least, and lowers it at the other corners, where the faster OTA leaves more loop gain at the tones. Both faults stand in signoff/pending as listed misses (lpf6:faults:second_stage_half and lpf6:faults:miller_tenth_im3), and the design is not weakened to catch them.
+On the schematic both runs agreed with their predictions. The halved sinks added 0.03 dB of peaking at ss_hot, where the model added 0.19 dB, because the model's second pole follows the prototype's gm2 and not the drawn stage. The Miller cut raised IM3 by 21 dB at ff_cold, where the OTA's margin is least, and lowered it at the other corners, where the faster OTA leaves more loop gain at the tones.
+
+``signoff run signoff/lpf6.toml`` at commit eb07c04 ran the three faults on the extracted filter:
+
+============================ ====== ======= ====== ======= ====== ===================================
+Fault                        tt     ss_cold ss_hot ff_cold ff_hot Result
+============================ ====== ======= ====== ======= ====== ===================================
+none, peaking 4 MHz (dB)     0.14   0.23    0.52   0.02    0.12
+second_stage_half            0.16   0.25    0.55   0.03    0.14   not caught
+none, IM3 (dBc)              -90.30 -85.69  -84.71 -94.85  -91.26
+miller_tenth_im3             -32.62 -54.14  -58.39 -58.75  -45.34 caught at tt and ff_hot
+msb_via_lvs                                                       caught by LVS
+============================ ====== ======= ====== ======= ====== ===================================
+
+The halved sinks still add only 0.03 dB of peaking at ss_hot, and the fault stands in signoff/pending as a listed miss (lpf6:faults:second_stage_half). The design is not weakened to catch it. After extraction the OTA with a tenth of its Miller capacitor rings in the filter. Its transients need eight times the time points of the design's, 8,243 at tt against 1,008, and IM3 rises to -32.6 dBc, so miller_tenth_im3 is caught. Each of its five transients takes 7 to 14 minutes on one core, which makes it the longest part of the filter's signoff run. Integration by Gear's method damps that ringing, takes 1,008 time points and reads -94.0 dBc at tt, while it reads the design's IM3 within 0.02 dB of the trapezoidal rule (-90.28 against -90.30 dBc). The benches therefore keep the trapezoidal rule, because Gear's method would hide the fault. LVS of msb_via_lvs finds one more net in the layout than in the schematic, the MSB's units of the p bank hanging on no switch.
 
 Transfer-function check
 -----------------------
 
-``make check-tf`` runs ``python -m longleaf.measure.tf`` after ``signoff run signoff/lpf6.toml``, as the check-tf stage of CI. It solves the filter's netlist as a transfer function at tt and compares it with the trim bench of the same run. The netlist is build/spice/lpf6.spice until the filter is laid out, and the check refuses a run whose report.json does not name the netlist's sha256 among its inputs, unless the netlist lies in the run's folder, where signoff writes an extracted netlist.
+``make check-tf`` runs ``python -m longleaf.measure.tf`` after ``signoff run signoff/lpf6.toml``, as the check-tf stage of CI. It solves the extracted filter of that run (build/signoff/lpf6/netlists/lpf6.spice, read with ``--flat``) as a transfer function at tt and compares it with the run's trim bench. The check refuses a run whose report.json does not name the netlist's sha256 among its inputs, unless the netlist lies in the run's folder, where signoff writes its extracted netlist.
 
-The check flattens the netlist into its resistors, capacitors, switches and OTAs. Each res_xhigh_po takes the kit's value at the corner as ngspice runs it, with its substrate at vdd/2 below it and without the body's temperature terms. Each MIM capacitor takes the kit's area capacitance on its sides grown by the kit's edge term. A plain R or C, as extraction writes the wiring, is taken as it stands. A g5v0d10v5 device is a switch whose gate level follows from vdd, vss, the trim code and the mode through the inverters. An on switch is a resistor of the on resistance that ``longleaf.synth.switch`` measures on the kit at the corner for its kind and finger width, with both ends at vdd/2, and an off switch is open. Each OTA is a single-pole differential source, (1/A0 + s/2 pi fu) x = v(inp) - v(inn) with outp and outn at x/2 and -x/2 about vcm. A0 and fu are the least dc_gain and the least unity_gain that the OTA's signoff run printed at tt (build/signoff/ota/spec/values.csv), 68.16 dB and 122.48 MHz in ``signoff run signoff/ota.toml`` at commit 530347e, both from the load of bank 6. Nets that no resistor, on switch or OTA joins to the inputs are AC ground, as are the supplies, the trim and mode nets and vcm. The check refuses a switch whose gate has no logic level if it touches the signal path, and a netlist that places no OTA. The filter's 196 signal nets and 18 OTA rows are solved with scipy's sparse LU at the trim bench's 231 frequencies. The corner, peaking, attenuation and passband gain are taken as the bench takes them, the corner by a root search between the two frequencies that bracket it.
+The extracted netlist is flat, so the check first tells each OTA's lines apart. A device or capacitor belongs to OTA k when it touches a net named xotaK\_, a transistor gated by OTA k's bias net belongs to it too, and an unnamed net belongs to the OTA whose devices it joins. The check refuses a netlist in which an OTA has no inner nets, a device or unnamed net joins two OTAs, an OTA's port net is missing or an OTA device touches a filter net that is none of its ports. The OTA's lines, its parasitic capacitors included, are replaced by the OTA model below, and every other line is read as the schematic's are.
+
+The check flattens the netlist into its resistors, capacitors, switches and OTAs. Each res_xhigh_po takes the kit's value at the corner as ngspice runs it, with its substrate at vdd/2 below it and without the body's temperature terms. Each MIM capacitor takes the kit's area capacitance on its sides grown by the kit's edge term. A plain R or C, as extraction writes the wiring, is taken as it stands. A g5v0d10v5 device is a switch whose gate level follows from vdd, vss, the trim code and the mode through the inverters. An on switch is a resistor of the on resistance that ``longleaf.synth.switch`` measures on the kit at the corner for its kind and finger width, with both ends at vdd/2, and an off switch is open. Each OTA's input pair loads its summing node with its gates' capacitance in saturation, two thirds of the channel's oxide capacitance and the gate-source overlap, from the kit's tt model (toxe 11.6 nm, cgso 0.2755 fF/um), 45.2 fF for each side of the drawn pair, to AC ground at its tail. The gate-drain overlap is left out. Each OTA is a single-pole differential source, (1/A0 + s/2 pi fu) x = v(inp) - v(inn) with outp and outn at x/2 and -x/2 about vcm. A0 and fu are the least dc_gain and the least unity_gain that the OTA's signoff run printed at tt (build/signoff/ota/spec/values.csv), 68.16 dB and 122.48 MHz in ``signoff run signoff/ota.toml`` at commit 530347e, both from the load of bank 6. Nets that no resistor, on switch or OTA joins to the inputs are AC ground, as are the supplies, the trim and mode nets and vcm. The check refuses a switch whose gate has no logic level if it touches the signal path, and a netlist that places no OTA. The schematic's 196 signal nets (214 after extraction) and 18 OTA rows are solved with scipy's sparse LU at the trim bench's 231 frequencies. The corner, peaking, attenuation and passband gain are taken as the bench takes them, the corner by a root search between the two frequencies that bracket it.
 
 In each mode the check compares two codes, the best code that ``longleaf.measure.trim`` picks from the run's sweep at tt and code 31, at which every unit of every bank is in. ``signoff run signoff/lpf6.toml`` and then ``make check-tf`` at commit 530347e, on the schematic:
 
@@ -554,11 +572,54 @@ In each mode the check compares two codes, the best code that ``longleaf.measure
      - 0.000 / 0.000 dB
      - -0.039 / -0.024 dB
 
-The bounds are 1 % on the corner, 0.1 dB on peaking and 0.1 dB on the passband gain, about twice the largest differences of this first comparison. The transfer function's corner lies under the bench's, most at the best code of the higher mode, and its peaking is lower there, because the single-pole OTA leaves out the drawn OTA's input capacitance, second pole and nulling zero, whose effect grows with the corner. A single-pole OTA of 110 MHz would meet the bench's corner at code 13 within 0.05 %, but the check takes the OTA's measured figure and fits nothing. At code 0 the same model lies 1.15 % under the bench in the 4 MHz mode, which is why code 0 is not compared.
+On the extracted filter, ``signoff run signoff/lpf6.toml`` at commit eb07c04 and then the check at commit 4dab208, with the OTA's 68.18 dB and 122.68 MHz from ``signoff sim signoff/ota.toml loop --corner tt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Code
+     - Corner, bench
+     - Corner, transfer function
+     - Difference
+     - Peaking, bench / transfer function
+     - Passband gain, bench / transfer function
+   * - 3 MHz
+     - 12, best
+     - 3.0065 MHz
+     - 2.9869 MHz
+     - -0.65 %
+     - 0.008 / 0.000 dB
+     - -0.035 / -0.024 dB
+   * - 3 MHz
+     - 31
+     - 1.7321 MHz
+     - 1.7253 MHz
+     - -0.39 %
+     - 0.000 / 0.000 dB
+     - -0.036 / -0.025 dB
+   * - 4 MHz
+     - 12, best
+     - 4.0255 MHz
+     - 3.9963 MHz
+     - -0.73 %
+     - 0.143 / 0.065 dB
+     - -0.039 / -0.024 dB
+   * - 4 MHz
+     - 31
+     - 2.3097 MHz
+     - 2.2991 MHz
+     - -0.46 %
+     - 0.000 / 0.000 dB
+     - -0.039 / -0.024 dB
+
+Without the input pair's capacitance the same comparison missed two bounds at the best code of the 4 MHz mode, -1.05 % on the corner and -0.10 dB on peaking, because the summing node's own capacitance lowers each integrator's feedback factor and so its loop bandwidth.
+
+The bounds are 1 % on the corner, 0.1 dB on peaking and 0.1 dB on the passband gain, about twice the largest differences of the first comparison on the schematic. The transfer function's corner lies under the bench's, most at the best code of the higher mode, and its peaking is lower there, because the single-pole OTA leaves out the drawn OTA's input capacitance, second pole and nulling zero, whose effect grows with the corner. A single-pole OTA of 110 MHz would meet the bench's corner at code 13 within 0.05 %, but the check takes the OTA's measured figure and fits nothing. At code 0 the same model lies 1.15 % under the bench in the 4 MHz mode, which is why code 0 is not compared.
 
 The bounds catch each change that the check is for. tests/test_tf.py holds that each one-hot leg with its resistor doubled, and each bank doubled and halved on one side, 52 changes, misses a bound at the best codes against a sweep of the unchanged netlist's own transfer function. In a run of the same 52 changes that printed their differences (commit 0ef44fb, not kept), the least was bank 6 halved, which moves the 4 MHz corner by -1.48 %, and every leg moves the passband gain by more than 1 dB. The tests also plant, as netlist text, an input leg and a feedback leg doubled, the sources of two legs swapped, a leg on the wrong summing node, the two modes' taps swapped and bank 1 doubled, and each fails the command. A two-integrator loop of Q 1 is held to its hand calculation within 1e-6 relative on the corner and 1e-4 dB on gain and attenuation.
 
-The extracted filter will be flat if the extraction flattens it. The check needs each OTA as an instance of the subcircuit ota, so on a flat netlist it stops with an error until the OTA's boundary can be told apart.
+tests/test_tf.py also holds the flat reading. A flat netlist made from the schematic, each OTA replaced by its extracted netlist with its nets renamed as signoff renames them, gives the hierarchical path's corner, peaking and gain within 1e-6. 100 fF from each summing node to its integrator's output lowers the corner by as much as on the schematic. The refusals each have a case, and the input pair's capacitance is held to its hand calculation from the kit's toxe and cgso within 0.1 %.
 
 Synthesis
 ---------

@@ -200,18 +200,7 @@ WIRING = ("met1", "via1", "met2", "via2", "met3", "via3", "met4")
 
 def connected(layout, cell, chain=WIRING):
     """Nets of the drawn cell over chain; capm, capm2, via4 and met5 stay out."""
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {layer: extractor.make_layer(draw.layer(layout, layer), layer) for layer in chain}
-    # take via3 on capm out: it lands on the top plate, not on the met3 under it
-    layers["via3"] = layers["via3"] - extractor.make_layer(draw.layer(layout, "capm"), "capm")
-    extractor.register(layers["via3"], "via3_off_capm")
-    stack = [layers[layer] for layer in chain]
-    for layer in stack:
-        extractor.connect(layer)
-    for lower, upper in zip(stack, stack[1:]):
-        extractor.connect(lower, upper)
-    extractor.extract_netlist()
-    return extractor, layers
+    return common.connected(layout, cell, chain)
 
 
 @pytest.mark.parametrize("bank", SWITCHED, ids=name)

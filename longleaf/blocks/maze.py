@@ -301,18 +301,7 @@ class Router:
         flat = layout.create_cell(top.name)
         flat.copy_tree(top)
         flat.flatten(True)
-        extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, flat, []))
-        layers = {layer: extractor.make_layer(layout.layer(*tech.LAYERS[layer]), layer) for layer in CHAIN}
-        # a via on capm or capm2 lands on the top plate, not on the metal under it
-        for via, plate in (("via3", "capm"), ("via4", "capm2")):
-            layers[via] = layers[via] - extractor.make_layer(layout.layer(*tech.LAYERS[plate]), plate)
-            extractor.register(layers[via], f"{via}_off_{plate}")
-        stack = [layers[layer] for layer in CHAIN]
-        for layer in stack:
-            extractor.connect(layer)
-        for lower, upper in zip(stack, stack[1:]):
-            extractor.connect(lower, upper)
-        extractor.extract_netlist()
+        extractor, layers = common.connected(layout, flat, CHAIN)
         own = {}
         clusters = {}
         for pin in pins:

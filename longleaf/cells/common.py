@@ -112,3 +112,21 @@ def ports(cell):
             box = next(box for box in boxes if box.contains(point))
             found.append((shape.text.string, box, metal))
     return found
+
+
+def connected(layout, cell, chain):
+    """Nets of a drawn cell over a chain of metals and vias, each via joining the layers either side of it."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {layer: extractor.make_layer(draw.layer(layout, layer), layer) for layer in chain}
+    # a via on capm or capm2 lands on the top plate, not on the metal under it
+    for via, plate in (("via3", "capm"), ("via4", "capm2")):
+        if via in layers:
+            layers[via] = layers[via] - extractor.make_layer(draw.layer(layout, plate), plate)
+            extractor.register(layers[via], f"{via}_off_{plate}")
+    stack = [layers[layer] for layer in chain]
+    for layer in stack:
+        extractor.connect(layer)
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower, upper)
+    extractor.extract_netlist()
+    return extractor, layers
