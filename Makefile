@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find longleaf -name '*.py') pyproject.toml
 PRIMITIVES := params/primitives.toml params/lpf6.toml params/lpf6_top.toml
 
-.PHONY: all views test check-rings check-guard check-tf check-wiring signoff synth check-synth long clean
+.PHONY: all views ota-views test check-rings check-guard check-tf check-wiring signoff synth check-synth long clean
 
 BENCHES := $(patsubst xschem/ota_%_tb.sch,build/benches/ota_%.sp,$(wildcard xschem/ota_*_tb.sch))
 
@@ -58,6 +58,12 @@ build/benches/ota_%.sp: xschem/ota_%_tb.sch xschem/ota.sym xschem/ota.sch xschem
 
 # refresh the committed views from the build
 views: all
+	rm -rf views/spice views/reports
+	cp -r build/spice build/reports views/
+	cp build/benches/ota_*.sp benches/
+
+# the views as the OTA's faults need them, without routing the filter again around the faulty OTA
+ota-views: build/primitives.done build/spice/ota.spice build/gds/ota.gds $(BENCHES)
 	rm -rf views/spice views/reports
 	cp -r build/spice build/reports views/
 	cp build/benches/ota_*.sp benches/
