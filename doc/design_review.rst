@@ -106,7 +106,7 @@ This table takes the findings of the design review of the architecture into the 
      - The filter's benches at five corners, ten mismatch samples and four faults would not fit 55 minutes on two cores. Set-up grows faster than the count of MOSFETs, and the parts of the time would have given the extracted filter about 1,100 fingers.
      - high
      - The extracted filter holds at most 800 MOSFET fingers. Its start, one AC step and one time point are measured before the benches run on it, and the README's stage table is written again from them. Cases that can share a deck do so where the measured cost asks for it.
-     - The extracted filter's 766 MOSFETs at eb07c04, and its set-up of 10.5 s, AC solution of 0.4 s and time point of 14 to 17 ms on one core (lpf6 manual, Layout). Its benches stay in their own decks, because CI on two cores ends within its time (README, Simulation cost).
+     - The extracted filter's 766 MOSFETs at eb07c04, and its set-up of 10.5 s, AC solution of 0.4 s and time point of 14 to 17 ms on one core (lpf6 manual, Layout). Its benches stay in their own decks, because the whole CI run fits 55 minutes on two cores without sharing them (README, Simulation cost, and the closing note of the filter layout issue).
    * - 21
      - In rows of one bit, a bit in the middle of a shared row has no way out, because a met4 lane between plates needs 1.2 um to each (cap2m.2b), a drop to met3 needs an island 1.2 um from the out sheet, and met5 is the out sheet. The strips that carry each bit over the out sheet also add to its units, and the 1.37 um bank's span was put at 2.95 to 3.01 by hand.
      - medium

@@ -139,7 +139,7 @@ The vcm_step deck feeds vcm from half of vdd through 50 kOhm and holds the code 
 
 Three hazards of ngspice's control language shaped these decks. A ``>`` in a ``let`` redirects its output to a file, so comparisons there are written ``gt``. ``$bit[pwl]`` indexes a list variable, so the source is written ``@vtrim{$bit}[pwl]``, and the vector given to ``alter`` takes plain numbers, not unit suffixes. ``vector(n)`` holds 0 to n - 1, so a vector that collects figures starts as ``0 * vector(n)``.
 
-One start of each bench at tt, timed by ``signoff sim`` with the other corners idle: im3 17 s, ramp 21 s, vcm_step 16 s and trim_step 61 s. Their transients take 1008, 1610, 1228 and 4609 time points, about 13 ms each on the schematic. On the extracted filter a time point is expected to cost 32 to 60 ms (plan, Simulation cost), which would make the four benches about 6.5 minutes at each corner, 17 minutes for five corners on two cores, most of it in trim_step.
+One start of each bench at tt, timed by ``signoff sim`` with the other corners idle: im3 17 s, ramp 21 s, vcm_step 16 s and trim_step 61 s. Their transients take 1008, 1610, 1228 and 4609 time points, about 13 ms each on the schematic. On the extracted filter a time point costs 14 to 17 ms (Layout), and the benches of the five corners and the ten mismatch samples take 11.8 minutes on two cores in ``signoff run signoff/lpf6.toml`` at commit eb07c04, most of it in trim_step.
 
 Figures
 -------

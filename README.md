@@ -239,6 +239,22 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | the bank wiring that the synthesis reads equals the bank bench's figures of the same signoff run, within 0.1 fF | `make check-wiring`, the check-wiring stage of .ci/run, tested in tests/test_wiring.py |
 | the synthesis's values equal the committed params/lpf6_unrounded.toml, and the committed params/lpf6.toml and doc/lpf6_synthesis.rst are rendered from them | `make check-synth`, the synth stage of .ci/run |
 
+## Simulation cost
+
+The extracted filter holds 766 MOSFETs, one for each finger, under the plan's bound of 800, with 2,004 other devices and 3,330 wiring capacitors. On one core at tt its deck takes 10.5 s to set up and 0.9 s more for the first operating point, an AC solution of the trim bench 0.4 s, an `alter` of a trim input with a new sweep about 1 s, and a time point 14 to 17 ms (lpf6 manual, Layout). Every bench keeps its own deck, because the whole run fits its time without sharing them.
+
+| Stage on two cores | Budget | Measured |
+|---|---|---|
+| packages, build (the filter's routing 65 s of it), tests, synthesis comparison | 8 min | 4.8 min |
+| signoff primitives, bank wiring, signoff ota with its faults | 6 min | 4.7 min, before the OTA's faults left out the filter's routing |
+| signoff lpf6: DRC, LVS and extraction of the filter | 8 min | 0.6 min |
+| signoff lpf6: the benches at five corners and ten mismatch samples at tt | 18 min | 11.8 min |
+| signoff lpf6: three faults, with the builds and extraction of their copies | 12 min | 33.1 min, 28 of them the five ringing transients of miller_tenth_im3 |
+| own checks and the pending list | 3 min | 0.2 min, check-tf 6.6 s and check-guard 4.6 s on one core |
+| whole run | 55 min | about 50 min, the sum of the rows with the OTA's faults as they now build |
+
+The first two rows were measured in a CI run of a clean clone at commit 4dab208, the lpf6 rows in `signoff run signoff/lpf6.toml` at commit eb07c04 on two cores. The faults run one after another where they build and side by side where they simulate, so the Miller cut runs first. The closing note of each issue gives the stage times of its own CI run.
+
 ## Layout of the repository
 
 | Folder | Contents |
