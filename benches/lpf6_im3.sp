@@ -17,8 +17,10 @@ Xdut inp inn outp outn vcm iref trim0 trim1 trim2 trim3 trim4 mode vdd 0 lpf6
 Cloadp outp 0 0.5p
 Cloadn outn 0 0.5p
 .include $ROOT/benches/lpf6_nodesets.inc
-* a shunt, so that a node left open by a layout fault still solves and the fault is judged by its figures
-.option rshunt=1e12
+* a shunt, so that a node left open by a layout fault still solves and the fault is judged by its figures;
+* reltol 1e-3 in this deck, because an OTA that rings in the filter took 8,243 time points and 13 minutes a corner at
+* 1e-4, and 2,821 points and under 2 minutes at 1e-3, while the design's IM3 at tt reads the same to 1e-4 dB
+.option rshunt=1e12 reltol=1e-3
 .control
 op
 .include $ROOT/benches/lpf6_nets.inc

@@ -520,7 +520,7 @@ miller_tenth_im3             -32.62 -54.14  -58.39 -58.75  -45.34 caught at tt a
 msb_via_lvs                                                       caught by LVS
 ============================ ====== ======= ====== ======= ====== ===================================
 
-The halved sinks still add only 0.03 dB of peaking at ss_hot, and the fault stands in signoff/pending as a listed miss (lpf6:faults:second_stage_half). The design is not weakened to catch it. After extraction the OTA with a tenth of its Miller capacitor rings in the filter. Its transients need eight times the time points of the design's, 8,243 at tt against 1,008, and IM3 rises to -32.6 dBc, so miller_tenth_im3 is caught. Each of its five transients takes 7 to 14 minutes on one core, which makes it the longest part of the filter's signoff run. Integration by Gear's method damps that ringing, takes 1,008 time points and reads -94.0 dBc at tt, while it reads the design's IM3 within 0.02 dB of the trapezoidal rule (-90.28 against -90.30 dBc). The benches therefore keep the trapezoidal rule, because Gear's method would hide the fault. LVS of msb_via_lvs finds one more net in the layout than in the schematic, the MSB's units of the p bank hanging on no switch.
+The halved sinks still add only 0.03 dB of peaking at ss_hot, and the fault stands in signoff/pending as a listed miss (lpf6:faults:second_stage_half). The design is not weakened to catch it. After extraction the OTA with a tenth of its Miller capacitor rings in the filter. Its transients need eight times the time points of the design's, 8,243 at tt against 1,008, and IM3 rises to -32.6 dBc, so miller_tenth_im3 is caught. Each of its five transients takes 7 to 14 minutes on one core, which makes it the longest part of the filter's signoff run. Integration by Gear's method damps that ringing, takes 1,008 time points and reads -94.0 dBc at tt, while it reads the design's IM3 within 0.02 dB of the trapezoidal rule (-90.28 against -90.30 dBc). The benches therefore keep the trapezoidal rule, because Gear's method would hide the fault. The im3 deck instead sets reltol to 1e-3 for itself. At tt the faulty filter then takes 2,821 time points and under 2 minutes and reads -46.8 dBc, still failing the row, while the design's IM3 reads -90.2957 dBc at both tolerances. The ringing fault's figure follows the tolerance, the design's does not. LVS of msb_via_lvs finds one more net in the layout than in the schematic, the MSB's units of the p bank hanging on no switch.
 
 Transfer-function check
 -----------------------
