@@ -251,7 +251,7 @@ The extracted filter holds 766 MOSFETs, one for each finger, under the plan's bo
 | signoff lpf6: the benches at five corners and ten mismatch samples at tt | 18 min | 11.8 min |
 | signoff lpf6: three faults, with the builds and extraction of their copies | 12 min | 33.1 min, 28 of them the five ringing transients of miller_tenth_im3, before the im3 deck took reltol 1e-3 |
 | own checks and the pending list | 3 min | 0.2 min, check-tf 6.6 s and check-guard 4.6 s on one core |
-| whole run | 55 min | 59 min in a CI run of a clean clone at commit 0eac63d, stopped in its last fault, before the im3 deck took reltol 1e-3 |
+| whole run | 55 min | over 55 min in a CI run of a clean clone at commit 0eac63d, stopped after 53 min with one transient of miller_tenth_im3 left, before the im3 deck took reltol 1e-3 |
 
 The first two rows were measured in a CI run of a clean clone at commit 4dab208, the lpf6 rows in `signoff run signoff/lpf6.toml` at commit eb07c04 on two cores. The faults run one after another where they build and side by side where they simulate, so the Miller cut runs first. The im3 deck's own reltol of 1e-3 shortens the Miller cut's transients about sevenfold at tt. The closing note of each issue gives the stage times of its own CI run.
 
