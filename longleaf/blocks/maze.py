@@ -18,7 +18,7 @@ CUTS = {"via1": rule("via.2"), "via2": rule("via2.2")}
 CHAIN = ("met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
 SPACE_ALL = {"met1": rule("met1.2"), **SPACE}
 # the least met3 run of a wire's width that meets met3.6
-MET3_LENGTH = -(-rule("met3.6") // (400 * tech.GRID)) * tech.GRID
+MET3_LENGTH = -(-rule("met3.6") // (WIDTH["met3"] * tech.GRID)) * tech.GRID
 WIDE = {"met1": "met1.3ab", "met3": "met3.3cd"}
 WIDE_FROM = 3000
 WIDTH_LEAST = {"met1": rule("met1.1"), "met2": rule("met2.1"), "met3": rule("met3.1")}
@@ -134,6 +134,18 @@ class Grid:
                     value = array[i, j]
                     overlaps = not (region & db.Region(wire)).is_empty()
                     array[i, j] = owner if overlaps and value in (FREE, owner) else BLOCKED
+
+    def save(self):
+        """A copy of what the grid keeps: its arrays and the nodes that take no via."""
+        arrays = {name: {layer: array.copy() for layer, array in getattr(self, name).items()}
+                  for name in ("nodes", "across", "along")}
+        return arrays, set(self.no_via)
+
+    def restore(self, saved):
+        arrays, no_via = saved
+        for name, layers in arrays.items():
+            setattr(self, name, {layer: array.copy() for layer, array in layers.items()})
+        self.no_via = set(no_via)
 
     def free(self, layer, row, column, owner):
         value = self.nodes[layer][row, column]
@@ -317,12 +329,6 @@ class Router:
                     found, layers[layer], True)
         return {key: region.merged() for key, region in own.items()}
 
-    def save(self):
-        grid = self.grid
-        arrays = {name: {layer: array.copy() for layer, array in getattr(grid, name).items()}
-                  for name in ("nodes", "across", "along")}
-        return arrays, set(grid.no_via), len(self.shapes.rects), dict(grid.nets)
-
     def fits(self, net, metals):
         """Whether the shapes of net keep clear of every other net's metal and leave no gap or sliver within net,
         and its cuts keep their spacing from every other cut, or lie exactly on one."""
@@ -390,17 +396,12 @@ class Router:
 
     def _keeps_exits(self, net, node, metals):
         """Whether the jog's node, and the nodes of jogs placed near it, still lead somewhere once it is placed."""
-        grid = self.grid
-        saved = {name: {layer: array.copy() for layer, array in getattr(grid, name).items()}
-                 for name in ("nodes", "across", "along")}
-        no_via = set(grid.no_via)
+        saved = self.grid.save()
         self._claim_jog(net, metals)
         near = [(other, group[0]) for other, groups in self.targets.items() for group in groups
                 if _distance(group[0], node) <= EXIT_REACH]
         fine = all(self._escapes(other, start) for other, start in near + [(net, node)])
-        for name, layers in saved.items():
-            setattr(grid, name, layers)
-        grid.no_via = no_via
+        self.grid.restore(saved)
         return fine
 
     def _escapes(self, net, start):
@@ -590,21 +591,17 @@ class Router:
 
     def fix(self):
         """Keep the grid as it stands, with every pin's jog and the ports, as the state that routing starts from."""
-        self.base = self.save()
+        self.base = self.grid.save()
         self.routes = {}
 
     def rip(self, nets):
         """Take up the paths of nets: the grid starts again from the fixed state with every other net's paths."""
         for net in nets:
             self.routes.pop(net, None)
-        arrays, no_via, _, _ = self.base
-        grid = self.grid
-        for name, layers in arrays.items():
-            setattr(grid, name, {layer: array.copy() for layer, array in layers.items()})
-        grid.no_via = set(no_via)
+        self.grid.restore(self.base)
         for net, paths in self.routes.items():
             for path in paths:
-                grid.claim(net, path)
+                self.grid.claim(net, path)
 
     def draw_routes(self):
         for net in sorted(self.routes):
