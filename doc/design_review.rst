@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15, 17 and 19 come from the third review, of the filter's top level, and are covered by the filter's schematic and the filter's banks. Row 18 comes from a review of the plan's claim about the guard ring of the input pair, made once the OTA was drawn. Rows 20 to 22 come from the fourth review, of the bank arrangement, the simulation cost and the synthesis comparison. Rows 23 and 24 come from the fifth review, of the predistortion centre, and keep the plan's numbers. Rows 26 to 28 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
+This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15, 17 and 19 come from the third review, of the filter's top level, and are covered by the filter's schematic and the filter's banks. Row 18 comes from a review of the plan's claim about the guard ring of the input pair, made once the OTA was drawn. Rows 20 to 22 come from the fourth review, of the bank arrangement, the simulation cost and the synthesis comparison. Rows 23 and 24 come from the fifth review, of the predistortion centre, and keep the plan's numbers. Rows 26 to 28 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Row 29 comes from an issue filed on the levels of the filter's trim and mode inputs. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ This table takes the findings of the design review of the architecture into the 
      - medium
      - The supply bench starts the OTA's inner nodes near the operating point at tt, as the mc bench does. The ramp bench, a binding row, starts from zero state at every corner and crossing.
      - ``make long`` at 52a68c7, 0.645 mA at ff_cold_high on the schematic, and the ramp bench there at 10.7 mV on the schematic and 10.5 mV after extraction (doc/crossings.rst).
+   * - 29
+     - A trim or mode input driven high at 1.8 V leaves its switches off, and the filter fails.
+     - low
+     - The port tables give vss and vdd levels.
+     - The lpf6 manual, Top level, and the README, Capacitor bank.

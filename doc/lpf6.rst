@@ -28,13 +28,15 @@ The schematic xschem/lpf6.sch is written by ``python -m longleaf.blocks.lpf6`` f
      - 10 uA into the bias diode
    * - trim0 to trim4
      - input
-     - trim code, high turns a bit on in all twelve banks
+     - trim code at vss and vdd levels, high turns a bit on in all twelve banks
    * - mode
      - input
-     - low for 3 MHz, high for 4 MHz
+     - vss for 3 MHz, vdd for 4 MHz
    * - vdd, vss
      - supply
      - 3.0 V to 3.6 V
+
+The trim and mode inputs drive switch gates directly, so their high level is vdd, and logic from a lower supply needs a level shifter. A 1.8 V high leaves the switches off, and the filter fails.
 
 .. list-table::
    :header-rows: 1

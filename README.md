@@ -48,7 +48,7 @@ A capacitor bank is the trimmed feedback capacitor of one integrator side. Its c
 |---|---|
 | in | OTA input (virtual ground at vcm), met3 |
 | out | OTA output and the bottom plate, met3 |
-| t0 to t4 | trim bits, high turns a bit on, met2 |
+| t0 to t4 | trim bits, at vss and vdd levels, high turns a bit on, met2 |
 | tb0 to tb4 | complements of the trim bits, met2 |
 | vdd | n-well of the p switches, met1 |
 | b | substrate and the body of the n switches, met1 |
