@@ -146,4 +146,4 @@ This table takes the findings of the design review of the architecture into the 
      - A trim or mode input driven high at 1.8 V leaves its switches off, and the filter fails.
      - low
      - The port tables give vss and vdd levels.
-     - The lpf6 manual, Top level, and the README, Capacitor bank.
+     - No bench. The lpf6 manual, Top level, and the README, Capacitor bank.
