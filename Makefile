@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find longleaf -name '*.py') pyproject.toml
 PRIMITIVES := params/primitives.toml params/lpf6.toml params/lpf6_top.toml
 
-.PHONY: all views ota-views test check-rings check-guard check-tf check-wiring signoff synth check-synth long clean
+.PHONY: all views ota-views test check-rings check-guard check-enclosure check-tf check-wiring signoff synth check-synth long clean
 
 BENCHES := $(patsubst xschem/ota_%_tb.sch,build/benches/ota_%.sp,$(wildcard xschem/ota_*_tb.sch))
 
@@ -107,6 +107,10 @@ else
 check-guard: all
 	$(PYTHON) -m longleaf.rules.guard_ring build/gds/ota*.gds build/gds/lpf6.gds build/gds/pair_*.gds
 endif
+
+# every built layout, the primitives alone and abutted, the OTA and the filter
+check-enclosure: all
+	$(PYTHON) -m longleaf.rules.enclosure build/gds/*.gds
 
 signoff: all
 	signoff run signoff/primitives.toml

@@ -50,6 +50,7 @@ RULES = {
     "difftap.15b": 370,     # spacing of n diffusion to p tap (also used for p diffusion to n tap)
     "difftap.17": 330,      # n-well enclosure of 5 V p diffusion
     "difftap.19": 330,      # n-well enclosure of 5 V n tap
+    "difftap.22": 180,      # hvi enclosure of 5 V diffusion and tap
     "nwell.1": 840,         # width of n-well
     "nwell.8": 2000,        # spacing of 5 V n-wells
     "lu.reach": 14915,      # tap contact to diffusion, as Magic grows it for LU.2 and LU.3 (under 15 um)

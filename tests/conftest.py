@@ -4,9 +4,10 @@ import re
 import shutil
 import subprocess
 
+import klayout.db as db
 import pytest
 
-from longleaf import build
+from longleaf import build, tech
 from longleaf.synth.kit import section_cards
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -38,3 +39,20 @@ def printed(output, name):
     found = re.findall(rf"^{name} = ([-+0-9.eE]+)$", output, re.M)
     assert len(found) == 1, output[-3000:]
     return float(found[0])
+
+
+def place_case(cell, layout, path, dx=0.0):
+    """Shapes of a hand-made case, one rectangle or label a line in um, moved right by dx."""
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if fields[0] == "label":
+            _, name, text, x, y = fields
+            cell.shapes(layout.layer(*tech.LAYERS[name])).insert(
+                db.Text(text, db.Trans(tech.um(float(x) + dx), tech.um(float(y)))))
+            continue
+        name, *edges = fields
+        left, bottom, right, top = (float(value) for value in edges)
+        cell.shapes(layout.layer(*tech.LAYERS[name])).insert(
+            db.Box(tech.um(left + dx), tech.um(bottom), tech.um(right + dx), tech.um(top)))

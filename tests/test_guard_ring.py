@@ -3,8 +3,8 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
-from longleaf import draw, tech
+from conftest import ROOT, place_case
+from longleaf import draw
 from longleaf.blocks import ota
 from longleaf.rules import guard_ring
 
@@ -12,20 +12,7 @@ CASES = ROOT / "tests" / "cases" / "guard_ring"
 
 
 def place(cell, layout, case, dx=0.0):
-    """Shapes of a hand-made case, one rectangle or label a line in um, moved right by dx."""
-    for line in (CASES / f"{case}.txt").read_text().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if fields[0] == "label":
-            _, name, text, x, y = fields
-            cell.shapes(layout.layer(*tech.LAYERS[name])).insert(
-                db.Text(text, db.Trans(tech.um(float(x) + dx), tech.um(float(y)))))
-            continue
-        name, *edges = fields
-        left, bottom, right, top = (float(value) for value in edges)
-        cell.shapes(layout.layer(*tech.LAYERS[name])).insert(
-            db.Box(tech.um(left + dx), tech.um(bottom), tech.um(right + dx), tech.um(top)))
+    place_case(cell, layout, CASES / f"{case}.txt", dx)
 
 
 def drawn(tmp_path, *cases):

@@ -80,6 +80,16 @@ def test_stubs_of_one_net_share_a_via_or_keep_via2_spacing_and_are_bridged():
     assert ("met3", *bridge) in shapes.rects
 
 
+@pytest.mark.parametrize("offset", [155, -155])
+def test_narrow_pins_of_one_net_too_near_to_part_share_one_place(offset):
+    # 230 nm pins across the channel, 155 nm apart: neither middle lies on the other, and no two places keep via2.2
+    pins = [pin("a", 0, BELOW, width=230), pin("a", offset, ABOVE, width=230)]
+    placed = route.Channel(pins, 0, 10000).route()
+    xs = {x for _, x, _ in placed}
+    assert len(xs) == 1
+    assert all(pin.box[0] <= x <= pin.box[2] for _, x, pin in placed)
+
+
 def test_a_bridge_fills_the_gap_between_stubs_of_one_net_over_shared_heights():
     assert route._bridge((0, 0, 370, 5000), (515, 4815, 885, 9000)) == (370, 4815, 515, 5000)
     assert route._bridge((515, 4815, 885, 9000), (0, 0, 370, 5000)) == (370, 4815, 515, 5000)

@@ -145,6 +145,7 @@ class Channel:
 
         A pin that finds no place for stubs from its own side of the channel goes first in the next attempt.
         One that meets stubs from the other side is left to a new order of the tracks (Blocked.constraints).
+        One that goes first and still meets a stub of its own net shares that stub's place where both reach one.
         """
         self._reach = {}
         for pin in self.pins:
@@ -152,6 +153,7 @@ class Channel:
             self._reach.setdefault(pin.net, []).append((low, high))
         ordered = sorted(self.pins, key=lambda pin: (len(pin.candidates()), pin.box, pin.net))
         first = []
+        self._shared = {}
         while True:
             self.stubs = []
             placed = []
@@ -162,9 +164,32 @@ class Channel:
                     self.stubs.append((pin.net, self._stub(pin, x)))
                 return placed
             except Blocked as blocked:
-                if blocked.constraints() or blocked.pin in first:
+                if blocked.constraints():
                     raise
-                first.insert(0, blocked.pin)
+                if blocked.pin not in first:
+                    first.insert(0, blocked.pin)
+                elif not self._share(blocked.pin, placed):
+                    raise
+
+    def _share(self, pin, placed):
+        """Give pin and a placed pin of its net, whose stub lies within via2 spacing of it, one common place.
+
+        The place is the one that both reach nearest the placed stub. False where none is near, or the two
+        reach no common place, or pin had a common place already.
+        """
+        if pin in self._shared:
+            return False
+        own = set(pin.candidates())
+        left, right = pin.span()
+        for net, x, other in placed:
+            if net != pin.net or not left - REACH < x < right + REACH:
+                continue
+            common = own & set(other.candidates())
+            if common:
+                place = min(common, key=lambda candidate: (abs(candidate - x), candidate))
+                self._shared[pin] = self._shared[other] = place
+                return True
+        return False
 
     def _stub(self, pin, x):
         track = self.tracks[pin.net]
@@ -197,6 +222,8 @@ class Channel:
         middle = _up((left + right) // 2)
         # the middle of the pin first, unless another net's pin needs that place
         candidates = sorted(pin.candidates(), key=lambda x: (self._crowding(pin, x), abs(x - middle), x))
+        if pin in self._shared:
+            candidates.insert(0, self._shared[pin])
         blocking = set()
         for x in candidates:
             other = self._blocking(pin.net, self._stub(pin, x))

@@ -131,7 +131,7 @@ def sketch(device):
     width = device.finger_width
     count = device.fingers
     pitch = length + CONTACT_COLUMN
-    margin = 175 if nmos else rule("difftap.17")
+    margin = rule("difftap.22") if nmos else rule("difftap.17")
     x0 = margin
     span = count * length + (count + 1) * CONTACT_COLUMN
     columns = [x0 + CONTACT_COLUMN // 2 + index * pitch for index in range(count + 1)]
@@ -185,7 +185,7 @@ def sketch(device):
     # body tap strip under the source bus
     right = x0 + span + margin
     tap_bottom = tap_top - CONTACT_COLUMN
-    tap_inset = rule("difftap.3") // 2 if nmos else rule("difftap.19")
+    tap_inset = rule("difftap.22") if nmos else rule("difftap.19")
     licon_bottom = tap_bottom + rule("licon.5c")
     shapes.rect("tap", tap_inset, tap_bottom, right - tap_inset, tap_top)
     for x in spread(tap_inset + rule("licon.7"), right - tap_inset - rule("licon.7"), rule("licon.1"), rule("licon.2")):
@@ -198,7 +198,7 @@ def sketch(device):
     shapes.port("b", *body)
 
     # implants and wells to the boundary, so that copies abut
-    bottom = tap_bottom - (rule("difftap.3") // 2 if nmos else rule("difftap.19"))
+    bottom = tap_bottom - (rule("difftap.22") if nmos else rule("difftap.19"))
     top = bar_top + rule("difftap.3") // 2
     split = tap_top + rule("nsd.5a")
     shapes.rect("hvi", 0, bottom, right, top)

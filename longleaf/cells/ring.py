@@ -45,7 +45,7 @@ def sketch(ring):
     height = um(ring.height)
     ptap = ring.kind == "ptap"
     inner = rule("nsd.5a") if ptap else rule("difftap.19")
-    outer = rule("difftap.3") // 2 if ptap else rule("difftap.19")
+    outer = rule("difftap.22") if ptap else rule("difftap.19")
     tap = inner + TAP_WIDTH
     edge = tap + outer
     contact = tap - rule("licon.5c")
