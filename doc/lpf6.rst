@@ -92,20 +92,20 @@ edge            6      the ports and the first cells
 rail            2.8    the rails
 =============== ====== ================================================================
 
-build/reports/lpf6_parts.toml gives the area that the instances of each part cover, and the rest of the bounding box as routing and spacing. At commit eb07c04:
+build/reports/lpf6_parts.toml gives the area that the instances of each part cover, and the rest of the bounding box as routing and spacing. At commit 6249217:
 
 ================================================= ============ ============
 Part                                              Budget (um2) Drawn (um2)
 ================================================= ============ ============
-capacitor banks, with dummies and switches        16,000       15,591
-legs, the one-hot resistors with their switches   4,000        2,681
-six OTAs with their guard rings                   18,000       17,855
-bias mirrors, mode and trim inverters             2,000        2,364
-routing and spacing                               11,000       46,899
-whole filter (limit 200,000)                      50,000       85,390
+capacitor banks, with dummies and switches        16,000       15,597
+legs, the one-hot resistors with their switches   4,000        2,730
+six OTAs with their guard rings                   18,000       17,936
+bias mirrors, mode and trim inverters             2,000        2,369
+routing and spacing                               11,000       47,108
+whole filter (limit 200,000)                      50,000       85,740
 ================================================= ============ ============
 
-The filter is 647.02 by 131.975 um. It meets the area row, but not the plan's budget. The parts hold their budgets, the bias row within 364 um2, and the excess lies in the routing channels, which the grid router needs wider than a hand-drawn layout would. The area study takes this layout as its start.
+The filter is 648.32 by 132.25 um. It meets the area row, but not the plan's budget. The parts hold their budgets, the bias row within 369 um2, and the excess lies in the routing channels, which the grid router needs wider than a hand-drawn layout would. The area study takes this layout as its start.
 
 The extracted netlist holds 766 MOSFETs, 542 nfets and 224 pfets, each finger its own device, against the plan's bound of 800, with 2,004 other devices and 3,330 wiring capacitors. On one core at tt, with signoff's corner header, the deck takes 10.5 s to set up and about 0.9 s more for its first operating point with the nodesets. An AC solution of the trim bench's 231 points takes 0.4 s, an ``alter`` of a trim input with a new sweep about 1 s, and a time point of a transient 14 to 17 ms, two Newton iterations of about 8 ms. The README's Simulation cost gives the stages of CI that follow from these.
 
