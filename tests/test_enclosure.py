@@ -78,6 +78,16 @@ def test_missing_layout_is_an_error():
         enclosure.faults(CASES / "missing.gds")
 
 
+def test_layout_in_another_database_unit_is_an_error(tmp_path):
+    layout = draw.new_layout()
+    layout.dbu = 0.0005
+    place_case(layout.create_cell("clean"), layout, CASES / "clean.txt")
+    path = tmp_path / "clean.gds"
+    draw.write_gds(layout, path)
+    with pytest.raises(ValueError, match="database unit"):
+        enclosure.faults(path)
+
+
 def test_garbled_layout_is_an_error():
     with pytest.raises(ValueError, match="not a readable layout"):
         enclosure.faults(CASES / "garbled.gds")
