@@ -647,7 +647,7 @@ The one-hot switch's on resistance is measured at every corner and crossing by `
 Unit resistor
 ~~~~~~~~~~~~~
 
-The unit resistor is 80 kOhm, the plan's value. The area estimate below draws the twelve banks and the 28 one-hot resistors for each unit resistor and adds the plan's budgets for the OTAs (18,000 um2), the bias and logic (2,000 um2) and the routing (11,000 um2). It goes up in R3 until the synthesis can no longer place the banks, and its last row says what stopped it. The first bank falls under the least stacked unit of 1.2 um at 100 kOhm and the sixth at 200 kOhm, and each is drawn unstacked from there. At 240 kOhm the span stops the sweep, because at no tt code do the needed codes of every corner fit in 0 to 30. The least area, 43,651 um2, lies at 200 kOhm, but the lowest code falls to 2.4 there and to 1.1 at 220 kOhm, where half a trim step costs more of the stopband. The estimate gives unstacked banks the wiring of the stacked ones, so it flatters the rows from 100 kOhm. R3 is chosen by the area study on the extracted filter, so 80 kOhm stays until then. The table comes from make synth at the bank wiring of 8615215.
+The unit resistor is 80 kOhm, the plan's value. The area estimate below draws the twelve banks and the 28 one-hot resistors for each unit resistor and adds the plan's budgets for the OTAs (18,000 um2), the bias and logic (2,000 um2) and the routing (11,000 um2). It goes up in R3 until the synthesis can no longer place the banks, and its last row says what stopped it. The first bank falls under the least stacked unit of 1.2 um at 100 kOhm and the sixth at 200 kOhm, and each is drawn unstacked from there. At 240 kOhm the span stops the sweep, because at no tt code do the needed codes of every corner fit in 0 to 30. The least area, 43,712 um2, lies at 200 kOhm, but the lowest code falls to 2.4 there and to 1.1 at 220 kOhm, where half a trim step costs more of the stopband. The estimate gives unstacked banks the wiring of the stacked ones, so it flatters the rows from 100 kOhm. R3 is chosen by the area study on the extracted filter, so 80 kOhm stays until then. The table comes from make synth with the cells of 6249217 and the bank wiring of 8615215.
 
 .. include:: lpf6_synthesis.rst
 
