@@ -198,7 +198,7 @@ def sketch(device):
     shapes.port("b", *body)
 
     # implants and wells to the boundary, so that copies abut
-    bottom = tap_bottom - (rule("difftap.22") if nmos else rule("difftap.19"))
+    bottom = tap_bottom - tap_inset
     top = bar_top + rule("difftap.3") // 2
     split = tap_top + rule("nsd.5a")
     shapes.rect("hvi", 0, bottom, right, top)

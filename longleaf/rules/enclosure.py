@@ -4,10 +4,11 @@ import sys
 import klayout.db as db
 
 from longleaf import draw, tech
+from longleaf.tech import rule
 
 RULE = "diff/tap.22"
 MESSAGE = "min. enclosure of diff and tap by hvi: 0.18 um"
-ENCLOSURE = 180
+ENCLOSURE = rule("difftap.22")
 SHOWN = 3
 
 
