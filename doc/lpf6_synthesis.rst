@@ -133,17 +133,17 @@ Area estimate
 ======== ================================= =========== ============= =========== =============== ===================================================================================
 R (kOhm) Units (um)                        Lowest code Half step (%) Banks (um2) Resistors (um2) Total (um2)
 ======== ================================= =========== ============= =========== =============== ===================================================================================
-40       1.995 3.78 5.15 4 3.675 2.075     4.2         2.60          25030       2465            58496
-60       1.59 3.045 4.16 3.22 2.96 1.655   4.1         2.61          18595       2598            52193
-70       1.45 2.8 3.835 2.965 2.72 1.515   4.0         2.62          16607       2664            50271
-80       1.365 2.655 3.64 2.815 2.58 1.425 3.3         2.72          15597       2730            49327
-90       1.265 2.49 3.42 2.64 2.42 1.325   3.2         2.73          14473       2797            48269
-100      1.7 2.35 3.23 2.49 2.285 1.235    3.3         2.72          13671       2864            47535
-120      1.53 2.125 2.925 2.255 2.065 1.6  3.3         2.71          12150       2996            46146
-140      1.375 1.955 2.69 2.07 1.9 1.445   3.2         2.73          11041       3129            45170
-160      1.245 1.815 2.5 1.92 1.76 1.315   3.2         2.73          10256       3262            44519
-180      1.135 1.7 2.345 1.8 1.65 1.2      3.1         2.74          9579        3395            43974
-200      1.075 1.635 2.26 1.735 1.585 1.14 2.4         2.85          9184        3528            43712
-220      1.06 1.62 2.24 1.72 1.575 1.125   1.1         3.09          9099        3661            43760
+40       1.995 3.78 5.15 4 3.675 2.075     4.2         2.60          25038       2471            58508
+60       1.59 3.045 4.16 3.22 2.96 1.655   4.1         2.61          18602       2603            52205
+70       1.45 2.8 3.835 2.965 2.72 1.515   4.0         2.62          16614       2670            50284
+80       1.365 2.655 3.64 2.815 2.58 1.425 3.3         2.72          15603       2736            49339
+90       1.265 2.49 3.42 2.64 2.42 1.325   3.2         2.73          14479       2803            48281
+100      1.7 2.35 3.23 2.49 2.285 1.235    3.3         2.72          13677       2870            47547
+120      1.53 2.125 2.925 2.255 2.065 1.6  3.3         2.71          12155       3003            46158
+140      1.375 1.955 2.69 2.07 1.9 1.445   3.2         2.73          11046       3136            45182
+160      1.245 1.815 2.5 1.92 1.76 1.315   3.2         2.73          10261       3269            44531
+180      1.135 1.7 2.345 1.8 1.65 1.2      3.1         2.74          9584        3402            43986
+200      1.075 1.635 2.26 1.735 1.585 1.14 2.4         2.85          9189        3536            43724
+220      1.06 1.62 2.24 1.72 1.575 1.125   1.1         3.09          9103        3669            43772
 240                                                                                              the span cannot cover the corners: at no tt code do the needed codes fit in 0 to 30
 ======== ================================= =========== ============= =========== =============== ===================================================================================

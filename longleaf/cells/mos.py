@@ -131,7 +131,8 @@ def sketch(device):
     width = device.finger_width
     count = device.fingers
     pitch = length + CONTACT_COLUMN
-    margin = rule("difftap.22") if nmos else rule("difftap.17")
+    # hvi and hvntm end at the cell's sides
+    margin = max(rule("difftap.22"), rule("hvntm.3")) if nmos else rule("difftap.17")
     x0 = margin
     span = count * length + (count + 1) * CONTACT_COLUMN
     columns = [x0 + CONTACT_COLUMN // 2 + index * pitch for index in range(count + 1)]
