@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15, 17 and 19 come from the third review, of the filter's top level, and are covered by the filter's schematic and the filter's banks. Row 18 comes from a review of the plan's claim about the guard ring of the input pair, made once the OTA was drawn. Rows 20 to 22 come from the fourth review, of the bank arrangement, the simulation cost and the synthesis comparison. Rows 23 and 24 come from the fifth review, of the predistortion centre, and keep the plan's numbers. Rows 26 to 28 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Row 29 comes from an issue filed on the levels of the filter's trim and mode inputs. Row 30 comes from an issue filed on a kit rule that signoff's DRC does not hold. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
+This table takes the findings of the design review of the architecture into the project. Rows 1 to 8 come from the first review, made before any design work by reviewers who had only the requirements and the plan. Rows 9 and 10 come from a second review, which read the plan and the specification and simulated nothing. Rows 11 to 14 come from a review of the changed plan by one reviewer, who had the requirements and the plan and ran small ngspice checks. Rows 15, 17 and 19 come from the third review, of the filter's top level, and are covered by the filter's schematic and the filter's banks. Row 18 comes from a review of the plan's claim about the guard ring of the input pair, made once the OTA was drawn. Rows 20 to 22 come from the fourth review, of the bank arrangement, the simulation cost and the synthesis comparison. Rows 23 and 24 come from the fifth review, of the predistortion centre, and keep the plan's numbers. Rows 26 to 28 come from the OTA's layout and were found by its signoff runs on the extracted netlist and on the schematic. Row 29 comes from an issue filed on the levels of the filter's trim and mode inputs. Rows 30 and 31 come from issues filed on kit rules that signoff's DRC does not hold. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Later changes of the architecture are reviewed the same way and their rows are added here.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ This table takes the findings of the design review of the architecture into the 
    * - 21
      - In rows of one bit, a bit in the middle of a shared row has no way out, because a met4 lane between plates needs 1.2 um to each (cap2m.2b), a drop to met3 needs an island 1.2 um from the out sheet, and met5 is the out sheet. The strips that carry each bit over the out sheet also add to its units, and the 1.37 um bank's span was put at 2.95 to 3.01 by hand.
      - medium
-     - Every net owns a left row end facing one switch column, a net too small to fill a row taking the left end of a row shared with a larger one, and no dummy stands where a strip leaves. The smallest banks were drawn and measured first. Every bank spans 3.045 or more at every corner, so the fixed part keeps its 15 units. The twelve banks take 15,597 um2 at 6249217.
+     - Every net owns a left row end facing one switch column, a net too small to fill a row taking the left end of a row shared with a larger one, and no dummy stands where a strip leaves. The smallest banks were drawn and measured first. Every bank spans 3.045 or more at every corner, so the fixed part keeps its 15 units. The twelve banks take 15,603 um2 at a3deeff.
      - tests/test_capbank.py (each net's units on one met4 plate that leaves the array as one strip and reaches only its own three drains, every net owning one left row end), DRC alone and abutted and LVS of every bank in signoff run signoff/primitives.toml at 474e111, and row bank_span there on the extracted banks, 3.0449 (1.55 um bank) to 3.0552 at the five corners, the 1.365 um and 1.425 um banks at 3.048 and 3.046 at ff_cold (README, Capacitor bank).
    * - 22
      - The synthesis stage of CI compared params/lpf6.toml as printed, and a figure on a rounding edge of its last printed digit follows the host's floating-point kernels. On a host with AVX-512, integrator 3's target_ff came out 1663.75 against the committed 1663.74, and CI failed. Behind it, the predistortion fit stopped about 1e-6 short of its minimum, so that OpenBLAS's Prescott kernels moved the factors by up to 1.6e-6 relative on one host. The synthesis also reads committed bank wiring, which a changed bank can leave stale while the comparison passes.
@@ -152,3 +152,8 @@ This table takes the findings of the design review of the architecture into the 
      - high
      - The nfet cell and the p-tap ring keep 0.18 um between their diff or tap and their own hvi's edge.
      - ``make check-enclosure`` on every built layout in CI, tested in tests/test_enclosure.py.
+   * - 31
+     - N diffusion lay 0.18 um inside hvntm at every nfet cell's sides, under hvntm.3. The kit's deck codes the rule on p diffusion, so signoff's DRC passed it.
+     - low
+     - Diffusion 0.185 um from the cell's sides.
+     - ``make check-enclosure`` in CI.

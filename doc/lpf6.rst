@@ -92,20 +92,20 @@ edge            6      the ports and the first cells
 rail            2.8    the rails
 =============== ====== ================================================================
 
-build/reports/lpf6_parts.toml gives the area that the instances of each part cover, and the rest of the bounding box as routing and spacing. At commit 6249217:
+build/reports/lpf6_parts.toml gives the area that the instances of each part cover, and the rest of the bounding box as routing and spacing. At commit a3deeff:
 
 ================================================= ============ ============
 Part                                              Budget (um2) Drawn (um2)
 ================================================= ============ ============
-capacitor banks, with dummies and switches        16,000       15,597
-legs, the one-hot resistors with their switches   4,000        2,730
-six OTAs with their guard rings                   18,000       17,936
-bias mirrors, mode and trim inverters             2,000        2,369
-routing and spacing                               11,000       47,108
-whole filter (limit 200,000)                      50,000       85,740
+capacitor banks, with dummies and switches        16,000       15,603
+legs, the one-hot resistors with their switches   4,000        2,736
+six OTAs with their guard rings                   18,000       17,964
+bias mirrors, mode and trim inverters             2,000        2,370
+routing and spacing                               11,000       47,171
+whole filter (limit 200,000)                      50,000       85,844
 ================================================= ============ ============
 
-The filter is 648.32 by 132.25 um. It meets the area row, but not the plan's budget. The parts hold their budgets, the bias row within 369 um2, and the excess lies in the routing channels, which the grid router needs wider than a hand-drawn layout would. The area study takes this layout as its start.
+The filter is 648.42 by 132.39 um. It meets the area row, but not the plan's budget. The parts hold their budgets, the bias row within 370 um2, and the excess lies in the routing channels, which the grid router needs wider than a hand-drawn layout would. The area study takes this layout as its start.
 
 The extracted netlist holds 766 MOSFETs, 542 nfets and 224 pfets, each finger its own device, against the plan's bound of 800, with 2,004 other devices and 3,330 wiring capacitors. On one core at tt, with signoff's corner header, the deck takes 10.5 s to set up and about 0.9 s more for its first operating point with the nodesets. An AC solution of the trim bench's 231 points takes 0.4 s, an ``alter`` of a trim input with a new sweep about 1 s, and a time point of a transient 14 to 17 ms, two Newton iterations of about 8 ms. The README's Simulation cost gives the stages of CI that follow from these.
 
@@ -647,7 +647,7 @@ The one-hot switch's on resistance is measured at every corner and crossing by `
 Unit resistor
 ~~~~~~~~~~~~~
 
-The unit resistor is 80 kOhm, the plan's value. The area estimate below draws the twelve banks and the 28 one-hot resistors for each unit resistor and adds the plan's budgets for the OTAs (18,000 um2), the bias and logic (2,000 um2) and the routing (11,000 um2). It goes up in R3 until the synthesis can no longer place the banks, and its last row says what stopped it. The first bank falls under the least stacked unit of 1.2 um at 100 kOhm and the sixth at 200 kOhm, and each is drawn unstacked from there. At 240 kOhm the span stops the sweep, because at no tt code do the needed codes of every corner fit in 0 to 30. The least area, 43,712 um2, lies at 200 kOhm, but the lowest code falls to 2.4 there and to 1.1 at 220 kOhm, where half a trim step costs more of the stopband. The estimate gives unstacked banks the wiring of the stacked ones, so it flatters the rows from 100 kOhm. R3 is chosen by the area study on the extracted filter, so 80 kOhm stays until then. The table comes from make synth with the cells of 6249217 and the bank wiring of 8615215.
+The unit resistor is 80 kOhm, the plan's value. The area estimate below draws the twelve banks and the 28 one-hot resistors for each unit resistor and adds the plan's budgets for the OTAs (18,000 um2), the bias and logic (2,000 um2) and the routing (11,000 um2). It goes up in R3 until the synthesis can no longer place the banks, and its last row says what stopped it. The first bank falls under the least stacked unit of 1.2 um at 100 kOhm and the sixth at 200 kOhm, and each is drawn unstacked from there. At 240 kOhm the span stops the sweep, because at no tt code do the needed codes of every corner fit in 0 to 30. The least area, 43,724 um2, lies at 200 kOhm, but the lowest code falls to 2.4 there and to 1.1 at 220 kOhm, where half a trim step costs more of the stopband. The estimate gives unstacked banks the wiring of the stacked ones, so it flatters the rows from 100 kOhm. R3 is chosen by the area study on the extracted filter, so 80 kOhm stays until then. The table comes from make synth with the cells of a3deeff and the bank wiring of 8615215.
 
 .. include:: lpf6_synthesis.rst
 

@@ -94,20 +94,20 @@ The bottom row holds the nfets with their pins facing up. The input pair stands 
 
 The top row holds the pfets under one n-well, flipped so that their pins face down, and their body strips form the vdd rail. The sense string stands on the centre line with the feed-forward capacitors over it, capm.11 above its pads, their top plates joined on met4 above the string's middle. The loads and second stage follow outwards (MK1, M11, M3, M5 on the left and MK3, M12, M4, M6 on the right), then the nulling resistors beside the second stage they compensate, and at the ends the flipped nfets MT on the left and MCT and MK2 on the right, whose body strips reach vss through the channel.
 
-The channel holds one met2 track for each of its 16 nets, and every pin reaches its track by a met3 stub (longleaf.blocks.route). Two tracks are left empty where a stub from above and one from below could not move apart. The channel is 9.64 um high, about 29 % of the area. The sizes below are those built at commit 6249217.
+The channel holds one met2 track for each of its 16 nets, and every pin reaches its track by a met3 stub (longleaf.blocks.route). Two tracks are left empty where a stub from above and one from below could not move apart. The channel is 9.64 um high, about 29 % of the area. The sizes below are those built at commit a3deeff.
 
 ================================ =========================== ============
 Part                             Size (um)                   Area (um2)
 ================================ =========================== ============
-ota                              90.89 x 32.89               2989.4
-M7 or M8 with its capacitor      23.55 x 11.54               271.8
-input pair in its ring           21.37 x 10.705              228.8
+ota                              91.03 x 32.89               2994.0
+M7 or M8 with its capacitor      23.56 x 11.54               271.9
+input pair in its ring           21.43 x 10.705              229.4
 sense string with CF1, CF2       16.36 x 11.06               180.9
-MT                               9.81 x 11.54                113.2
+MT                               9.82 x 11.54                113.3
 M5 or M6                         4.90 x 11.69                57.3
 ================================ =========================== ============
 
-The plan's budget is 3,000 um2 for each OTA, and the drawn OTA takes 2989.4 um2. The first floorplan, with 16 um Miller capacitors beside the top row, took 4289 um2. Stacking each capacitor over its sink and moving MT, MCT and MK2 into the top row's ends brought it under the budget. The channel, the gaps of 0.7 um between nfet cells (hvi.2a and hvntm.2) and of 1 um around rings, and the corners that the shorter cells leave take the rest.
+The plan's budget is 3,000 um2 for each OTA, and the drawn OTA takes 2994.0 um2. The first floorplan, with 16 um Miller capacitors beside the top row, took 4289 um2. Stacking each capacitor over its sink and moving MT, MCT and MK2 into the top row's ends brought it under the budget. The channel, the gaps of 0.7 um between nfet cells (hvi.2a and hvntm.2) and of 1 um around rings, and the corners that the shorter cells leave take the rest.
 
 Results
 -------

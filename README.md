@@ -4,7 +4,7 @@ longleaf is a Python library that draws SKY130 thick-oxide (g5v0d10v5) analog la
 
 ## Cells
 
-The cells are drawn from the kit's periphery rules, because the kit's KLayout PCells do not load. Every cell carries its own taps, labels its ports on metal in its top cell, and has a boundary on layer 235/4 that equals its bounding box. Implants, hvi and the pfet's n-well reach the boundary on the sides, so two copies abut at the cell's own pitch and merge into one body net. Every diff and tap lies at least 0.18 um inside the cell's own hvi (diff/tap.22), so a cell meets that rule alone, without a neighbour's hvi.
+The cells are drawn from the kit's periphery rules, because the kit's KLayout PCells do not load. Every cell carries its own taps, labels its ports on metal in its top cell, and has a boundary on layer 235/4 that equals its bounding box. Implants, hvi and the pfet's n-well reach the boundary on the sides, so two copies abut at the cell's own pitch and merge into one body net. Every diff and tap lies at least 0.18 um inside the cell's own hvi (diff/tap.22), and every n diffusion at least 0.185 um inside its own hvntm (hvntm.3), so a cell meets both rules alone, without a neighbour's hvi or hvntm.
 
 | Generator | Cell name | Parameters | Ports |
 |---|---|---|---|
@@ -70,23 +70,23 @@ Each bit has an on switch, an nfet from its plate to in with gate t, and an off 
 
 The trim logic drives t and its inverter drives tb, so both halves conduct together for one inverter delay while a code changes, and out is shorted to in through two switches. This is accepted. Both nodes sit at vcm, so the short moves no common-mode charge and disturbs only the differential state of the integrator whose bit changes. The trim code is set during calibration, not while a signal passes, and the filter's trim_step row will test such steps.
 
-A unit is at least 1 um a side (capm.1), 1.2 um when stacked, because its capm2 must hold a via4 (cap2m.4), and at most 20 um (capm.6). The table gives every bank of params/primitives.toml, the filter's six banks among them, drawn before the change (40b641a, units in columns with a lane each) and in rows of one bit as built at 6249217, from the size reports. The capm share counts the capm footprint, dummies included, and a stacked bank has as much capm2 over it. Fingers count the MOSFET fingers of the switches. The filter's banks before the change are the synthesis sizes of that commit.
+A unit is at least 1 um a side (capm.1), 1.2 um when stacked, because its capm2 must hold a via4 (cap2m.4), and at most 20 um (capm.6). The table gives every bank of params/primitives.toml, the filter's six banks among them, drawn before the change (40b641a, units in columns with a lane each) and in rows of one bit as built at a3deeff, from the size reports. The capm share counts the capm footprint, dummies included, and a stacked bank has as much capm2 over it. Fingers count the MOSFET fingers of the switches. The filter's banks before the change are the synthesis sizes of that commit.
 
 | Bank | Size before (um) | Area before (um2) | capm share before | Fingers before | Size after (um) | Area after (um2) | capm share after | Fingers after |
 |---|---|---|---|---|---|---|---|---|
-| capbank_s1p55_b5_f15_w0p42_st | 37.54 x 43.535 | 1634 | 12 % | 27 | 31.315 x 24.640 | 772 | 22 % | 15 |
-| capbank_s3p5_b5_f15_w1_st | 53.14 x 63.375 | 3368 | 29 % | 48 | 51.235 x 40.240 | 2062 | 42 % | 18 |
-| capbank_s1_b2_f1_w0p42 (for quick runs) | 12.66 x 15.905 | 201 | 9 % | 6 | 12.205 x 12.080 | 147 | 8 % | 6 |
-| capbank_s1p7_b5_f15_w0p42 (unstacked) | 25.00 x 45.595 | 1140 | 20 % | 15 | 26.305 x 26.440 | 696 | 28 % | 15 |
-| capbank_s1p2_b3_f3_w0p42_st (least stacked unit) | 31.66 x 22.625 | 716 | 6 % | 21 | 15.925 x 18.580 | 296 | 10 % | 9 |
-| integrator 1, 1.365 um before and after | 36.06 x 41.685 | 1503 | 10 % | 27 | 29.650 x 23.380 | 693 | 19 % | 15 |
-| integrator 2, 2.695 um before, 2.655 um after | 46.70 x 56.385 | 2633 | 22 % | 27 | 34.270 x 40.515 | 1388 | 35 % | 15 |
-| integrator 3, 3.7 um before, 3.64 um after | 54.74 x 65.435 | 3582 | 31 % | 48 | 52.495 x 41.360 | 2171 | 43 % | 18 |
-| integrator 4, 2.855 um before, 2.815 um after | 47.98 x 58.085 | 2787 | 23 % | 27 | 35.390 x 42.070 | 1489 | 36 % | 15 |
-| integrator 5, 2.615 um before, 2.58 um after | 46.06 x 55.365 | 2550 | 21 % | 27 | 33.745 x 39.800 | 1343 | 34 % | 15 |
-| integrator 6, 1.435 um before, 1.425 um after | 36.62 x 42.385 | 1552 | 11 % | 27 | 30.190 x 23.640 | 714 | 20 % | 15 |
+| capbank_s1p55_b5_f15_w0p42_st | 37.54 x 43.535 | 1634 | 12 % | 27 | 31.330 x 24.640 | 772 | 22 % | 15 |
+| capbank_s3p5_b5_f15_w1_st | 53.14 x 63.375 | 3368 | 29 % | 48 | 51.250 x 40.240 | 2062 | 42 % | 18 |
+| capbank_s1_b2_f1_w0p42 (for quick runs) | 12.66 x 15.905 | 201 | 9 % | 6 | 12.220 x 12.080 | 148 | 8 % | 6 |
+| capbank_s1p7_b5_f15_w0p42 (unstacked) | 25.00 x 45.595 | 1140 | 20 % | 15 | 26.320 x 26.440 | 696 | 28 % | 15 |
+| capbank_s1p2_b3_f3_w0p42_st (least stacked unit) | 31.66 x 22.625 | 716 | 6 % | 21 | 15.940 x 18.580 | 296 | 10 % | 9 |
+| integrator 1, 1.365 um before and after | 36.06 x 41.685 | 1503 | 10 % | 27 | 29.665 x 23.380 | 694 | 19 % | 15 |
+| integrator 2, 2.695 um before, 2.655 um after | 46.70 x 56.385 | 2633 | 22 % | 27 | 34.285 x 40.515 | 1389 | 35 % | 15 |
+| integrator 3, 3.7 um before, 3.64 um after | 54.74 x 65.435 | 3582 | 31 % | 48 | 52.510 x 41.360 | 2172 | 43 % | 18 |
+| integrator 4, 2.855 um before, 2.815 um after | 47.98 x 58.085 | 2787 | 23 % | 27 | 35.405 x 42.070 | 1489 | 36 % | 15 |
+| integrator 5, 2.615 um before, 2.58 um after | 46.06 x 55.365 | 2550 | 21 % | 27 | 33.760 x 39.800 | 1344 | 34 % | 15 |
+| integrator 6, 1.435 um before, 1.425 um after | 36.62 x 42.385 | 1552 | 11 % | 27 | 30.205 x 23.640 | 714 | 20 % | 15 |
 
-The filter's twelve banks take 29,214 um2 before and 15,597 um2 after, and their switches 324 fingers before and 186 after. Stacked banks of 3.1 um and 1.8 um with the synthesis's switch widths (0.88 and 0.5 um) have a capm share of 39 % and 25 %. An unstacked bank carries about the same wiring on units of half the capacitance, so its span is the lower one, and the bank bench measures only stacked banks.
+The filter's twelve banks take 29,214 um2 before and 15,603 um2 after, and their switches 324 fingers before and 186 after. Stacked banks of 3.1 um and 1.8 um with the synthesis's switch widths (0.88 and 0.5 um) have a capm share of 39 % and 25 %. An unstacked bank carries about the same wiring on units of half the capacitance, so its span is the lower one, and the bank bench measures only stacked banks.
 
 The bank bench (benches/bank.sp) holds in at vcm and drives out with 1 V of AC at 1 MHz, at every code in one ngspice start for each corner. The current that each bank passes into in gives C(code), and `longleaf.measure.bank` prints span_ratio (C(31)/C(0)), dnl_lsb and inl_lsb against the end-point line, lsb_ff, c0_ff, and load_ff, the capacitance that out sees at code 0. Off bits held at vss would add 31 units to load_ff. The figures below come from `signoff run signoff/primitives.toml` at commit 474e111 on the extracted banks, at the five corners of the primitives limits. The two ss corners differ by under 0.3 %, as do the two ff corners, so each pair has one line, at 0 C.
 
@@ -124,16 +124,16 @@ A pair puts side a and side b in one row as a b b a a b b a for the interdigitat
 
 A mirror has one row. Each next unit goes to the device that lags its share of the row furthest, so every output is spread along the row. Its gates all rise to the in track, which also takes the input's drains. A ratio counts units of two fingers.
 
-`python -m longleaf.measure.centroid GDS` names every device of a pair or mirror by the net of its drain, and prints its finger count and the centroid of its gate area. The table gives the built sizes at commit 6249217. The two sides of every pair, and the outputs of 2 and 4 units of the bias mirror, sit on one centroid to the 0.1 nm of the printout. An output of a single unit sits half a unit pitch from the row's centre.
+`python -m longleaf.measure.centroid GDS` names every device of a pair or mirror by the net of its drain, and prints its finger count and the centroid of its gate area. The table gives the built sizes at commit a3deeff. The two sides of every pair, and the outputs of 2 and 4 units of the bias mirror, sit on one centroid to the 0.1 nm of the printout. An output of a single unit sits half a unit pitch from the row's centre.
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| pair_nfet5_w20_l1_nf4_id_d1 | 21.37 x 10.705 | 228.8 |
-| pair_nfet5_w20_l1_nf4_cc_d1 | 14.91 x 19.72 | 294.0 |
-| pair_nfet5_w20_l0p5_nf4_id_d1 | 15.37 x 10.705 | 164.5 |
-| pair_nfet5_w20_l0p5_nf4_cc_d1 | 10.91 x 19.72 | 215.1 |
+| pair_nfet5_w20_l1_nf4_id_d1 | 21.43 x 10.705 | 229.4 |
+| pair_nfet5_w20_l1_nf4_cc_d1 | 14.95 x 19.72 | 294.8 |
+| pair_nfet5_w20_l0p5_nf4_id_d1 | 15.43 x 10.705 | 165.2 |
+| pair_nfet5_w20_l0p5_nf4_cc_d1 | 10.95 x 19.72 | 215.9 |
 | pair_pfet5_w20_l1_nf4_cc_d1 | 16.82 x 20.73 | 348.7 |
-| mirror_nfet5_w2_l1_r1_4_d1 | 22.61 x 5.21 | 117.8 |
+| mirror_nfet5_w2_l1_r1_4_d1 | 22.68 x 5.21 | 118.2 |
 | mirror_pfet5_w2_l1_r1_1_2_4_d1 | 35.30 x 6.38 | 225.2 |
 
 The interdigitated pair is smaller than the common-centroid one at the same size, because the second row brings its own channel and body strip.
@@ -228,7 +228,7 @@ The required sign-off tool is `signoff`. CI runs `signoff run signoff/primitives
 | each planted fault of tests/faults/ caught, or listed in signoff/pending (the ota and lpf6 manuals, Planted faults) | signoff faults |
 | each guard ring is one net on its taps, labelled b | `make check-rings` (`longleaf.rules.ring_net`), in place of signoff lvs, which refuses an analog schematic that holds no device |
 | a closed tap ring of the body type around each input pair, holding nothing else but dummies | `make check-guard` (`longleaf.rules.guard_ring`), because signoff lvs passes an OTA whose pair has lost its ring |
-| every diff and tap at least 0.18 um inside hvi (diff/tap.22) in every built layout, the primitives alone and abutted, the OTA and the filter | `make check-enclosure` (`longleaf.rules.enclosure`), because neither of signoff's DRC decks holds this rule, tested in tests/test_enclosure.py |
+| every diff and tap at least 0.18 um inside hvi (diff/tap.22), and every n diffusion inside hvi at least 0.185 um inside hvntm (hvntm.3), in every built layout, the primitives alone and abutted, the OTA and the filter | `make check-enclosure` (`longleaf.rules.enclosure`), because neither of signoff's DRC decks holds these rules, tested in tests/test_enclosure.py |
 | the two sides of each pair on one centroid, finger counts | `make test`, through `longleaf.measure.centroid` |
 | same bytes from the same parameters, size report against the bounding box, bad parameters refused | `make test` |
 | the OTA's capacitors and resistors mirrored about the centre line, a new size drawn without new code, the channel's spacing and track order | `make test` |
