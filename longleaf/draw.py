@@ -18,6 +18,11 @@ def layer(layout, name):
     return layout.layer(*tech.LAYERS[name])
 
 
+def region(top, name):
+    """The merged shapes of one layer in top and every cell under it."""
+    return db.Region(top.begin_shapes_rec(layer(top.layout(), name))).merged()
+
+
 def rect(cell, name, left, bottom, right, top):
     if right <= left or top <= bottom:
         raise ValueError(f"empty {name} rectangle {left, bottom, right, top}")

@@ -32,14 +32,17 @@ def flat(places):
     return [value for place in places for value in place]
 
 
-def difftap(path):
+def under(check, path):
     name, found = enclosure.faults(path)
-    return (name, *found["diff/tap.22"])
+    return (name, *found[check.name])
+
+
+def difftap(path):
+    return under(enclosure.DIFFTAP, path)
 
 
 def hvntm(path):
-    name, found = enclosure.faults(path)
-    return (name, *found["hvntm.3"])
+    return under(enclosure.HVNTM, path)
 
 
 @pytest.mark.parametrize("nested", [False, True])
@@ -174,8 +177,7 @@ def test_command_fails_on_a_garbled_layout(tmp_path, capsys):
     assert "ERROR" in capsys.readouterr().out
 
 
-def unmet(path):
-    name, found = enclosure.faults(path)
+def unmet(name, found):
     return [enclosure.verdict(name, check, *found[check.name]) for check in enclosure.RULES
             if found[check.name][1]]
 
@@ -185,11 +187,10 @@ def test_built_primitives_pass(built):
     paths = sorted((out / "gds").glob("*.gds"))
     assert paths
     for path in paths:
-        assert unmet(path) == []
+        assert unmet(*enclosure.faults(path)) == []
 
 
 def test_built_ota_passes(tmp_path):
-    path = ota.build(ROOT / "params" / "ota.toml", tmp_path)
-    name, found = enclosure.faults(path)
+    name, found = enclosure.faults(ota.build(ROOT / "params" / "ota.toml", tmp_path))
     assert all(holds for holds, _ in found.values())
-    assert unmet(path) == []
+    assert unmet(name, found) == []

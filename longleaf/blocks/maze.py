@@ -4,7 +4,7 @@ import heapq
 import klayout.db as db
 import numpy
 
-from longleaf import tech
+from longleaf import draw, tech
 from longleaf.cells import common
 from longleaf.tech import rule
 
@@ -287,12 +287,9 @@ class Router:
     def __init__(self, top, box, pins, cells):
         self.grid = Grid(box)
         self.box = box
-        layout = top.layout()
-        self.regions = {layer: db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[layer]))).merged()
-                        for layer in METALS}
-        self.cuts = {cut: db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[cut]))).merged()
-                     for cut in CUTS}
-        self.capm = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["capm"]))).merged()
+        self.regions = {layer: draw.region(top, layer) for layer in METALS}
+        self.cuts = {cut: draw.region(top, cut) for cut in CUTS}
+        self.capm = draw.region(top, "capm")
         self.own = self._own(top, pins)
         self.placed = {layer: {} for layer in METALS}
         self.shapes = common.Sketch()

@@ -28,10 +28,6 @@ RULES = (DIFFTAP, HVNTM)
 LAYERS = ("diff", "tap", "hvi", "hvntm", "nwell")
 
 
-def region(layout, top, name):
-    return db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
-
-
 def judge(regions, check, dbu):
     """Whether the layout holds shapes that the rule judges, and each place in um where they are enclosed too little.
 
@@ -50,7 +46,7 @@ def faults(path):
     layout, top = draw.read_gds(path)
     if abs(layout.dbu - tech.DBU) > 1e-12:
         raise ValueError(f"{path}: database unit {layout.dbu} um, expected {tech.DBU}")
-    regions = {name: region(layout, top, name) for name in LAYERS}
+    regions = {name: draw.region(top, name) for name in LAYERS}
     return top.name, {check.name: judge(regions, check, layout.dbu) for check in RULES}
 
 
